@@ -1,0 +1,33 @@
+VENV = .venv
+PYTHON = $(VENV)/bin/python
+SIZER = PYTHONPATH=$(CURDIR) $(PYTHON) -m lenta_sizer.cli
+SIZES = sizes/bandgap.toml
+
+.PHONY: all install netlist layout views test clean
+
+all: install netlist layout
+
+install: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check '.[test]'
+	touch $@
+
+# netlist and layout never reinstall, since a fault's copy shares the environment
+netlist:
+	$(SIZER) netlist --sizes $(SIZES) --out build/cells/bandgap_core.spice
+
+layout:
+	$(SIZER) layout --sizes $(SIZES) --out build/gds/bandgap_core.gds
+
+# Refresh the committed netlist after a change of sizes, table or template
+views: netlist
+	cp build/cells/bandgap_core.spice cells/bandgap_core.spice
+
+test: all
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q
+	signoff run signoff/bandgap.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan went through a design review before design work began. We keep one row for each finding with the test or sign-off run that covers it. Where nothing covers a finding yet, the row says not built yet and names the part that will bring it.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 24 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1. The mismatch budget undercounts the core and the input pair.
+     - With 32 units in T1, 256 in T2 and j = 4, sigma(Vref) comes to 5.0 mV to 5.2 mV at 27 °C, above the 5 mV row. T1's area error reaches Vref with a sensitivity of about 9.7, and the input-pair offset with a gain of about 1.12.
+     - high
+     - The hand model computes sigma from the sensitivities at the chosen sizes. j rises to about 16, and the design aims at 3.25 mV at 27 °C.
+     - Partly. The core row ``core_dvbe_vt_sigma`` runs 40 fixed-seed samples at all six corners on the extracted core. It holds the sigma of dvbe_vt to 1.3 times the hand value 0.1 sqrt(1/N1 + 1/N2), where N1 and N2 are the unit counts of T1 and T2. tests/test_hand.py checks that hand value against a hand calculation. The sigma of Vref from the sensitivities and its comparison with a 40-sample run are not built yet (the hand model, ``lenta:hand_model``).
+   * - DR-2. Mismatch grows with temperature, but sign-off ran it at the typical corner only.
+     - Every mismatch term scales with absolute temperature, and sigma at 125 °C is 1.33 times the 27 °C value. At 48 units in T1 that is 5.7 mV at the hot corners, which a Monte Carlo run at the typical corner does not see.
+     - high
+     - The locked vref_sigma row runs its 40 samples at all six corners. The aim of 3.25 mV at 27 °C gives 4.3 mV at 125 °C.
+     - Partly. The core sigma row already runs at all six corners. The vref_sigma row of the specification needs the dc bench, which is not built yet (``bandgap:spec:vref_sigma*``).
+   * - DR-3. The phase margin was set with one unit in T1.
+     - Node b carries the T2 collectors (about 2.2 fF each) behind R4 (about 200 kΩ). With 36 units in T1 its pole falls from 22 MHz to about 0.5 MHz, and a macro-model loop with 3 pF gives 15° of phase margin (30° with 49 units and j = 16).
+     - high
+     - Cc is sized with j at the final array size. The loop bench measures the phase margin at all six corners against a row of at least 45°, and the hand model places the node b pole.
+     - Not built yet (the loop bench and its 45° row, ``lenta:loop``, and the node b pole of the hand model, ``lenta:hand_model``).
+   * - DR-4. The area budget does not close at the sizes that the other rows need.
+     - With 49 one-emitter units in T1, 392 in T2, j = 16 and a 10 pF Cc, the block comes to 53,000 µm² to 57,000 µm² with routing, over the 50,000 µm² row. The sum in the plan had also left out the T3 and T4 array.
+     - high
+     - T2 is built of 2 N1 four-emitter units against N1 one-emitter units in T1, which needs about 35% less array area for the same sigma. Cc is placed over the HBT array where DRC allows, and the budget counts all parts.
+     - Partly. The core array is drawn with 96 one-emitter T1 units and 192 four-emitter T2 units, and sign-off measures its area (``bandgap_core.area_um2``). The area row of the whole block is not built yet (``bandgap:spec:area*``). The comparison of two or three array sizes belongs to the array-size study, not built yet.
+   * - DR-5. The circuit faults did not reach the netlist that sign-off simulates.
+     - The plain-mirror fault patched the template, but the layout generator still drew variant 3. Sign-off read about 90 dB of PSRR on the extracted netlist, and LVS failed instead of the named row. The other circuit faults failed in the same way.
+     - high
+     - The block is described once, as a table of devices that the templates and the layout generator both read. A circuit fault patches that table or the sizes file, and its build renders the netlist and redraws the layout.
+     - Yes. The block table (lenta_sizer/blocks/bandgap/block.toml) and sizes/bandgap.toml are read by both the netlist template and the layout generator. The fault ``emitter_ratio_one`` patches sizes/bandgap.toml and rebuilds with ``make netlist layout``. tests/test_faults.py shows that the faulted copy still passes LVS, and the faults check of ``signoff run`` shows the row ``core_dvbe_vt`` catching it.
+   * - DR-6. Unit counts could not be drawn or changed in the way the plan assumed.
+     - The budget asked for 32 or 48 units in T1, but the generator drew square clusters only. A count of 40 from the optimiser gives a netlist that the layout cannot match, and alterparam and reset cannot change the number of instances in a loaded netlist.
+     - medium
+     - The optimiser enumerates a short list of drawable counts outside the search and renders and loads a netlist for each. The generator refuses a count that it cannot draw.
+     - Yes for drawing. The generator refuses a count that it cannot draw (tests/test_floorplan.py), and LVS in sign-off matches the device counts of the sizes file (356 devices, with 68 dummies). The enumeration of drawable counts in the optimiser is not built yet (``lenta:optimiser``).
+   * - DR-7. The worst-corner reducer misreads rows with statistic, at or stretch.
+     - Reduced as the worst value over the corners, the vref_sigma row (figure dc.vref_mv, max 5, statistic sigma) holds about 1,044 mV against 5. All trials then fail by a constant and the search has no gradient toward the unit counts. The at and stretch rows are misread in the same way.
+     - medium
+     - The tool reads all keys of a row. A sigma row comes from the hand model during the search and from its samples for the chosen sizes. An at row is evaluated at its conditions, and a stretch row is recorded without gating.
+     - Partly. lenta_sizer/spec.py reads all keys that a row may carry and refuses an unknown key (tests/test_spec.py). The worst-corner reducer and its fault are not built yet (``lenta:optimiser``, ``lenta:fault_reducer_swapped``).
+   * - DR-8. Collector leakage of the T2 array bends the TC at the hot end.
+     - The npn13G2 model leaks 86 pA per one-emitter instance and 229 pA per four-emitter instance at 125 °C. With 64 units in T1 and 512 in T2, about 45 nA leaves node b and raises Vref by about 12 mV there. The best box TC rose from 16 ppm/°C to 56 ppm/°C, over the 50 ppm/°C row.
+     - high
+     - The hand model includes the leakage. The sizes are chosen against it with a higher core current, a matched junction area on node a, or both. TC is checked at the chosen array size over all corners before the layout is frozen.
+     - Partly. The core bench prints the leakage of node b. On the extracted core it reads 43.7 nA at ff_hot_high against the hand value 44.0 nA (192 four-emitter units at 229 pA). The shift of Vref in the hand model and the tc row are not built yet (``lenta:hand_model``, ``bandgap:spec:tc*``).
+   * - DR-9. A nodeset on vref alone lets a stuck block pass as started.
+     - On the core with an ideal amplifier (gain 1e5), a nodeset of 1.04 V on vref alone landed the operating point at 0.283 V. With the operating point and the transient both stuck low, the started figure reads 1 and the settling time 0. One Monte Carlo sample in the low state pushes sigma to about 160 mV.
+     - medium
+     - The operating points that figures depend on have nodesets on all core and amplifier nodes, and each bench prints the core current. The started figure also needs vref and the core current inside absolute windows, and the temperature sweep runs outward from 27 °C.
+     - Not built yet (the dc and startup benches with nodesets on all core and amplifier nodes). The core bench forces its currents and needs no nodeset.
+   * - DR-10. An alterparam that reaches no device is silent, and the corner processes load no mismatch models.
+     - A parameter name that no device uses changes nothing and raises no error, and all candidates of that dimension read the same figures. The six corner processes load no mismatch sections and cannot give the sigma row.
+     - medium
+     - After each reset the runner reads back one device value for each parameter that it changed, and fails the candidate where a value did not move. The sigma row comes from the hand model during the search and from a process with the mismatch models for the chosen sizes.
+     - Not built yet (the ngspice runner, ``lenta:optimiser``).
+
+Second review
+-------------
+
+A second review of the plan raised the case below. Its failing case is worked at the array size of the plan (N1 = 100).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 24 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Case 1. The load capacitance at vref is inside the loop, but no limit is set and no bench applies it.
+     - A user may put a bypass capacitor on vref. With N1 = 100 and R4 = 256 kΩ the T2 collectors put the node b pole near 350 kHz. M1's source resistance (at least VT/I, about 8.5 kΩ at 3 µA) with 100 pF adds a pole at or below 190 kHz. A design that just passes 45° unloaded falls to about 2°, and 10 pF costs about 10°. All rows still pass, because sign-off sees only the unloaded block.
+     - not rated
+     - The port table in the block notes states a maximum load of 10 pF on vref (the LDO input and its wiring, no bypass capacitor). The loop and startup benches will run at 0 pF and 10 pF, with the 45° row and the start-up rows held at both.
+     - Not built yet (the loop and startup benches). Listed as ``lenta:load_cap`` in the pending list.
+
+Findings of our own
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 24 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ``core_dvbe_vt`` at 125 °C. The emitter-ratio row cannot be met at the hot corners.
+     - The core row ``core_dvbe_vt`` holds dvbe_vt within 3% of ln 8 = 2.079 (at most 2.1418). The npn13G2 model of the kit has an emission coefficient nf = 1.018 with a temperature coefficient of 1.5e-4 per kelvin (nf = 1.033 at 125 °C) and a reverse Early voltage of 5.3 V. Together they put dvbe_vt on the extracted core at 2.128 at 27 °C and 2.157 at 125 °C at the branch current of the plan (1.5 µA). Only at about 0.3 µA and below does the collector leakage of T1 pull the figure back inside, and there the 44 nA leaving node b is 15% of the branch current.
+     - medium
+     - None within the device and the core current of the plan. The row keeps its limits and is split into the four corners at 27 °C and below (``core_dvbe_vt``, met) and the two 125 °C corners (``core_dvbe_vt_hot``, out of reach and held open in the pending list).
+     - The two rows in ``signoff run``, and the analysis and attempts in the core notes (Core rows).

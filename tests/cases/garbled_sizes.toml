@@ -1,0 +1,2 @@
+[core
+t1_units = 96

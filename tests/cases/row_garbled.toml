@@ -1,0 +1,2 @@
+[[spec]
+name = "core_dvbe_vt"

@@ -1,0 +1,99 @@
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from lenta_sizer import kit
+from lenta_sizer.blocks.bandgap import core_layout
+
+from conftest import CASES, ROOT
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    """The shipped core, written to GDS and read back."""
+    from lenta_sizer import sizes
+
+    layout, _ = core_layout.draw(sizes.load(ROOT / "sizes/bandgap.toml"), "sizes/bandgap.toml")
+    path = tmp_path_factory.mktemp("gds") / "bandgap_core.gds"
+    layout.write(str(path))
+    found = db.Layout()
+    found.read(str(path))
+    return found
+
+
+def instances(layout):
+    """{device: [(emitter windows as boxes in nm, placed), ...]} of every named npn13G2 in the top cell."""
+    windows = layout.layer(*kit.LAYERS["EmWind"])
+    found = {}
+    for instance in layout.top_cell().each_inst():
+        name = instance.property(kit.PROPERTY_DEVICE)
+        boxes = [box.transformed(instance.trans) for box in _boxes(instance.cell, windows)]
+        found.setdefault(name.split("_")[0], []).append(boxes)
+    return found
+
+
+def _boxes(cell, layer):
+    shapes = cell.begin_shapes_rec(layer)
+    found = []
+    while not shapes.at_end():
+        found.append(shapes.shape().bbox().transformed(shapes.trans()))
+        shapes.next()
+    return found
+
+
+def centroid(units):
+    boxes = [box for unit in units for box in unit]
+    return (sum(box.center().x for box in boxes) / len(boxes), sum(box.center().y for box in boxes) / len(boxes))
+
+
+def test_drawn_centroids_of_t1_and_t2_coincide_within_1_nm(drawn):
+    found = instances(drawn)
+    (x1, y1), (x2, y2) = centroid(found["T1"]), centroid(found["T2"])
+    assert abs(x1 - x2) <= 1 and abs(y1 - y2) <= 1
+
+
+def test_drawn_units_equal_the_sizes_file(drawn):
+    found = instances(drawn)
+    assert [len(unit) for unit in found["T1"]] == [1] * 96
+    assert [len(unit) for unit in found["T2"]] == [4] * 192
+    assert len(found["D"]) == 68
+
+
+def test_guard_ring_surrounds_the_array(drawn):
+    top = drawn.top_cell()
+    ties = (db.Region(top.shapes(drawn.layer(*kit.LAYERS["Activ"]))) & db.Region(top.shapes(drawn.layer(*kit.LAYERS["pSD"])))
+            & db.Region(top.shapes(drawn.layer(*kit.LAYERS["Metal1"]))))
+    contacts = db.Region(top.shapes(drawn.layer(*kit.LAYERS["Cont"])))
+    array = db.Box()
+    for instance in top.each_inst():
+        array += instance.bbox()
+    assert ties.count() == 1 and ties.holes().count() == 1
+    assert ties.holes().bbox().contains(array.p1) and ties.holes().bbox().contains(array.p2)
+    assert (contacts & ties).count() == contacts.count() > 1000
+
+
+def test_every_port_is_labelled_on_metal4_in_the_top_cell(drawn):
+    top = drawn.top_cell()
+    texts = [shape.text_string for shape in top.shapes(drawn.layer(*kit.LAYERS["Metal4.text"])).each() if shape.is_text()]
+    metal = db.Region(top.shapes(drawn.layer(*kit.LAYERS["Metal4"])))
+    points = [shape.text.trans.disp for shape in top.shapes(drawn.layer(*kit.LAYERS["Metal4.text"])).each()]
+    assert sorted(texts) == ["a", "b", "c1", "e2", "gnd"]
+    assert all(metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() for point in points)
+
+
+def test_the_command_refuses_an_undrawable_count(tmp_path):
+    sizes = tmp_path / "bandgap.toml"
+    sizes.write_text((ROOT / "sizes/bandgap.toml").read_text().replace("t1_units = 96", "t1_units = 40"))
+    done = subprocess.run([sys.executable, "-m", "lenta_sizer.cli", "layout", "--sizes", str(sizes), "--out", str(tmp_path / "x.gds")],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 1
+    assert "core.t1_units = 40 can't be drawn" in done.stderr
+    assert not (tmp_path / "x.gds").exists()
+
+
+def test_the_command_refuses_a_garbled_sizes_file(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "lenta_sizer.cli", "layout", "--sizes", str(CASES / "garbled_sizes.toml"),
+                           "--out", str(tmp_path / "x.gds")], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 1 and "not a TOML file" in done.stderr

@@ -1,0 +1,43 @@
+# lenta-sizer
+
+lenta-sizer sizes analog blocks on IHP SG13G2. It turns a specification table into device sizes by hand equations, renders the netlists from a device table, draws the layouts with the kit's PCells and carries each block through extraction and sign-off. The first block is a low-power, high-PSRR bandgap reference with a self-biased active-load amplifier.
+
+So far the core of the bandgap is built: the npn13G2 pair T1 and T2 in a 3x3 common-centroid array with dummies and a substrate guard ring (cell `bandgap_core`), its core bench and its rows. The open items are listed in `signoff/pending`.
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `make` | installs the package into `.venv` and builds the netlists and layouts into `build/` |
+| `make test` | runs the tests and `signoff run signoff/bandgap.toml` |
+| `make views` | copies the rendered netlist over the committed `cells/bandgap_core.spice` after a change of sizes, table or template |
+
+`lenta-sizer netlist`, `lenta-sizer layout` and `lenta-sizer hand` are the package's own command line, which the Makefile calls.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| ngspice | the benches, under `signoff` |
+| KLayout (the Python module `klayout`) | drawing the layouts with the kit's SG13_dev PCells, and the kit's DRC |
+| Magic and netgen | extraction and LVS, under `signoff` |
+| `signoff` | the sign-off of the project |
+| the IHP SG13G2 kit in `$PDK_ROOT` | models, PCells and rule decks |
+| Python 3.11 or newer, make, patch | the package, its build and the fault patches |
+
+`signoff run signoff/bandgap.toml` is the sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+The Python packages are Jinja2, klayout and pytest. The plan's Optuna and SciPy come with the optimiser, which is not built yet.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `lenta_sizer/` | spec reader, sizes reader, netlist rendering, kit access |
+| `lenta_sizer/blocks/bandgap/` | device table, floorplan, templates, layout generator and hand model of the bandgap |
+| `sizes/bandgap.toml` | the shipped sizes |
+| `cells/bandgap_core.spice` | the rendered netlist, generated |
+| `benches/` | ngspice decks |
+| `signoff/` | `bandgap.toml`, the locked limits copy and `pending` |
+| `tests/` | pytest, with own inputs in `tests/cases/` and fault patches in `tests/faults/` |
+| `doc/` | notes on the core and the design review |
