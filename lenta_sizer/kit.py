@@ -1,4 +1,4 @@
-"""IHP SG13G2 in klayout.db: layers, the SG13_dev PCell library and small drawing steps."""
+"""IHP SG13G2 in klayout.db."""
 
 import os
 import sys

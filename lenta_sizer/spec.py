@@ -1,4 +1,4 @@
-"""The specification table: corners and rows of a sign-off configuration and the limits files it includes."""
+"""The specification table of a sign-off configuration."""
 
 import dataclasses
 import math

@@ -91,3 +91,17 @@ def test_a_sizes_file_without_a_count_fails_clearly():
 def test_a_count_given_as_text_fails_clearly():
     with pytest.raises(sizes.SizesError, match="not a whole number"):
         floorplan.core(sizes.load(CASES / "sizes_text_count.toml"))
+
+
+@pytest.mark.parametrize("change", [
+    {},                                                        # middle band the wider
+    {"end_cluster": [3, 8]},                                   # end bands the wider
+    {"t1_cluster": [4, 24], "side_cluster": [8, 3]},           # T1 the shorter cluster of its band
+    {"t1_cluster": [8, 12], "side_cluster": [4, 6]},           # the side clusters the shorter
+])
+def test_unequal_bands_and_clusters_stay_centred(shipped, change):
+    shipped["core"] |= change
+    plan = floorplan.core(shipped)
+    assert plan.centroid("T1") == plan.centroid("T2")
+    assert all(row["left"] + row["right"] == plan.width for row in plan.rows)
+    assert min(row["left"] for row in plan.rows) == 0

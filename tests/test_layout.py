@@ -97,3 +97,17 @@ def test_the_command_refuses_a_garbled_sizes_file(tmp_path):
     done = subprocess.run([sys.executable, "-m", "lenta_sizer.cli", "layout", "--sizes", str(CASES / "garbled_sizes.toml"),
                            "--out", str(tmp_path / "x.gds")], capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 1 and "not a TOML file" in done.stderr
+
+
+def test_a_pcell_outline_other_than_the_floorplan_assumes_is_refused():
+    layout = kit.new_layout()
+    wide = layout.create_cell("npn13G2", "SG13_dev", {"Nx": 4})
+    core_layout.check_outline(layout, wide, 4)
+    with pytest.raises(kit.KitError, match="pitches do not hold"):
+        core_layout.check_outline(layout, wide, 1)
+
+
+def test_the_command_fails_clearly_without_the_kit(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "lenta_sizer.cli", "layout", "--out", str(tmp_path / "x.gds")],
+                          capture_output=True, text=True, cwd=ROOT, env={"PATH": "/usr/bin:/bin", "PDK_ROOT": str(tmp_path)})
+    assert done.returncode == 1 and "SG13_dev PCells are not found" in done.stderr

@@ -1,4 +1,4 @@
-"""The bandgap reference: its device table, floorplans, netlists and hand model."""
+"""The bandgap reference."""
 
 import tomllib
 from pathlib import Path

@@ -1,17 +1,14 @@
-"""Layout of bandgap_core: the HBT array of the floorplan, its wiring and the substrate guard ring.
+"""Layout of bandgap_core."""
 
-Each unit reaches horizontal Metal3 tracks of its row through Metal2 stubs.
-Collectors go up, bases go down and emitters take a via in the emitter pad. The
-tracks end on vertical Metal4 buses left of the array, which carry the port
-labels. A p+ ring with contacts and Metal1 surrounds all and is tied to gnd.
-"""
+import klayout.db as db
 
 from ... import kit
 from . import devices, table
 from . import floorplan as plans
 
 # TRACKS
-# (terminal, net): track offset above the emitter row
+# Collectors reach up and bases down through Metal2 stubs, emitters take a via in their pad.
+# (terminal, net): Metal3 track offset from the emitter row
 TRACKS = {
     ("c", "c1"): 1500, ("c", "b"): 2500,
     ("e", "gnd"): -400, ("e", "e2"): 400,
@@ -21,11 +18,11 @@ TRACK_WIDTH = 400
 STUB_WIDTH = 300
 ENCLOSURE = 50
 
-# PCell pins, relative to the first emitter
-COLLECTOR_STRIP_BOTTOM = {1: 1010}
-COLLECTOR_STRIP_BOTTOM_WIDE = 1020
-BASE_STRIP = (-1260, -1020)
-VIA1_INSET = 40
+# PCell pins on Metal1, relative to the first emitter
+COLLECTOR_BOTTOM = (1010, 1020)  # Nx = 1, Nx > 1
+BASE_BOTTOM = -1260
+COLLECTOR_VIA_INSET = 40  # keeps the collector stub 0.23 um from the emitter pad
+BASE_VIA_INSET = 10
 
 # BUSES
 BUS_ORDER = ["e2", "b", "c1", "a", "gnd"]
@@ -110,6 +107,15 @@ def draw(found_sizes, sizes_path, found_table=None):
     return layout, plan
 
 
+def collector_via(unit):
+    """Lower edge of the Via1 on the collector strip."""
+    return unit.y + COLLECTOR_BOTTOM[unit.emitters > 1] + COLLECTOR_VIA_INSET
+
+
+def base_via(unit):
+    return unit.y + BASE_BOTTOM + BASE_VIA_INSET
+
+
 def connect(drawing, unit, terminal, offset):
     centre = unit.x + plans.EMITTER_PITCH * (unit.emitters - 1) // 2
     track = unit.y + offset
@@ -118,11 +124,11 @@ def connect(drawing, unit, terminal, offset):
         drawing.via("Via2", centre, track)
         return
     if terminal == "c":
-        bottom = unit.y + COLLECTOR_STRIP_BOTTOM.get(unit.emitters, COLLECTOR_STRIP_BOTTOM_WIDE) + VIA1_INSET
+        bottom = collector_via(unit)
         via = bottom + kit.VIA // 2
         drawing.box("Metal2", centre - half, bottom - ENCLOSURE, centre + half, track + kit.VIA // 2 + ENCLOSURE)
     else:
-        top = unit.y + BASE_STRIP[0] + 10 + kit.VIA
+        top = base_via(unit) + kit.VIA
         via = top - kit.VIA // 2
         drawing.box("Metal2", centre - half, track - kit.VIA // 2 - ENCLOSURE, centre + half, top + ENCLOSURE)
     drawing.via("Via1", centre, via)
@@ -133,8 +139,7 @@ def tie_dummy(drawing, unit):
     """Collector, base and emitter of a dummy on one Metal2 strap, with a via to the gnd track."""
     centre = unit.x + plans.EMITTER_PITCH * (unit.emitters - 1) // 2
     half = STUB_WIDTH // 2
-    collector = unit.y + COLLECTOR_STRIP_BOTTOM.get(unit.emitters, COLLECTOR_STRIP_BOTTOM_WIDE) + VIA1_INSET
-    base = unit.y + BASE_STRIP[0] + 10
+    collector, base = collector_via(unit), base_via(unit)
     drawing.box("Metal2", centre - half, base - ENCLOSURE, centre + half, collector + kit.VIA + ENCLOSURE)
     drawing.via("Via1", centre, collector + kit.VIA // 2)
     drawing.via("Via1", centre, base + kit.VIA // 2)
@@ -142,8 +147,6 @@ def tie_dummy(drawing, unit):
 
 
 def guard_ring(drawing, left, bottom, right, top):
-    import klayout.db as db
-
     outer, inner = db.Box(left, bottom, right, top), db.Box(left + RING_WIDTH, bottom + RING_WIDTH, right - RING_WIDTH, top - RING_WIDTH)
     for name, grow in (("Activ", 0), ("Metal1", 0), ("pSD", RING_PSD)):
         ring = db.Region(outer.enlarged(grow, grow)) - db.Region(inner.enlarged(-grow, -grow))

@@ -1,17 +1,12 @@
-"""Floorplan of the core's HBT array, in nm, from the device table and the sizes file.
-
-The array is a 3x3 grid of clusters: T1 in the centre and T2 in the eight
-clusters around it. Units in a row share their substrate rings, so a row is a
-run of abutted PCells. Every row is centred, which makes the array symmetric
-about its centre in both axes. The PCell origin is the first emitter.
-"""
+"""Floorplan of the core's 3x3 HBT array, in nm."""
 
 import dataclasses
 
 from ... import sizes as sizing
 from . import devices, table
 
-# npn13G2 PCell outline, checked against the kit by the layout generator
+# npn13G2 PCell outline about its first emitter, checked against the kit by the layout generator.
+# Units in a row share their substrate rings, so the pitch is the outline less one ring.
 RING = 500
 LEFT = 3150
 RIGHT = 3150
@@ -122,6 +117,7 @@ def core(found_sizes, found_table=None, where="sizes"):
     rows = [[(dummy["name"], emitters) for _, emitters in rows[0]]] + rows + [[(dummy["name"], emitters) for _, emitters in rows[-1]]]
 
     # PLACEMENT
+    # Every row is centred, which keeps the array symmetric in both axes
     widths = [sum(pitch(emitters) for _, emitters in row) + RING for row in rows]
     width = max(widths)
     units, numbers, placed = [], {}, []

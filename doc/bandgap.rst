@@ -1,0 +1,43 @@
+Bandgap reference
+=================
+
+The block is the low-power, high-PSRR bandgap reference of the plan, on IHP SG13G2. A core of two npn13G2 arrays sets a PTAT current, a self-biased active-load amplifier holds the two core branches equal, and the follower M1 feeds the core from vref. Only the core (``bandgap_core``, see the core notes) is built so far.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 2.7 V to 3.6 V, nominal 3.3 V
+   * - gnd
+     - supply
+     - substrate and ground
+   * - vref
+     - output
+     - about 1.03 V, into a high-impedance input of at most 10 pF with its wiring
+
+The load on vref sits inside the loop, through the source resistance of M1 (at least VT/I, about 8.6 kΩ at 3 µA). A bypass capacitor on vref is not allowed, since 100 pF would put a pole near the node b pole and take the phase margin to a few degrees. The 10 pF covers the input of the LDO error amplifier and its wiring.
+
+Benches and load
+----------------
+
+The loop and startup benches run at 0 pF and at 10 pF on vref, and the phase-margin row of at least 45° and the start-up and settling rows hold at both. Neither bench is built yet (``lenta:loop`` and ``lenta:load_cap`` in the pending list).
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - State
+   * - bandgap_core
+     - drawn, DRC and LVS clean, extracted
+   * - bandgap (top cell with the amplifier, T3 and T4, the resistors, the start-up and Cc)
+     - not built yet
