@@ -9,7 +9,7 @@ all: install netlist layout
 
 install: $(VENV)/.installed
 
-$(VENV)/.installed: pyproject.toml
+$(VENV)/.installed: pyproject.toml $(shell find lenta_sizer -name '*.py' -o -name '*.toml' -o -name '*.j2')
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check '.[test]'
 	touch $@

@@ -14,8 +14,9 @@ def environment():
 def bandgap_core(found_sizes, sizes_path, found_table=None):
     found_table = found_table or bandgap.table()
     plan = plans.core(found_sizes, found_table, str(sizes_path))
-    groups = [device | {"units": plan.of(device["name"])} for device in bandgap.devices(found_table, "bandgap_core")
-              if device["type"] == "npn13G2"]
+    found = bandgap.devices(found_table, "bandgap_core")
+    groups = [device | {"units": plan.of(device["name"])} for device in found if device["type"] == "npn13G2"]
+    drawn_only = [device for device in found if device["type"] != "npn13G2"]
     cell = found_table["cell"]["bandgap_core"]
     return environment().get_template("bandgap_core.spice.j2").render(
-        cell="bandgap_core", about=cell["about"], ports=cell["ports"], groups=groups, ratio=plan.ratio, sizes_path=sizes_path)
+        cell="bandgap_core", about=cell["about"], ports=cell["ports"], groups=groups, drawn_only=drawn_only, ratio=plan.ratio, sizes_path=sizes_path)

@@ -111,3 +111,20 @@ def test_the_command_fails_clearly_without_the_kit(tmp_path):
     done = subprocess.run([sys.executable, "-m", "lenta_sizer.cli", "layout", "--out", str(tmp_path / "x.gds")],
                           capture_output=True, text=True, cwd=ROOT, env={"PATH": "/usr/bin:/bin", "PDK_ROOT": str(tmp_path)})
     assert done.returncode == 1 and "SG13_dev PCells are not found" in done.stderr
+
+
+def guard_rings(layout):
+    top = layout.top_cell()
+    return (db.Region(top.shapes(layout.layer(*kit.LAYERS["Activ"]))) & db.Region(top.shapes(layout.layer(*kit.LAYERS["pSD"])))).count()
+
+
+def test_the_guard_ring_follows_the_table(shipped):
+    from lenta_sizer.blocks import bandgap
+
+    found = bandgap.table()
+    assert guard_rings(core_layout.draw(shipped, "sizes/bandgap.toml", found)[0]) == 1
+    without = found | {"device": [device for device in found["device"] if device["type"] != "ptap_ring"]}
+    assert guard_rings(core_layout.draw(shipped, "sizes/bandgap.toml", without)[0]) == 0
+    elsewhere = found | {"device": [device | {"nets": ["a"]} if device["type"] == "ptap_ring" else device for device in found["device"]]}
+    with pytest.raises(core_layout.plans.DrawError, match="must tie to gnd"):
+        core_layout.draw(shipped, "sizes/bandgap.toml", elsewhere)

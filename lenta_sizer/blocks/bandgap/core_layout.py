@@ -101,9 +101,14 @@ def draw(found_sizes, sizes_path, found_table=None):
         drawing.label(net, left[index] - BUS_WIDTH // 2, middle - BUS_WIDTH // 2, left[index] + BUS_WIDTH // 2, middle + BUS_WIDTH // 2)
 
     # GUARD RING
-    guard_ring(drawing, *ring)
-    for y in (ring[1] + RING_WIDTH // 2, ring[3] - RING_WIDTH // 2):
-        stack(drawing, left[BUS_ORDER.index("gnd")], y)
+    for device in devices(found_table, "bandgap_core"):
+        if device["type"] != "ptap_ring":
+            continue
+        if device["nets"] != ["gnd"]:
+            raise plans.DrawError(f"the guard ring {device['name']} must tie to gnd, not {device['nets']}")
+        guard_ring(drawing, *ring)
+        for y in (ring[1] + RING_WIDTH // 2, ring[3] - RING_WIDTH // 2):
+            stack(drawing, left[BUS_ORDER.index("gnd")], y)
     return layout, plan
 
 

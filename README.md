@@ -10,7 +10,7 @@ So far the core of the bandgap is built: the npn13G2 pair T1 and T2 in a 3x3 com
 |---|---|
 | `make` | installs the package into `.venv` and builds the netlists and layouts into `build/` |
 | `make test` | runs the tests and `signoff run signoff/bandgap.toml` |
-| `make views` | copies the rendered netlist over the committed `cells/bandgap_core.spice` after a change of sizes, table or template |
+| `make views` | copies the rendered netlist over the committed `cells/bandgap_core.spice` after a change of sizes, table or template (sign-off checks that the two are equal) |
 
 `lenta-sizer netlist`, `lenta-sizer layout` and `lenta-sizer hand` are the package's own command line, which the Makefile calls.
 
