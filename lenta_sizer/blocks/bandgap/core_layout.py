@@ -122,7 +122,7 @@ def base_via(unit):
 
 
 def connect(drawing, unit, terminal, offset):
-    centre = unit.x + plans.EMITTER_PITCH * (unit.emitters - 1) // 2
+    centre = unit.emitter_centre[0]
     track = unit.y + offset
     half = STUB_WIDTH // 2
     if terminal == "e":
@@ -142,7 +142,7 @@ def connect(drawing, unit, terminal, offset):
 
 def tie_dummy(drawing, unit):
     """Collector, base and emitter of a dummy on one Metal2 strap, with a via to the gnd track."""
-    centre = unit.x + plans.EMITTER_PITCH * (unit.emitters - 1) // 2
+    centre = unit.emitter_centre[0]
     half = STUB_WIDTH // 2
     collector, base = collector_via(unit), base_via(unit)
     drawing.box("Metal2", centre - half, base - ENCLOSURE, centre + half, collector + kit.VIA + ENCLOSURE)

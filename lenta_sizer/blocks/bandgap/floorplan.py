@@ -40,7 +40,7 @@ class Unit:
 
     @property
     def emitter_centre(self):
-        return self.x + EMITTER_PITCH * (self.emitters - 1) / 2, self.y
+        return self.x + EMITTER_PITCH * (self.emitters - 1) // 2, self.y
 
 
 @dataclasses.dataclass
