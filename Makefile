@@ -16,14 +16,16 @@ $(VENV)/.installed: pyproject.toml $(shell find lenta_sizer -name '*.py' -o -nam
 
 # netlist and layout never reinstall, since a fault's copy shares the environment
 netlist:
-	$(SIZER) netlist --sizes $(SIZES) --out build/cells/bandgap_core.spice
+	$(SIZER) netlist --cell bandgap_core --sizes $(SIZES) --out build/cells/bandgap_core.spice
+	$(SIZER) netlist --cell bandgap --sizes $(SIZES) --out build/cells/bandgap.spice
 
 layout:
 	$(SIZER) layout --sizes $(SIZES) --out build/gds/bandgap_core.gds
 
-# Refresh the committed netlist after a change of sizes, table or template
+# Refresh the committed netlists after a change of sizes, table or template
 views: netlist
 	cp build/cells/bandgap_core.spice cells/bandgap_core.spice
+	cp build/cells/bandgap.spice cells/bandgap.spice
 
 test: all
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q

@@ -18,7 +18,8 @@ def test_hand_values_of_the_shipped_core():
     found = hand.core(sizes.load(ROOT / "sizes/bandgap.toml"))
     assert found["emitter_ratio"] == 8
     assert found["dvbe_vt"] == pytest.approx(2.0794, abs=1e-4)
-    assert found["leak_b_na_125c"] == pytest.approx(192 * 0.229, rel=1e-9)
+    # 229 pA a four-emitter unit at 125 C, read off the model by simulation
+    assert found["leak_b_na_125c"] == pytest.approx(192 * 0.229, rel=0.03)
 
 
 def test_the_sigma_row_is_1_3_times_the_hand_value():

@@ -1,29 +1,410 @@
 """Hand model of the bandgap reference."""
 
+import dataclasses
 import math
 
+from ... import models
 from ... import sizes as sizing
 
-AREA_SIGMA = 0.1  # npn13G2 mismatch model, one sigma of each instance's area
-LEAKAGE_125C = {1: 86e-12, 4: 229e-12}  # collector to substrate, A per instance at 125 C
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+KELVIN = 273.15
+IQ_MARGIN = 0.10          # below the iq row at the hot corner with low-resistance passives
+SIGMA_AIM_MV = 3.25       # at 27 C, with room for the scatter of a 40-sample estimate
+PAIR_SHARE = 0.35         # largest input-pair term against the core terms of sigma(Vref)
+SEGMENT_UM = 40           # nominal length of one resistor segment
+CC_UNIT_UM = 40           # side of one cap_cmim unit of Cc
+CROSSOVER_SHARE = 0.5     # loop crossover against the node b pole
+WIRING_B_F = 626e-15      # wiring on node b of the extracted core
+RX_SHARE = 0.1            # Rx against R1, which leaves Rx as the trim resistor
 
 
-def dvbe_vt_sigma(t1_instances, t2_instances):
+# KIT
+def thermal(temp):
+    return BOLTZMANN_OVER_CHARGE * (temp + KELVIN)
+
+
+def emission(card, temp):
+    """nf(T) = nf (1 + tnf (T - tnom)) of the npn13G2 card."""
+    return card["nf"] * (1 + card["tnf"] * (temp - card["tnom"]))
+
+
+def dvbe(card, temp, ratio):
+    """nf(T) VT ln m, the difference of VBE at equal collector currents."""
+    return emission(card, temp) * thermal(temp) * math.log(ratio)
+
+
+def dvbe_slope(card, temp, ratio, step=10.0):
+    return (dvbe(card, temp + step, ratio) - dvbe(card, temp - step, ratio)) / (2 * step)
+
+
+def leakage(card, temp):
+    """Collector-to-substrate current of one npn13G2 instance under reverse bias, from the VBIC card."""
+    ratio = (temp + KELVIN) / (card["tnom"] + KELVIN)
+    vt = thermal(temp)
+    ideal = card["ibcip"] * ratio ** (card["xii"] / card["ncip"]) * math.exp(-card["eaic"] * (1 - ratio) / (card["ncip"] * vt))
+    other = card["ibcnp"] * ratio ** (card["xin"] / card["ncnp"]) * math.exp(-card["eanc"] * (1 - ratio) / (card["ncnp"] * vt))
+    return ideal + other
+
+
+def saturation(card, temp):
+    """IS(T) of the VBIC card, with nf(T)."""
+    ratio = (temp + KELVIN) / (card["tnom"] + KELVIN)
+    nf = emission(card, temp)
+    return card["is"] * ratio ** (card["xis"] / nf) * math.exp(-card["ea"] * (1 - ratio) / (nf * thermal(temp)))
+
+
+def resistance(length, width, card, temp, segments=1):
+    """A chain of rppd segments, each length x width in um, with its contacts."""
+    rise = temp - 27
+    body = card["rsh"] * length / (width + 0.006 + card["xw"]) * (1 + card["tc1"] * rise + card["tc2"] * rise ** 2)
+    contacts = 2 * card["rzspec"] * 1e6 / width * (1 - 950e-6 * rise)
+    return segments * (body + contacts)
+
+
+def segment_sigma(length, width, mismatch):
+    """Relative one-sigma mismatch of one rppd segment."""
+    return math.sqrt(mismatch["rppd_rsh"] ** 2 / (width * length) + (mismatch["rppd_w"] / width) ** 2 / length
+                     + (mismatch["rppd_l"] / length) ** 2 / width)
+
+
+def dvbe_vt_sigma(t1_instances, t2_instances, area=0.1):
     """Sigma of (VBE1 - VBE2)/VT from the area draw of every instance."""
-    return AREA_SIGMA * math.sqrt(1 / t1_instances + 1 / t2_instances)
+    return area * math.sqrt(1 / t1_instances + 1 / t2_instances)
 
 
+# DESIGN
+@dataclasses.dataclass(frozen=True)
+class Design:
+    """The sizes of the shipped circuit as the hand model sees them, at one corner."""
+    t1: int
+    t2: int
+    t1_emitters: int
+    t2_emitters: int
+    j: int
+    n: int
+    r1: float
+    r2: float
+    rx: float
+    r1_segment: tuple   # (segments, length, width)
+    r2_segment: tuple
+    rx_segment: tuple
+    cc: float
+    temp: float
+    hbt: dict
+    hbt_t2: dict
+
+    @property
+    def ratio(self):
+        return self.t2 * self.t2_emitters / (self.t1 * self.t1_emitters)
+
+    @property
+    def gain(self):
+        """(R1 + 2Rx)/(R2 + R5)."""
+        return (self.r1 + 2 * self.rx) / (2 * self.r2)
+
+
+def design(found_sizes, corner=None, temp=None):
+    temp = corner.temp if temp is None else temp
+    hbt = getattr(corner, "hbt", "typ")
+    res = models.rppd(getattr(corner, "res", "typ"))
+    width = sizing.value(found_sizes, "resistor.width")
+    segments = {key: (sizing.count(found_sizes, f"resistor.{key}_segments"), sizing.value(found_sizes, f"resistor.{key}_length"), width)
+                for key in ("r1", "r2", "rx")}
+    t2_emitters = sizing.count(found_sizes, "core.t2_emitters", most=10)
+    side = sizing.value(found_sizes, "amplifier.cc_side")
+    return Design(
+        t1=sizing.count(found_sizes, "core.t1_units"), t2=sizing.count(found_sizes, "core.t2_units"),
+        t1_emitters=sizing.count(found_sizes, "core.t1_emitters", most=10), t2_emitters=t2_emitters,
+        j=sizing.count(found_sizes, "amplifier.j"), n=sizing.count(found_sizes, "amplifier.n", least=2),
+        r1=resistance(segments["r1"][1], width, res, temp, segments["r1"][0]),
+        r2=resistance(segments["r2"][1], width, res, temp, segments["r2"][0]),
+        rx=resistance(segments["rx"][1], width, res, temp, segments["rx"][0]),
+        r1_segment=segments["r1"], r2_segment=segments["r2"], rx_segment=segments["rx"],
+        cc=sizing.count(found_sizes, "amplifier.cc_units") * side * side * models.cmim(getattr(corner, "cap", "typ")) ,
+        temp=temp, hbt=models.npn13g2(1, hbt), hbt_t2=models.npn13g2(t2_emitters, hbt))
+
+
+# CORE FIGURES
 def core(found_sizes):
     t1 = sizing.count(found_sizes, "core.t1_units")
     t2 = sizing.count(found_sizes, "core.t2_units")
     t1_emitters = sizing.count(found_sizes, "core.t1_emitters", most=10)
     t2_emitters = sizing.count(found_sizes, "core.t2_emitters", most=10)
     ratio = t2 * t2_emitters / (t1 * t1_emitters)
-    if t2_emitters not in LEAKAGE_125C:
-        raise sizing.SizesError(f"core.t2_emitters = {t2_emitters}: no leakage figure is known for that unit")
     return {
         "emitter_ratio": ratio,
         "dvbe_vt": math.log(ratio),
-        "dvbe_vt_sigma": dvbe_vt_sigma(t1, t2),
-        "leak_b_na_125c": t2 * LEAKAGE_125C[t2_emitters] * 1e9,
+        "dvbe_vt_sigma": dvbe_vt_sigma(t1, t2, models.mismatch()["hbt_area"]),
+        "leak_b_na_125c": t2 * leakage(models.npn13g2(t2_emitters), 125) * 1e9,
     }
+
+
+def ptat(one, temp=None):
+    """nf(T) VT ln m / (R2 + R5), with the literal ln(m) VT / (R2 + R5) beside it."""
+    temp = one.temp if temp is None else temp
+    current = dvbe(one.hbt, temp, one.ratio) / (2 * one.r2)
+    return current, current / emission(one.hbt, temp)
+
+
+def vbe(one, current, temp):
+    """VBE of one T1 unit carrying current, from the card."""
+    return emission(one.hbt, temp) * thermal(temp) * math.log(current / saturation(one.hbt, temp))
+
+
+# FIRST SIZES
+def zero_tc_gain(card, ratio, unit_current, resistor, temp=27.0, step=5.0):
+    """The gain (R1 + 2Rx)/(R2 + R5) at which dVref/dT is zero at temp.
+
+    The branch current follows nf(T) VT ln m over the rppd resistance, and VBE(T1) is
+    taken along it, so the zero uses the slope of nf(T) VT ln m and not of VT ln m."""
+    def base(at):
+        current = unit_current * dvbe(card, at, ratio) / dvbe(card, temp, ratio) * resistance(1, 1, resistor, temp) / resistance(1, 1, resistor, at)
+        return emission(card, at) * thermal(at) * math.log(current / saturation(card, at))
+
+    return -(base(temp + step) - base(temp - step)) / (dvbe(card, temp + step, ratio) - dvbe(card, temp - step, ratio))
+
+
+def current_ratios(found_sizes, corners):
+    """PTAT current at each corner's temperature and passives against the typical corner at 27 C."""
+    typical = ptat(design(found_sizes, temp=27.0, corner=None))[0]
+    return {one.name: ptat(design(found_sizes, one))[0] / typical for one in corners}
+
+
+def chain(total, width, resistor, temp=27.0):
+    """At least two segments of about SEGMENT_UM that add up to total ohms: (segments, length in um)."""
+    per_um = resistance(1, width, resistor, temp) - resistance(0, width, resistor, temp)
+    contacts = resistance(0, width, resistor, temp)
+    segments = max(2, round((total / per_um) / SEGMENT_UM))
+    return segments, round((total / segments - contacts) / per_um, 2)
+
+
+def first_sizes(rows, found_sizes, corners):
+    """First sizes from the specification rows, at the counts and widths of the sizes.
+
+    Returns {key of the sizes: (value, reason)} and the figures that led to them."""
+    from ... import spec
+
+    one = design(found_sizes, temp=27.0, corner=None)
+    resistor = models.rppd("typ")
+    width = one.r1_segment[2]
+    iq = spec.named(rows, "iq")
+    if iq.unit != "uA" or iq.max is None:
+        raise sizing.SizesError(f"the iq row gives no maximum in uA ({iq.max!r} {iq.unit})")
+    iq_max = iq.max * 1e-6
+    ratios = current_ratios(found_sizes, corners)
+    hot = max(ratios, key=ratios.get)
+    vt = thermal(27.0)
+    area = models.mismatch()["hbt_area"]
+
+    j = one.j
+    for _ in range(3):
+        # BRANCH CURRENT
+        share = j * one.t1_emitters / one.t1
+        iq_typical = iq_max / (ratios[hot] * (1 + IQ_MARGIN))
+        branch = iq_typical / (2 * (1 + share))
+        r2 = dvbe(one.hbt, 27.0, one.ratio) / (2 * branch)
+
+        # ZERO TC
+        gain = zero_tc_gain(one.hbt, one.ratio, branch / one.t1, resistor)
+        r1 = gain * 2 * r2 / (1 + 2 * RX_SHARE)
+        rx = RX_SHARE * r1
+
+        # INPUT PAIR FROM THE MISMATCH SUM
+        unit = emission(one.hbt, 27.0) * vt * area
+        sense = 1 / (emission(one.hbt, 27.0) * math.log(one.ratio))
+        core_mv = 1e3 * math.hypot(unit * (1 + gain + sense) / math.sqrt(one.t1), unit * (gain + sense) / math.sqrt(one.t2))
+        pair_gain = (vt / branch + r1 + rx) / r1
+        j = 4
+        while pair_gain * unit * math.sqrt(2 / j) * 1e3 > PAIR_SHARE * core_mv:
+            j += 4
+
+    pair_mv = pair_gain * unit * math.sqrt(2 / j) * 1e3
+
+    # COMPENSATION FROM THE NODE B POLE
+    t2_card = models.npn13g2(one.t2_emitters)
+    per_unit = (junction(t2_card["cjcp"], t2_card["ps"], t2_card["ms"], 0.6) + junction(t2_card["cjc"], t2_card["pc"], t2_card["mc"], 0.03)
+                + junction(t2_card["cjep"], t2_card["pc"], t2_card["mc"], 0.03) + t2_card["cbco"])
+    node_b = one.t2 * per_unit + WIRING_B_F
+    pole = 1 / (2 * math.pi * (r1 + rx) * node_b)
+    gm4 = j * branch / one.t1 / (emission(one.hbt, 27.0) * vt)
+    # the follower's gain is taken as 1, which errs toward a larger Cc
+    core_gain = r1 / (r1 + vt / branch + rx)
+    cc = gm4 * core_gain / (2 * math.pi * CROSSOVER_SHARE * pole)
+    unit_cc = CC_UNIT_UM ** 2 * models.cmim("typ")
+
+    r1_chain, r2_chain, rx_chain = chain(r1, width, resistor), chain(r2, width, resistor), chain(rx, width, resistor)
+    sizes = {
+        "resistor.r2_segments": (r2_chain[0], f"R2 = R5 = {r2 / 1e3:.2f} kOhm give {branch * 1e6:.3f} uA a core branch"),
+        "resistor.r2_length": (r2_chain[1], "segment of R2 and R5, um"),
+        "resistor.r1_segments": (r1_chain[0], f"R1 = R4 = {r1 / 1e3:.2f} kOhm, zero TC at 27 C at a gain (R1 + 2Rx)/(R2 + R5) of {gain:.3f}"),
+        "resistor.r1_length": (r1_chain[1], "segment of R1 and R4, um"),
+        "resistor.rx_segments": (rx_chain[0], f"Rx = {rx / 1e3:.2f} kOhm, {RX_SHARE:g} of R1, left for trim"),
+        "resistor.rx_length": (rx_chain[1], "segment of Rx, um"),
+        "amplifier.j": (j, f"input pair of {j} units adds {pair_mv:.2f} mV against {core_mv:.2f} mV of the core (at most {PAIR_SHARE:g} of it)"),
+        "amplifier.cc_units": (math.ceil(cc / unit_cc), f"Cc = {cc * 1e12:.1f} pF puts the crossover ({gm4 * 1e6:.1f} uS of T4, {core_gain:.2f} from vref to the input) at {CROSSOVER_SHARE:g} of the node b pole, {pole / 1e3:.0f} kHz"),
+        "amplifier.cc_side": (CC_UNIT_UM, f"cap_cmim unit of {unit_cc * 1e12:.2f} pF"),
+    }
+    figures = {"iq_typical_ua": iq_typical * 1e6, "hot_corner": hot, "hot_ratio": ratios[hot], "branch_ua": branch * 1e6,
+               "gain": gain, "core_sigma_mv": core_mv, "pair_sigma_mv": pair_mv, "node_b_pf": node_b * 1e12,
+               "pole_b_khz": pole / 1e3, "cc_pf": cc * 1e12}
+    return sizes, figures
+
+
+def junction(zero_bias, potential, grading, reverse):
+    return zero_bias / (1 + reverse / potential) ** grading
+
+
+# PREDICTIONS FROM AN OPERATING POINT
+def solve(matrix, right):
+    """x of matrix x = right, by elimination with partial pivoting."""
+    size = len(right)
+    rows = [list(row) + [value] for row, value in zip(matrix, right)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if rows[pivot][column] == 0:
+            raise ValueError("the small-signal equations are singular")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            rows[row] = [left - factor * top for left, top in zip(rows[row], rows[column])]
+    found = [0.0] * size
+    for row in reversed(range(size)):
+        found[row] = (rows[row][size] - sum(rows[row][k] * found[k] for k in range(row + 1, size))) / rows[row][row]
+    return found
+
+
+def amplifier(one, op, supply=0.0, plus=0.0, minus=0.0):
+    """Small-signal voltages (out, x, y, z, w) of the variant-3 amplifier for given supply and input bases.
+
+    Each unit is linearised at its operating point, the NMOS with its body effect (bulk on gnd),
+    the PMOS with bulk on its source. plus is the base of T4 (node b), minus the base of T3 (node a)."""
+    n, j = one.n, one.j
+    p2, p3, p6, m4, m5, m7 = (op[key] for key in ("m2", "m3", "m6", "m4", "m5", "m7"))
+    t3, t4 = op["t3"], op["t4"]
+    # unknowns out, x, y, z, w; each row is a node's current balance
+    matrix = [
+        [-n * p2["gds"] - n * (m4["gm"] + m4["gds"]), n * (m4["gm"] + m4["gds"] + m4["gmb"]), 0, -n * p2["gm"], 0],
+        [n * (m4["gm"] + m4["gds"]), -n * (m4["gm"] + m4["gds"] + m4["gmb"]) - j * abs(t4["go"]), 0, 0, 0],
+        [m5["gm"], 0, -(m5["gm"] + m5["gds"] + m5["gmb"]) - (n - 1) * (m7["gm"] + m7["gds"] + m7["gmb"]) - j * abs(t3["go"]), m5["gds"], (n - 1) * (m7["gm"] + m7["gds"])],
+        [-m5["gm"], 0, m5["gm"] + m5["gds"] + m5["gmb"], -(p3["gm"] + p3["gds"]) - m5["gds"], 0],
+        [0, 0, (n - 1) * (m7["gm"] + m7["gds"] + m7["gmb"]), -(n - 1) * p6["gm"], -(n - 1) * p6["gds"] - (n - 1) * (m7["gm"] + m7["gds"])],
+    ]
+    right = [
+        -n * (p2["gm"] + p2["gds"]) * supply,
+        j * t4["gm"] * plus,
+        j * t3["gm"] * minus,
+        -(p3["gm"] + p3["gds"]) * supply,
+        -(n - 1) * (p6["gm"] + p6["gds"]) * supply,
+    ]
+    return solve(matrix, right)
+
+def sensitivities(one, op):
+    """dVref/d(offset) of the HBT areas and the input pair, and dVref/d(relative change) of each resistor."""
+    branch = op["t2"]["ic"] * one.t2
+    rho = emission(one.hbt, one.temp) * thermal(one.temp) / branch
+    r1, r2, rx = one.r1, one.r2, one.rx
+    total = 2 * r2
+    pair_d2 = (rho - r2) / (r1 * total)
+    found = {
+        "t1": 1 + (rho + r1 + 2 * rx) / total,
+        "t2": -(rho + r1 + 2 * rx) / total,
+        "pair": (rho + r1 + rx) / r1 + pair_d2 * (rho + r1 + 2 * rx),
+        "r1": branch * ((r2 - rho) / total * (rho + r1 + 2 * rx) - (rho + rx)),
+        "r4": branch * ((rho - r2) / total * (rho + r1 + 2 * rx) + rho + r1 + rx + rx * (rho - r2) / total),
+        "r2": -branch * r2 / total * (rho + r1 + 2 * rx),
+        "r5": -branch * r2 / total * (rho + r1 + 2 * rx),
+        "rx": 2 * branch * rx,
+    }
+    return found
+
+
+def sigma_terms(one, op, found_sizes):
+    """One-sigma contributions to Vref in V, by source."""
+    mismatch = models.mismatch()
+    vt = emission(one.hbt, one.temp) * thermal(one.temp)
+    unit = vt * mismatch["hbt_area"]
+    slopes = sensitivities(one, op)
+    segment = {key: segment_sigma(length, width, mismatch) / math.sqrt(count)
+               for key, (count, length, width) in (("r1", one.r1_segment), ("r2", one.r2_segment), ("rx", one.rx_segment))}
+    pmos_area = sizing.value(found_sizes, "amplifier.pmos_w") * sizing.value(found_sizes, "amplifier.pmos_l")
+    mirror = vt * math.sqrt(2 / one.n) * mismatch["pmos_vt"] / math.sqrt(pmos_area) * op["m2"]["gm"] / op["m2"]["ids"]
+    return {
+        "T1": abs(slopes["t1"]) * unit / math.sqrt(one.t1),
+        "T2": abs(slopes["t2"]) * unit / math.sqrt(one.t2),
+        "T3 and T4": abs(slopes["pair"]) * unit * math.sqrt(2 / one.j),
+        "M2, M3 and M6": abs(slopes["pair"]) * mirror,
+        "R1": abs(slopes["r1"]) * segment["r1"],
+        "R4": abs(slopes["r4"]) * segment["r1"],
+        "R2": abs(slopes["r2"]) * segment["r2"],
+        "R5": abs(slopes["r5"]) * segment["r2"],
+        "Rx": abs(slopes["rx"]) * segment["rx"],
+    }
+
+
+def leakage_shift(one, op, temp=125.0):
+    """Shift of Vref from the collector leakage of nodes b and c1 at temp."""
+    hot = dataclasses.replace(one, temp=temp)
+    branch = op["t2"]["ic"] * one.t2
+    rho = emission(one.hbt, temp) * thermal(temp) / branch
+    from_b = one.t2 * leakage(one.hbt_t2, temp)
+    from_c1 = one.t1 * leakage(one.hbt, temp)
+    d2 = (rho * (from_b - from_c1) - one.r2 * from_b) / (2 * one.r2)
+    return rho * (d2 + from_b - from_c1) + (one.r1 + 2 * one.rx) * (d2 + from_b), from_b, from_c1
+
+
+def predict(one, op, found_sizes, wiring=0.0):
+    """Hand figures of the shipped schematic from an operating point at the design's temperature.
+
+    op holds node voltages (vref, a, b, ...) and, per device, the operating point of one unit:
+    t1, t2, t3, t4 (ic, vbe, vbc, gm, go, cbe, cbc, cbcp) and m1 to m5 (ids, vgs, vds, gm, gds, gmb, vdss)."""
+    current, literal = ptat(one)
+    vt = thermal(one.temp)
+    rho = emission(one.hbt, one.temp) * vt / current
+    vref = op["t1"]["vbe"] + dvbe(one.hbt, one.temp, one.ratio) * one.gain
+    m1 = op["m1"]
+    terms = sigma_terms(one, op, found_sizes)
+
+    # GAINS, eqs. (12) and (13), and the paths of eq. (3)
+    gm4 = one.j * op["t4"]["gm"]
+    a5 = gm4 / op["m2"]["gds"]
+    ro_t4 = 1 / (one.j * abs(op["t4"]["go"]))
+    a1_paper = ro_t4 / (1 / (one.n * op["m2"]["gm"]) + ro_t4)
+    a3 = m1["gm"] / (m1["gm"] + m1["gmb"] + m1["gds"])
+    a2 = m1["gds"] / (m1["gm"] + m1["gmb"] + m1["gds"])
+    resistance_b = one.r1 + one.rx * (one.r1 + rho) / (one.r1 + rho + one.rx)
+    a4 = one.r1 / (one.r1 + rho + one.rx)
+    # The output swing reaches node b through T4's collector-base conductance, which divides
+    # the swing from the supply by 1 + A5 j gmu Rb.
+    feedback = 1 + a5 * one.j * op["t4"]["gmu"] * resistance_b
+    a1 = a1_paper / feedback
+    loop = a3 * a4 * a5 / feedback
+
+    # NODE B POLE AND CROSSOVER
+    # the collector of a unit carries cbc and cbep to its base, cbcp to the substrate and the overlap cbco
+    collector = op["t2"]["cbc"] + op["t2"]["cbep"] + op["t2"]["cbcp"] + one.hbt_t2["cbco"]
+    base = op["t4"]["cbe"] + op["t4"]["cbc"] + op["t4"]["cbep"] + one.hbt["cbco"]
+    node_b = one.t2 * collector + one.j * base + wiring
+    pole = 1 / (2 * math.pi * resistance_b * node_b)
+    crossover = gm4 * a3 * a4 / (2 * math.pi * one.cc)
+    shift, from_b, from_c1 = leakage_shift(one, op)
+
+    return {
+        "vref_v": vref,
+        "i_ptat_ua": current * 1e6,
+        "i_ptat_literal_ua": literal * 1e6,
+        # M2 in weak inversion keeps 63% of its saturated current at a VSD of VT, which the loop makes up
+        "vdd_min_v": vref + m1["vgs"] + vt,
+        "a5_db": 20 * math.log10(a5),
+        "a1": a1,
+        "a1_paper": a1_paper,
+        "psrr0_db": 20 * math.log10((1 + loop) / (a1 * a3 + a2)),
+        "psrr0_paper_db": 20 * math.log10((1 + a5) / a1_paper),
+        "vce_t1_v": op["t1"]["vbe"] - current * one.r2,
+        "vce_t2_v": op["t1"]["vbe"] - current * one.r2,
+        "vce_t3_v": vref + m1["vgs"] - op["m4"]["vgs"],
+        "vce_t4_v": vref + m1["vgs"] - op["m4"]["vgs"],
+        "sigma_vref_mv": 1e3 * math.sqrt(sum(value ** 2 for value in terms.values())),
+        "pole_b_hz": pole,
+        "crossover_hz": crossover,
+        "leak_shift_125c_mv": shift * 1e3,
+    }, terms

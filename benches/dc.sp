@@ -1,0 +1,49 @@
+dc bench: bandgap operating point, supply current, largest VCE and core current
+* The core current is read as the current of one segment of Rx across its share of the
+* voltage of Rx, so it follows the resistor corner and temperature. The segment is that of
+* sizes/bandgap.toml.
+.param rx_segments = 2
+.param rx_length = 28.58u
+.param rx_width = 1u
+
+Vsupply vdd 0 {vdd}
+Xdut vdd 0 vref bandgap
+
+Esense sense 0 vref xdut.n {1 / rx_segments}
+Vsense sense sense_r 0
+XRsense sense_r 0 0 rppd w={rx_width} l={rx_length}
+
+Bcorner corner_temp 0 V = temper
+
+* Every core, amplifier and start-up node, since a nodeset on vref alone can leave the
+* operating point in the zero-current state
+.nodeset v(vref)=1.03 v(xdut.n)=0.96 v(xdut.a)=0.57 v(xdut.b)=0.57 v(xdut.c1)=0.54 v(xdut.e2)=0.03
++ v(xdut.out)=2.0 v(xdut.x)=1.1 v(xdut.y)=1.1 v(xdut.z)={vdd-0.7} v(xdut.w)=1.9
++ v(xdut.s2)={vdd} v(xdut.p)=0 v(xdut.q)={vdd}
+
+.control
+set numdgt=10
+
+* The nodesets hold at 27 C. At -40 C some mismatch samples found a second state near 0.5 V
+* with almost no core current, so the operating point is carried from 27 C to the corner's
+* temperature by a sweep, whose last point is the figure.
+op
+let corner = v(corner_temp)
+let start = 27
+let step = (corner - 27) / 8
+if abs(step) < 0.01
+  let start = corner - 0.1
+  let step = 0.1
+end
+dc temp $&start $&corner $&step
+let last = length(v(vref)) - 1
+let vref_mv = v(vref)[last] * 1e3
+let iq_ua = -i(vsupply)[last] * 1e6
+let core_ua = i(vsense)[last] * 1e6
+
+* VCE of T1, T2, T3 and T4
+compose vce values v(xdut.c1)[last] v(xdut.b)[last]-v(xdut.e2)[last] v(xdut.y)[last] v(xdut.x)[last]
+let vce_max_v = vecmax(vce)
+print vref_mv iq_ua vce_max_v core_ua
+.endc
+.end

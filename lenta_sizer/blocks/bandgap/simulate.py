@@ -1,0 +1,188 @@
+"""The tool's own simulations of the bandgap: operating point, opened loop, node b pole, mismatch and leakage."""
+
+import concurrent.futures
+import dataclasses
+import os
+import re
+import statistics
+from pathlib import Path
+
+from ... import runner
+from . import netlist
+
+ROOT = Path(__file__).resolve().parents[3]
+BENCHES = ROOT / "benches"
+GATE = "g1"
+# one unit of each device group, by its path in the flattened deck
+UNITS = {
+    "t1": ("q.xdut.xcore.xt1_1.qnpn13g2", "hbt"), "t2": ("q.xdut.xcore.xt2_1.qnpn13g2", "hbt"),
+    "t3": ("q.xdut.xt3_1.qnpn13g2", "hbt"), "t4": ("q.xdut.xt4_1.qnpn13g2", "hbt"),
+    "m1": ("n.xdut.xm1.nsg13_hv_nmos", "mos"), "m2": ("n.xdut.xm2_1.nsg13_hv_pmos", "mos"),
+    "m3": ("n.xdut.xm3.nsg13_hv_pmos", "mos"), "m4": ("n.xdut.xm4_1.nsg13_hv_nmos", "mos"),
+    "m5": ("n.xdut.xm5.nsg13_hv_nmos", "mos"), "m6": ("n.xdut.xm6_1.nsg13_hv_pmos", "mos"),
+    "m7": ("n.xdut.xm7_1.nsg13_hv_nmos", "mos"),
+}
+PARAMETERS = {"hbt": ("ic", "vbe", "vbc", "gm", "go", "gmu", "cbe", "cbc", "cbep", "cbcp"), "mos": ("ids", "vgs", "vds", "gm", "gds", "gmb", "vdss")}
+NODES = ("vref", "xdut.n", "xdut.a", "xdut.b", "xdut.c1", "xdut.e2", "xdut.out", "xdut.x", "xdut.y", "xdut.z", "xdut.w")
+NODESET = (".nodeset v(vref)=1.03 v(xdut.n)=0.96 v(xdut.a)=0.57 v(xdut.b)=0.57 v(xdut.c1)=0.54 v(xdut.e2)=0.03\n"
+           "+ v(xdut.out)=2.0 v(xdut.x)=1.1 v(xdut.y)=1.1 v(xdut.z)={vdd-0.7} v(xdut.w)=1.9\n"
+           "+ v(xdut.s2)={vdd} v(xdut.p)=0 v(xdut.q)={vdd}\n")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# NETLISTS
+@dataclasses.dataclass(frozen=True)
+class Netlists:
+    core: str
+    block: str
+
+    def includes(self, folder):
+        """Write both cells into folder and return the .include lines."""
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "bandgap_core.spice").write_text(self.core)
+        (folder / "bandgap.spice").write_text(self.block)
+        return f".include {folder.resolve() / 'bandgap_core.spice'}\n.include {folder.resolve() / 'bandgap.spice'}\n"
+
+
+def rendered(found_sizes, sizes_path):
+    return Netlists(netlist.render("bandgap_core", found_sizes, sizes_path), netlist.render("bandgap", found_sizes, sizes_path))
+
+
+def opened(text, gate=GATE):
+    """The bandgap netlist with only M1's gate terminal moved to a new net, which a deck reaches as xdut.<gate>."""
+    lines = text.split("\n")
+    found = [index for index, line in enumerate(lines) if re.match(r"XM1\s", line)]
+    if len(found) != 1:
+        raise SimulationError(f"the netlist has {len(found)} instances XM1, not one")
+    words = lines[found[0]].split(" ")
+    if gate in re.findall(r"\S+", text):
+        raise SimulationError(f"the netlist already has a net {gate}")
+    words[2] = gate
+    lines[found[0]] = " ".join(words)
+    return "\n".join(lines)
+
+
+def without_leakage(text):
+    """The core netlist with every T1 and T2 substrate terminal on its collector, a study copy with no collector leakage."""
+    changed, count = re.subn(r"(?m)^(XT[12]_\d+ (\S+) \S+ \S+) gnd( npn13G2)", r"\1 \2\3", text)
+    if not count:
+        raise SimulationError("the core netlist has no T1 or T2 unit on gnd")
+    return changed
+
+
+# DECKS
+def probes():
+    lines = [f"print @{path}[{parameter}]" for path, kind in UNITS.values() for parameter in PARAMETERS[kind]]
+    return "\n".join(lines + [f"print v({node})" for node in NODES])
+
+
+def operating_point(result):
+    """{group: {parameter: value}} of one unit each, and the node voltages under their short names."""
+    found = {group: {parameter: result.device(path, parameter) for parameter in PARAMETERS[kind]} for group, (path, kind) in UNITS.items()}
+    for node in NODES:
+        found[node.split(".")[-1]] = result.value(f"v({node})")
+    return found
+
+
+def op_deck(cells):
+    return (f"bandgap operating point with the operating point of one unit of each device\n{cells}"
+            f"Vsupply vdd 0 {{vdd}}\nXdut vdd 0 vref bandgap\n{NODESET}"
+            f".control\nset numdgt=10\nop\nlet iq_ua = -i(vsupply) * 1e6\nprint iq_ua\n{probes()}\n.endc\n.end\n")
+
+
+def open_loop_deck(cells, supply):
+    """The loop opened at M1's gate: closed at DC through a large inductor, driven at AC through a large capacitor."""
+    # A1 is the supply's own path to the amplifier output, so vref is held at AC ground for it
+    drive = "Vsupply vdd 0 dc {vdd} ac 1\nVtest source 0 dc 0\nChold vref 0 1" if supply else "Vsupply vdd 0 {vdd}\nVtest source 0 dc 0 ac 1"
+    measures = ("meas ac a1_db find vdb(xdut.out) at=1" if supply else
+                "let a5 = mag(v(xdut.out) / (v(xdut.b) - v(xdut.a)))\nlet a5_db = 20 * log10(a5[0])\nprint a5_db\n"
+                "let loop_db = vdb(xdut.out) - vdb(xdut.g1)\nmeas ac crossover_hz when loop_db=0 fall=1\nmeas ac loop_db_1hz find loop_db at=1")
+    return (f"bandgap loop opened at the gate of M1\n{cells}{drive}\nXdut vdd 0 vref bandgap\n"
+            f"Lclose xdut.out xdut.{GATE} 1e9\nCdrive xdut.{GATE} source 1\n{NODESET}"
+            f".control\nset numdgt=10\nac dec 20 1 1e8\n{measures}\n.endc\n.end\n")
+
+
+def pole_deck(cells):
+    """Node b over node n with the amplifier output held at AC ground and the loop opened at M1's gate."""
+    return (f"bandgap node b pole\n{cells}Vsupply vdd 0 {{vdd}}\nVtest source 0 dc 0 ac 1\nXdut vdd 0 vref bandgap\n"
+            f"Lclose xdut.out xdut.{GATE} 1e9\nCdrive xdut.{GATE} source 1\nChold xdut.out 0 1\n{NODESET}"
+            ".control\nset numdgt=10\nac dec 50 1 1e9\nlet ratio_db = vdb(xdut.b) - vdb(xdut.n)\n"
+            "let corner_db = ratio_db - ratio_db[0] + 3\nmeas ac pole_b_hz when corner_db=0 fall=1\n.endc\n.end\n")
+
+
+def supply_deck(cells):
+    """Lowest supply at which Vref lies within 1% of its value at 3.3 V."""
+    return (f"bandgap lowest supply\n{cells}Vsupply vdd 0 3.3\nXdut vdd 0 vref bandgap\n{NODESET}"
+            ".control\nset numdgt=10\nop\nlet nominal = v(vref)\ndc vsupply 3.3 1.5 -0.005\n"
+            "let error = abs(v(vref) / op1.nominal - 1)\nmeas dc vdd_min_v find v(vdd) when error=0.01 rise=1\n.endc\n.end\n")
+
+
+def bench_deck(name, cells):
+    """A bench of benches/ with the rendered cells included after its title."""
+    title, _, body = (BENCHES / f"{name}.sp").read_text().partition("\n")
+    return f"{title}\n{cells}{body}"
+
+
+# RUNS
+def workers():
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def run(deck, corner, folder, **options):
+    try:
+        return runner.run(deck, corner, folder, **options)
+    except runner.RunError as error:
+        raise SimulationError(str(error)) from None
+
+
+def figures(netlists, corner, folder, t2_units, samples=0):
+    """Simulated figures of the schematic at a corner, for the hand table.
+
+    Returns (operating point, {figure: value}, mismatch samples of Vref in V)."""
+    folder = Path(folder)
+    hot = dataclasses.replace(corner, temp=125.0)
+    cells = netlists.includes(folder / "cells")
+    opened_cells = Netlists(netlists.core, opened(netlists.block)).includes(folder / "opened")
+    bare = Netlists(without_leakage(netlists.core), netlists.block).includes(folder / "bare")
+    jobs = {
+        "op": (op_deck(cells), corner, {}),
+        "loop": (open_loop_deck(opened_cells, supply=False), corner, {}),
+        "supply": (open_loop_deck(opened_cells, supply=True), corner, {}),
+        "pole": (pole_deck(opened_cells), corner, {}),
+        "vdd_min": (supply_deck(cells), corner, {}),
+        "psrr": (bench_deck("psrr", cells), corner, {}),
+        "hot": (op_deck(cells), hot, {}),
+        "hot_bare": (op_deck(bare), hot, {}),
+    }
+    for sample in range(1, samples + 1):
+        jobs[f"sample_{sample}"] = (bench_deck("dc", cells), corner, {"seed": sample, "mismatch": True})
+    with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
+        futures = {name: pool.submit(run, deck, at, folder / name, **options) for name, (deck, at, options) in jobs.items()}
+        results = {name: future.result() for name, future in futures.items()}
+
+    op = operating_point(results["op"])
+    found = {
+        "vref_v": op["vref"],
+        "i_ptat_ua": op["t2"]["ic"] * t2_units * 1e6,
+        "iq_ua": results["op"].value("iq_ua"),
+        "vdd_min_v": results["vdd_min"].value("vdd_min_v"),
+        "a5_db": results["loop"].value("a5_db"),
+        "a1": 10 ** (results["supply"].value("a1_db") / 20),
+        "psrr0_db": results["psrr"].value("psrr_1hz_db"),
+        "psrr_100hz_db": results["psrr"].value("psrr_100hz_db"),
+        "pole_b_hz": results["pole"].value("pole_b_hz"),
+        "crossover_hz": results["loop"].value("crossover_hz"),
+        "leak_shift_125c_mv": (results["hot"].value("v(vref)") - results["hot_bare"].value("v(vref)")) * 1e3,
+    }
+    found["i_ptat_literal_ua"] = found["i_ptat_ua"]
+    found["a1_paper"] = found["a1"]
+    found["psrr0_paper_db"] = found["psrr0_db"]
+    for name in ("t1", "t2", "t3", "t4"):
+        found[f"vce_{name}_v"] = op[name]["vbe"] - op[name]["vbc"]
+    vrefs = [results[f"sample_{sample}"].value("vref_mv") * 1e-3 for sample in range(1, samples + 1)]
+    if samples > 1:
+        found["sigma_vref_mv"] = statistics.stdev(vrefs) * 1e3
+    return op, found, vrefs

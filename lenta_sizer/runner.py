@@ -1,0 +1,224 @@
+"""Running an ngspice deck at a corner of the kit."""
+
+import dataclasses
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import spec
+
+KIT = "ihp-sg13g2"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+LEVELS = ("typ", "bcs", "wcs")
+CORNER_KEYS = {"name", "process", "vdd", "temp", "res", "cap", "hbt"}
+LIBRARIES = (("cornerMOShv.lib", "mos", "process"), ("cornerHBT.lib", "hbt", "hbt"),
+             ("cornerRES.lib", "res", "res"), ("cornerCAP.lib", "cap", "cap"))
+# A deck line or model parameter that ngspice drops is only a warning ending in "ignored", so it fails the run too.
+FAILURES = re.compile(r"\bError\b|\bERROR\b|aborted|is not available|Timestep too small|could not be simulated|ignored")
+VALUE_LINE = re.compile(r"^\s*([^\s=]+)\s*=(.*)$")
+QUOTED_LINES = 20
+
+
+class RunError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str  # tt ss ff sf fs
+    vdd: float
+    temp: float
+    res: str = "typ"  # typ bcs wcs
+    cap: str = "typ"
+    hbt: str = "typ"
+
+
+# CORNERS
+def _number(entry, key, where):
+    found = entry.get(key)
+    if isinstance(found, bool) or not isinstance(found, (int, float)) or not math.isfinite(found):
+        raise RunError(f"{where}: corner {entry.get('name', '?')}: {key} = {found!r} is not a number")
+    return float(found)
+
+
+def _corner(entry, where):
+    name = entry.get("name")
+    if not isinstance(name, str) or not name:
+        raise RunError(f"{where}: a corner needs a name")
+    if unknown := set(entry) - CORNER_KEYS:
+        raise RunError(f"{where}: corner {name} has the unknown key {', '.join(sorted(unknown))}")
+    if entry.get("process") not in PROCESSES:
+        raise RunError(f"{where}: corner {name}: process = {entry.get('process')!r} is none of {', '.join(PROCESSES)}")
+    for key in ("res", "cap", "hbt"):
+        if entry.get(key, "typ") not in LEVELS:
+            raise RunError(f"{where}: corner {name}: {key} = {entry[key]!r} is none of {', '.join(LEVELS)}")
+    return Corner(name=name, process=entry["process"], vdd=_number(entry, "vdd", where), temp=_number(entry, "temp", where),
+                  res=entry.get("res", "typ"), cap=entry.get("cap", "typ"), hbt=entry.get("hbt", "typ"))
+
+
+def corners(config):
+    """The corners of a sign-off configuration by name, in file order."""
+    found = {}
+    for entry in spec.load(config)[0]:
+        one = _corner(entry, str(config))
+        if one.name in found:
+            raise RunError(f"{config}: two corners are named {one.name}")
+        found[one.name] = one
+    return found
+
+
+def corner(config, name):
+    found = corners(config)
+    if name not in found:
+        raise RunError(f"{config} has no corner {name}; its corners are {', '.join(found) or 'none'}")
+    return found[name]
+
+
+# KIT
+def _kit_folder(kit):
+    if kit != KIT:
+        raise RunError(f"the kit {kit!r} is not supported; the runner knows {KIT} only")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RunError("PDK_ROOT is not set")
+    folder = Path(root, kit)
+    if not folder.is_dir():
+        raise RunError(f"{folder}: no such kit folder (PDK_ROOT={root})")
+    return folder
+
+
+def sections(corner, mismatch=False, kit=KIT):
+    """(library file, section) of each model library at a corner."""
+    models = _kit_folder(kit) / "libs.tech/ngspice/models"
+    found = []
+    for name, prefix, field in LIBRARIES:
+        path = models / name
+        section = f"{prefix}_{getattr(corner, field)}" + ("_mismatch" if mismatch else "")
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise RunError(f"{path}: can't be read ({error.strerror})") from None
+        for keyword in (".lib", ".endl"):
+            if not re.search(rf"^\s*{re.escape(keyword)}\s+{re.escape(section)}\s*$", text, re.IGNORECASE | re.MULTILINE):
+                raise RunError(f"{path} has no {keyword.upper()} {section} line")
+        found.append((path, section))
+    return found
+
+
+def _text(value):
+    return format(value, ".15g")
+
+
+def header(corner, mismatch=False, seed=1, kit=KIT):
+    if isinstance(seed, bool) or not isinstance(seed, int):
+        raise RunError(f"seed = {seed!r} is not a whole number")
+    lines = [f".lib {path} {section}" for path, section in sections(corner, mismatch, kit)]
+    lines += [f".temp {_text(corner.temp)}", f".param vdd={_text(corner.vdd)}", f".option seed={seed}"]
+    return "\n".join(lines) + "\n"
+
+
+# RESULT
+@dataclasses.dataclass
+class Result:
+    folder: Path
+    values: dict[str, float]
+    log: str
+
+    def value(self, name):
+        """A printed value; ngspice lower-cases vector names, so a name matches regardless of case."""
+        if name in self.values:
+            return self.values[name]
+        matches = [value for printed, value in self.values.items() if printed.lower() == name.lower()]
+        if not matches:
+            raise RunError(f"ngspice in {self.folder} printed no {name}")
+        return matches[-1]
+
+    def device(self, instance, parameter):
+        return self.value(f"@{instance}[{parameter}]")
+
+
+# RUN
+def _quote(lines):
+    shown = lines[:QUOTED_LINES]
+    more = f"\n  ... and {len(lines) - len(shown)} more lines" if len(lines) > len(shown) else ""
+    return "\n".join(f"  {line}" for line in shown) + more
+
+
+def _clear(folder):
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        for path in folder.iterdir():
+            if path.is_symlink() or path.is_file():
+                path.unlink()
+    except OSError as error:
+        raise RunError(f"{folder}: can't be prepared for a run ({error.strerror})") from None
+
+
+def _values(stdout, path):
+    values, garbled = {}, []
+    for line in stdout.splitlines():
+        match = VALUE_LINE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2).strip())
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            garbled.append(line)
+            continue
+        values[match.group(1)] = value
+    if garbled:
+        raise RunError(f"{path}: ngspice printed values that are not finite numbers:\n{_quote(garbled)}")
+    return values
+
+
+def run(deck, corner, folder, *, expect=(), seed=1, mismatch=False, timeout=900, kit=KIT):
+    """Run an ngspice deck at a corner in a folder of its own and read back the values that it printed."""
+    folder = Path(folder)
+    kit_folder = _kit_folder(kit)
+    title, _, body = deck.partition("\n")
+    text = f"{title}\n{header(corner, mismatch, seed, kit)}{body}"
+    spiceinit = kit_folder / "libs.tech/ngspice/.spiceinit"
+    if not spiceinit.is_file():
+        raise RunError(f"{spiceinit}: no such file")
+    _clear(folder)
+    path = folder / "run.sp"
+    try:
+        shutil.copyfile(spiceinit, folder / ".spiceinit")
+        path.write_text(text)
+    except OSError as error:
+        raise RunError(f"{folder}: can't be written ({error.strerror})") from None
+
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout,
+                              env=os.environ | {"PDK": kit, "OMP_NUM_THREADS": "1"})
+    except FileNotFoundError:
+        raise RunError("ngspice is not found on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise RunError(f"ngspice in {folder} did not finish in {timeout} s") from None
+    log = done.stdout + done.stderr
+
+    # FAILURES
+    offending = [line for line in log.splitlines() if FAILURES.search(line)]
+    if done.returncode != 0:
+        shown = offending or log.splitlines()[-QUOTED_LINES:]
+        raise RunError(f"{path}: ngspice exited with {done.returncode}:\n{_quote(shown)}")
+    if offending:
+        raise RunError(f"{path}: ngspice reported:\n{_quote(offending)}")
+
+    # VALUES
+    result = Result(folder=folder, values=_values(done.stdout, path), log=log)
+    missing = []
+    for name in expect:
+        try:
+            result.value(name)
+        except RunError:
+            missing.append(name)
+    if missing:
+        raise RunError(f"{path}: ngspice printed no {', '.join(missing)}")
+    return result

@@ -1,0 +1,101 @@
+import re
+
+import pytest
+
+from lenta_sizer import runner, sizes, spec
+from lenta_sizer.blocks.bandgap import simulate
+
+from conftest import ROOT
+
+CONFIG = ROOT / "signoff/bandgap.toml"
+
+
+@pytest.fixture(scope="module")
+def netlists():
+    return simulate.rendered(sizes.load(ROOT / "sizes/bandgap.toml"), "sizes/bandgap.toml")
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return runner.corner(CONFIG, "tt")
+
+
+# DR-15
+def test_dr15_the_opened_netlist_differs_in_the_gate_of_m1_only(netlists):
+    before, after = netlists.block.split(), simulate.opened(netlists.block).split()
+    assert len(before) == len(after)
+    changed = [index for index, (left, right) in enumerate(zip(before, after)) if left != right]
+    assert len(changed) == 1
+    index = changed[0]
+    assert before[index - 2] == "XM1" and (before[index], after[index]) == ("out", "g1")
+
+
+@pytest.mark.parametrize("text, words", [("XM2 a b c d x\n", "has 0 instances XM1"), ("XM1 a b c d x\nXM1 a b c d x\n", "has 2 instances XM1"),
+                                         ("XM1 vdd out vref gnd x\nXM2 g1 z vdd vdd x\n", "already has a net g1")])
+def test_opening_a_netlist_that_does_not_fit_fails(text, words):
+    with pytest.raises(simulate.SimulationError, match=words):
+        simulate.opened(text)
+
+
+def test_dr15_the_unopened_netlist_gives_the_dc_bench_vref(netlists, typical, tmp_path):
+    cells = netlists.includes(tmp_path / "cells")
+    opened = simulate.Netlists(netlists.core, simulate.opened(netlists.block)).includes(tmp_path / "opened")
+    bench = simulate.run(simulate.bench_deck("dc", cells), typical, tmp_path / "dc")
+    own = simulate.run(simulate.op_deck(cells), typical, tmp_path / "op")
+    loop = simulate.run(simulate.open_loop_deck(opened, supply=False).replace("ac dec 20 1 1e8", "op\nprint v(vref)\nac dec 20 1 1e8"),
+                        typical, tmp_path / "loop")
+    assert own.value("v(vref)") * 1e3 == pytest.approx(bench.value("vref_mv"), abs=1e-3)
+    assert loop.value("v(vref)") * 1e3 == pytest.approx(bench.value("vref_mv"), abs=0.01)
+
+
+# TEMPCO BENCH
+def test_the_box_tc_equals_a_calculation_from_its_printed_points(netlists, tmp_path):
+    corner = runner.corner(CONFIG, "sf_res_low")
+    result = simulate.run(simulate.bench_deck("tempco", netlists.includes(tmp_path / "cells")), corner, tmp_path / "run")
+    points = [(float(temp), float(volts)) for temp, volts in re.findall(r"(?m)^\d+\t(\S+)\t(\S+)\t$", result.log)]
+    temps = sorted({temp for temp, _ in points})
+    assert temps[0] == pytest.approx(-40) and temps[-1] == pytest.approx(125) and len(points) == 26
+    volts = [volts for _, volts in points]
+    at_27 = [volts for temp, volts in points if temp == pytest.approx(27)]
+    expected = (max(volts) - min(volts)) / (at_27[0] * 165) * 1e6
+    assert result.value("tc_ppm") == pytest.approx(expected, rel=0.01)
+
+
+# DR-9
+@pytest.fixture(scope="module")
+def core_ua_row():
+    return spec.named(spec.load(CONFIG)[1], "core_ua")
+
+
+def test_dr9_core_ua_passes_at_the_shipped_sizes(netlists, typical, tmp_path, core_ua_row):
+    result = simulate.run(simulate.bench_deck("dc", netlists.includes(tmp_path / "cells")), typical, tmp_path / "run")
+    assert core_ua_row.within(result.value("core_ua"))
+
+
+def test_dr9_core_ua_fails_in_the_zero_current_state(netlists, typical, tmp_path, core_ua_row):
+    # the amplifier output is held at 0 V with low nodesets, which leaves M1 and the core without current
+    deck = simulate.bench_deck("dc", netlists.includes(tmp_path / "cells"))
+    deck = re.sub(r"(?ms)^\.nodeset.*?(?=^\.control)", ".nodeset v(vref)=0 v(xdut.n)=0 v(xdut.a)=0 v(xdut.b)=0\nVheld xdut.out 0 0\n", deck)
+    result = simulate.run(deck, typical, tmp_path / "run")
+    assert result.value("core_ua") < 0.01
+    assert not core_ua_row.within(result.value("core_ua"))
+
+
+@pytest.mark.parametrize("value, met", [(2.49, False), (2.5, True), (12, True), (12.01, False)])
+def test_core_ua_row_just_past_each_limit(core_ua_row, value, met):
+    assert core_ua_row.within(value) is met
+
+
+def test_the_core_current_copy_of_rx_has_the_geometry_of_the_sizes():
+    found = sizes.load(ROOT / "sizes/bandgap.toml")["resistor"]
+    text = (ROOT / "benches/dc.sp").read_text()
+    assert f".param rx_segments = {found['rx_segments']}\n" in text
+    assert f".param rx_length = {found['rx_length']:g}u\n" in text
+    assert f".param rx_width = {found['width']:g}u\n" in text
+
+
+def test_the_core_current_is_the_current_of_rx(netlists, typical, tmp_path):
+    result = simulate.run(simulate.op_deck(netlists.includes(tmp_path / "cells")).replace(
+        "print iq_ua", "print iq_ua\nprint @n.xdut.xrx_1.nr1[ibody]"), typical, tmp_path / "op")
+    bench = simulate.run(simulate.bench_deck("dc", netlists.includes(tmp_path / "cells")), typical, tmp_path / "dc")
+    assert bench.value("core_ua") == pytest.approx(abs(result.device("n.xdut.xrx_1.nr1", "ibody")) * 1e6, rel=0.01)

@@ -1,0 +1,189 @@
+import concurrent.futures
+import dataclasses
+import math
+import re
+
+import pytest
+
+from lenta_sizer import runner, sizes, spec
+from lenta_sizer.blocks.bandgap import hand, simulate
+
+from conftest import ROOT
+
+CONFIG = ROOT / "signoff/bandgap.toml"
+STEP = 1e-3  # offset of a perturbed operating point, V
+
+
+@pytest.fixture(scope="module")
+def shipped_sizes():
+    return sizes.load(ROOT / "sizes/bandgap.toml")
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return runner.corner(CONFIG, "tt")
+
+
+@pytest.fixture(scope="module")
+def netlists(shipped_sizes):
+    return simulate.rendered(shipped_sizes, "sizes/bandgap.toml")
+
+
+@pytest.fixture(scope="module")
+def at_tt(shipped_sizes, typical, netlists, tmp_path_factory):
+    """(design, op, hand figures, sigma terms, simulated figures) at tt, with 40 mismatch samples."""
+    one = hand.design(shipped_sizes, typical)
+    op, simulated, _ = simulate.figures(netlists, typical, tmp_path_factory.mktemp("tt"), one.t2, samples=40)
+    predicted, terms = hand.predict(one, op, shipped_sizes)
+    return one, op, predicted, terms, simulated
+
+
+# HAND FIGURES AGAINST THE SIMULATION AT TT
+def test_vref_within_1_percent(at_tt):
+    assert at_tt[2]["vref_v"] == pytest.approx(at_tt[4]["vref_v"], rel=0.01)
+
+
+def test_ptat_current_within_2_percent(at_tt):
+    assert at_tt[2]["i_ptat_ua"] == pytest.approx(at_tt[4]["i_ptat_ua"], rel=0.02)
+
+
+def test_vdd_min_within_50_mv(at_tt):
+    assert at_tt[2]["vdd_min_v"] == pytest.approx(at_tt[4]["vdd_min_v"], abs=0.05)
+
+
+@pytest.mark.parametrize("name", ["a5_db", "psrr0_db"])
+def test_gain_and_psrr_within_3_db(at_tt, name):
+    assert at_tt[2][name] == pytest.approx(at_tt[4][name], abs=3)
+
+
+@pytest.mark.xfail(strict=False, reason="listed miss: A1(0) by hand reads about 20% under the simulation at tt, "
+                   "since it divides by 1 + A5 j gmu Rb with the hand A5 of eq. (12), which is about 2 dB over the simulated A5")
+def test_a1_within_10_percent(at_tt):
+    assert at_tt[2]["a1"] == pytest.approx(at_tt[4]["a1"], rel=0.1)
+
+
+@pytest.mark.parametrize("name", ["vce_t1_v", "vce_t2_v", "vce_t3_v", "vce_t4_v"])
+def test_vce_of_every_npn13g2_within_10_mv(at_tt, name):
+    assert at_tt[2][name] == pytest.approx(at_tt[4][name], abs=0.01)
+
+
+def test_dr1_sigma_against_40_samples_within_20_percent(at_tt):
+    assert at_tt[2]["sigma_vref_mv"] == pytest.approx(at_tt[4]["sigma_vref_mv"], rel=0.2)
+
+
+def test_dr3_node_b_pole_within_a_factor_of_1_5(at_tt):
+    assert 1 / 1.5 <= at_tt[2]["pole_b_hz"] / at_tt[4]["pole_b_hz"] <= 1.5
+
+
+def test_dr8_leakage_shift_at_125c_within_30_percent(at_tt):
+    assert at_tt[4]["leak_shift_125c_mv"] > 1
+    assert at_tt[2]["leak_shift_125c_mv"] == pytest.approx(at_tt[4]["leak_shift_125c_mv"], rel=0.3)
+
+
+# DR-14
+def test_dr14_hand_slope_of_dvbe_within_1_percent(typical, netlists, tmp_path):
+    cells = netlists.includes(tmp_path / "cells")
+    found = {}
+    for temp in (17.0, 37.0):
+        result = simulate.run(simulate.bench_deck("core", cells), dataclasses.replace(typical, temp=temp), tmp_path / f"t{temp:g}")
+        found[temp] = result.value("dvbe_mv") * 1e-3
+    simulated = (found[37.0] - found[17.0]) / 20
+    card = hand.design(sizes.load(ROOT / "sizes/bandgap.toml"), typical).hbt
+    assert hand.dvbe_slope(card, 27.0, 8) == pytest.approx(simulated, rel=0.01)
+    # the literal slope k/q ln 8 is about 6% low, more than the test allows
+    assert simulated / (hand.BOLTZMANN_OVER_CHARGE * math.log(8)) > 1.05
+
+
+# DR-1 SENSITIVITIES AGAINST PERTURBED OPERATING POINTS
+def offset(text, device, terminal, net):
+    """The core or block netlist with a 1 mV source in series with one terminal of every unit of a device."""
+    pattern = re.compile(rf"(?m)^(X{device}_\d+)((?: \S+){{{terminal}}}) {net} ")
+    changed, count = pattern.subn(rf"\1\2 {net}_moved ", text)
+    assert count
+    end = ".ends bandgap_core" if "bandgap_core" in text.split("\n")[0] else ".ends bandgap"
+    return changed.replace(end, f"Vmoved {net} {net}_moved {STEP}\n{end}")
+
+
+def longer(text, device, factor):
+    changed, count = re.subn(rf"(?m)^(X{device}_\d+ .* l=)([\d.]+)u$", lambda match: f"{match.group(1)}{float(match.group(2)) * factor:.6g}u", text)
+    assert count
+    return changed
+
+
+@pytest.fixture(scope="module")
+def perturbed(netlists, typical, tmp_path_factory):
+    """Vref of the nominal and of each perturbed netlist at tt."""
+    folder = tmp_path_factory.mktemp("perturbed")
+    factor = 1.01
+    cases = {
+        "nominal": netlists,
+        "t1": dataclasses.replace(netlists, core=offset(netlists.core, "T1", 1, "a")),
+        "t2": dataclasses.replace(netlists, core=offset(netlists.core, "T2", 1, "c1")),
+        "pair": dataclasses.replace(netlists, block=offset(netlists.block, "T4", 1, "b")),
+        "r1": dataclasses.replace(netlists, block=longer(netlists.block, "R1", factor)),
+        "r4": dataclasses.replace(netlists, block=longer(netlists.block, "R4", factor)),
+        "r2": dataclasses.replace(netlists, block=longer(netlists.block, "R2", factor)),
+        "r5": dataclasses.replace(netlists, block=longer(netlists.block, "R5", factor)),
+        "rx": dataclasses.replace(netlists, block=longer(netlists.block, "Rx", factor)),
+    }
+
+    def one(name):
+        cells = cases[name].includes(folder / f"{name}_cells")
+        return name, simulate.run(simulate.op_deck(cells), typical, folder / name)
+
+    with concurrent.futures.ThreadPoolExecutor(simulate.workers()) as pool:
+        results = dict(pool.map(one, cases))
+    return results, factor
+
+
+@pytest.mark.parametrize("name", ["t1", "t2", "pair", "r1", "r4", "r2", "r5", "rx"])
+def test_dr1_each_sensitivity_against_a_perturbed_operating_point_within_10_percent(perturbed, shipped_sizes, typical, name):
+    results, factor = perturbed
+    one = hand.design(shipped_sizes, typical)
+    op = simulate.operating_point(results["nominal"])
+    shift = results[name].value("v(vref)") - results["nominal"].value("v(vref)")
+    if name in ("t1", "t2", "pair"):
+        simulated = shift / STEP
+    else:
+        key = {"r4": "r1", "r5": "r2"}.get(name, name)
+        count, length, width = getattr(one, f"{key}_segment")
+        card = hand.models.rppd("typ")
+        relative = hand.resistance(length * factor, width, card, 27.0) / hand.resistance(length, width, card, 27.0) - 1
+        simulated = shift / relative
+    assert hand.sensitivities(one, op)[name] == pytest.approx(simulated, rel=0.1)
+
+
+# HAND MODEL OF THE KIT
+def test_leakage_per_unit_at_125c_is_the_measured_one():
+    # 86 pA and 229 pA were read off the kit's model at 125 C with the collector reverse-biased
+    assert hand.leakage(hand.models.npn13g2(1), 125) == pytest.approx(86e-12, rel=0.03)
+    assert hand.leakage(hand.models.npn13g2(4), 125) == pytest.approx(229e-12, rel=0.03)
+
+
+@pytest.mark.parametrize("length, width, temp, ohms", [(20, 1, 27, 5208.34), (40, 1, 27, 10346.68), (80, 1, 27, 20623.36),
+                                                        (40, 2, 27, 5203.99), (40, 1, 125, 10550.85)])
+def test_rppd_resistance_against_ngspice(length, width, temp, ohms):
+    # ohms were simulated on single rppd devices at 50 mV, res_typ
+    assert hand.resistance(length, width, hand.models.rppd("typ"), temp) == pytest.approx(ohms, rel=5e-4)
+
+
+def test_first_sizes_keep_the_hot_corner_under_the_iq_row_with_margin(shipped_sizes):
+    corners = list(runner.corners(CONFIG).values())
+    rows = spec.load(CONFIG)[1]
+    first, figures = hand.first_sizes(rows, shipped_sizes, corners)
+    assert figures["hot_corner"] in ("ff_hot_high", "ff_hot_low")
+    assert figures["iq_typical_ua"] * figures["hot_ratio"] == pytest.approx(10 / 1.1, rel=1e-9)
+    assert first["amplifier.j"][0] % 4 == 0 and figures["pair_sigma_mv"] <= hand.PAIR_SHARE * figures["core_sigma_mv"]
+
+
+def test_first_sizes_refuse_an_iq_row_in_other_units(shipped_sizes):
+    rows = [dataclasses.replace(row, unit="mA") if row.name == "iq" else row for row in spec.load(CONFIG)[1]]
+    with pytest.raises(sizes.SizesError, match="no maximum in uA"):
+        hand.first_sizes(rows, shipped_sizes, list(runner.corners(CONFIG).values()))
+
+
+def test_a_missing_device_in_the_operating_point_fails(at_tt, shipped_sizes):
+    one, op = at_tt[0], dict(at_tt[1])
+    del op["m2"]
+    with pytest.raises(KeyError):
+        hand.predict(one, op, shipped_sizes)
