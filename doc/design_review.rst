@@ -19,17 +19,17 @@ Findings of the design review
      - With 32 units in T1, 256 in T2 and j = 4, sigma(Vref) comes to 5.0 mV to 5.2 mV at 27 °C, above the 5 mV row. T1's area error reaches Vref with a sensitivity of about 9.7, and the input-pair offset with a gain of about 1.12.
      - high
      - The hand model computes sigma from the sensitivities at the chosen sizes. j rises to about 16, and the design aims at 3.25 mV at 27 °C.
-     - Partly. The core row ``core_dvbe_vt_sigma`` runs 40 fixed-seed samples at all six corners on the extracted core. It holds the sigma of dvbe_vt to 1.3 times the hand value 0.1 sqrt(1/N1 + 1/N2), where N1 and N2 are the unit counts of T1 and T2. tests/test_hand.py checks that hand value against a hand calculation. The sigma of Vref from the sensitivities and its comparison with a 40-sample run are not built yet (the hand model, ``lenta:hand_model``).
+     - Partly. The core row ``core_dvbe_vt_sigma`` runs 40 fixed-seed samples at all six corners on the extracted core. It holds the sigma of dvbe_vt to 1.3 times the hand value 0.1 sqrt(1/N1 + 1/N2), where N1 and N2 are the unit counts of T1 and T2. tests/test_hand.py checks that hand value against a hand calculation. The hand model computes sigma(Vref) from the sensitivities of our schematic at the chosen sizes (3.52 mV at tt against 3.24 mV from 40 samples), and ``tests/test_hand_model.py`` holds it within 20% of a 40-sample run at tt and each sensitivity within 10% of a perturbed operating point. j = 16 comes from the mismatch sum.
    * - DR-2. Mismatch grows with temperature, but sign-off ran it at the typical corner only.
      - Every mismatch term scales with absolute temperature, and sigma at 125 °C is 1.33 times the 27 °C value. At 48 units in T1 that is 5.7 mV at the hot corners, which a Monte Carlo run at the typical corner does not see.
      - high
      - The locked vref_sigma row runs its 40 samples at all six corners. The aim of 3.25 mV at 27 °C gives 4.3 mV at 125 °C.
-     - Partly. The core sigma row already runs at all six corners. The vref_sigma row of the specification needs the dc bench, which is not built yet (``bandgap:spec:vref_sigma*``).
+     - Partly. The core sigma row and the vref_sigma row of the specification run 40 samples at all six corners, the latter on the schematic of ``bandgap`` with the dc bench until the cell has a layout (``bandgap:spec:vref_sigma*``).
    * - DR-3. The phase margin was set with one unit in T1.
      - Node b carries the T2 collectors (about 2.2 fF each) behind R4 (about 200 kΩ). With 36 units in T1 its pole falls from 22 MHz to about 0.5 MHz, and a macro-model loop with 3 pF gives 15° of phase margin (30° with 49 units and j = 16).
      - high
      - Cc is sized with j at the final array size. The loop bench measures the phase margin at all six corners against a row of at least 45°, and the hand model places the node b pole.
-     - Not built yet (the loop bench and its 45° row, ``lenta:loop``, and the node b pole of the hand model, ``lenta:hand_model``).
+     - Partly. The hand model places the node b pole and the crossover, and a test holds the hand pole within a factor of 1.5 of an ac run with the amplifier output held (452 kHz against 355 kHz at tt). Cc is sized from the pole (14.4 pF). The loop bench and its 45° row are not built yet (``lenta:loop``).
    * - DR-4. The area budget does not close at the sizes that the other rows need.
      - With 49 one-emitter units in T1, 392 in T2, j = 16 and a 10 pF Cc, the block comes to 53,000 µm² to 57,000 µm² with routing, over the 50,000 µm² row. The sum in the plan had also left out the T3 and T4 array.
      - high
@@ -54,17 +54,17 @@ Findings of the design review
      - The npn13G2 model leaks 86 pA per one-emitter instance and 229 pA per four-emitter instance at 125 °C. With 64 units in T1 and 512 in T2, about 45 nA leaves node b and raises Vref by about 12 mV there. The best box TC rose from 16 ppm/°C to 56 ppm/°C, over the 50 ppm/°C row.
      - high
      - The hand model includes the leakage. The sizes are chosen against it with a higher core current, a matched junction area on node a, or both. TC is checked at the chosen array size over all corners before the layout is frozen.
-     - Partly. The core bench prints the leakage of node b. On the extracted core it reads 43.7 nA at ff_hot_high against the hand value 44.0 nA (192 four-emitter units at 229 pA). The shift of Vref in the hand model and the tc row are not built yet (``lenta:hand_model``, ``bandgap:spec:tc*``).
+     - Partly. The core bench prints the leakage of node b. On the extracted core it reads 43.7 nA at ff_hot_high against the hand value 44.0 nA (192 four-emitter units at 229 pA). The hand model gives the shift of Vref at 125 °C from the leakage of nodes b and c1 (8.3 mV against 7.3 mV simulated at tt), and a test holds it within 30%. The leakage study with the real amplifier and rppd is recorded in the hand-model notes (Leakage and the TC): the split of current that we ship gives 30.9 ppm/°C at tt and 40.8 ppm/°C at the worst corner on the schematic, and a replica mirror into node b reached 11.1 ppm/°C where ngspice converged, which was in half of its runs. The tc row runs at every corner on the schematic (``bandgap:spec:tc*``).
    * - DR-9. A nodeset on vref alone lets a stuck block pass as started.
      - On the core with an ideal amplifier (gain 1e5), a nodeset of 1.04 V on vref alone landed the operating point at 0.283 V. With the operating point and the transient both stuck low, the started figure reads 1 and the settling time 0. One Monte Carlo sample in the low state pushes sigma to about 160 mV.
      - medium
      - The operating points that figures depend on have nodesets on all core and amplifier nodes, and each bench prints the core current. The started figure also needs vref and the core current inside absolute windows, and the temperature sweep runs outward from 27 °C.
-     - Not built yet (the dc and startup benches with nodesets on all core and amplifier nodes). The core bench forces its currents and needs no nodeset.
+     - Partly. The dc, tempco and psrr benches set nodesets on all core, amplifier and start-up nodes, the tempco sweep runs outward from 27 °C, and the dc bench carries its operating point from 27 °C to the corner's temperature, since 15 of 40 samples at ss_cold_low found a low state from the nodesets alone. The row core_ua holds the core current at every corner and sample, and a test shows it failing with the amplifier output held at 0 V and passing at the shipped sizes. The startup bench is not built yet.
    * - DR-10. An alterparam that reaches no device is silent, and the corner processes load no mismatch models.
      - A parameter name that no device uses changes nothing and raises no error, and all candidates of that dimension read the same figures. The six corner processes load no mismatch sections and cannot give the sigma row.
      - medium
      - After each reset the runner reads back one device value for each parameter that it changed, and fails the candidate where a value did not move. The sigma row comes from the hand model during the search and from a process with the mismatch models for the chosen sizes.
-     - Not built yet (the ngspice runner, ``lenta:optimiser``).
+     - Partly. The ngspice runner of the package (``lenta_sizer/runner.py``) fails a run on any ngspice error, a missing device, parameter or vector, or a garbled value, with a test for each. The read-back after alterparam comes with the optimiser (``lenta:optimiser``).
 
 Second review
 -------------
@@ -103,3 +103,42 @@ Findings of our own
      - medium
      - None within the device and the core current of the plan. The row keeps its limits and is split into the four corners at 27 °C and below (``core_dvbe_vt``, met) and the two 125 °C corners (``core_dvbe_vt_hot``, out of reach and held open in the pending list).
      - The two rows in ``signoff run``, and the analysis and attempts in the core notes (Core rows).
+
+Review of the next issues
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 24 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-11. Rows of our own on a cell without a layout need locked pending rows.
+     - With the cell bandgap listed with layout = "", every row on it fails its item ROW, and only ROW/schematic carries the figure.
+     - high
+     - The locked pending list carries bandgap:spec:core_ua* and bandgap:spec:pm*.
+     - Yes for core_ua. ``signoff lock`` passes in every run with the row bandgap:spec:core_ua* in the pending list. The pm row comes with the loop bench.
+   * - DR-12. A search inside ``make`` would run in every CI run.
+     - ``make test`` depends on ``all``, and 300 evaluations over six corners cost about an hour.
+     - high
+     - The search is its own target, ``make size``, and ``make test`` renders from the committed sizes.
+     - Not built yet (``lenta:optimiser``). No search runs in ``make test`` today.
+   * - DR-13. The optimiser would size against an incomplete set of rows.
+     - The settle, started, area and own rows had no figures, and the node b capacitance grows with N1.
+     - high
+     - The loop and start-up benches come before the optimiser, which reads signoff/bandgap.toml with its included table.
+     - Not built yet (``lenta:optimiser``). The spec reader already reads the own rows with the table.
+   * - DR-14. The literal ln(m) VT does not hold for the kit's npn13G2.
+     - nf = 1.018 with tnf = 1.5e-4 per kelvin puts ΔVBE 2.35% over ln 8 VT and its slope 7.5% over the literal one.
+     - high
+     - The hand model uses nf(T) VT ln m with nf(T) read from the card, sizes the zero-TC gain from that slope, and prints the literal form beside it.
+     - Yes. ``tests/test_hand_model.py`` holds the hand PTAT current within 2% of the simulation (the literal form reads 2% low) and the hand slope of ΔVBE from 17 °C to 37 °C within 1% of the core bench. The zero-TC R1 of the hand model lies within 0.2% of the best R1 without leakage.
+   * - DR-15. A plain deck cannot break the loop at M1's gate.
+     - M1's gate and the amplifier output are one net inside the cell.
+     - medium
+     - The tool opens the loop on a copy of its rendered netlist by moving only M1's gate terminal to a new net, which a deck reaches as xdut.g1.
+     - Yes for the tool's A5(0). ``tests/test_block_benches.py`` shows that the opened copy differs in that one terminal only, and that the netlist gives the dc bench's Vref closed and opened at DC. The loop bench of sign-off is not built yet (``lenta:loop``).
+

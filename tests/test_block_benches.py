@@ -48,19 +48,6 @@ def test_dr15_the_unopened_netlist_gives_the_dc_bench_vref(netlists, typical, tm
     assert loop.value("v(vref)") * 1e3 == pytest.approx(bench.value("vref_mv"), abs=0.01)
 
 
-# TEMPCO BENCH
-def test_the_box_tc_equals_a_calculation_from_its_printed_points(netlists, tmp_path):
-    corner = runner.corner(CONFIG, "sf_res_low")
-    result = simulate.run(simulate.bench_deck("tempco", netlists.includes(tmp_path / "cells")), corner, tmp_path / "run")
-    points = [(float(temp), float(volts)) for temp, volts in re.findall(r"(?m)^\d+\t(\S+)\t(\S+)\t$", result.log)]
-    temps = sorted({temp for temp, _ in points})
-    assert temps[0] == pytest.approx(-40) and temps[-1] == pytest.approx(125) and len(points) == 26
-    volts = [volts for _, volts in points]
-    at_27 = [volts for temp, volts in points if temp == pytest.approx(27)]
-    expected = (max(volts) - min(volts)) / (at_27[0] * 165) * 1e6
-    assert result.value("tc_ppm") == pytest.approx(expected, rel=0.01)
-
-
 # DR-9
 @pytest.fixture(scope="module")
 def core_ua_row():
@@ -99,3 +86,43 @@ def test_the_core_current_is_the_current_of_rx(netlists, typical, tmp_path):
         "print iq_ua", "print iq_ua\nprint @n.xdut.xrx_1.nr1[ibody]"), typical, tmp_path / "op")
     bench = simulate.run(simulate.bench_deck("dc", netlists.includes(tmp_path / "cells")), typical, tmp_path / "dc")
     assert bench.value("core_ua") == pytest.approx(abs(result.device("n.xdut.xrx_1.nr1", "ibody")) * 1e6, rel=0.01)
+
+
+# WORST OF SEVERAL, IN BOTH ORDERS
+def bench_lines(name, prefixes):
+    return [line for line in (ROOT / f"benches/{name}.sp").read_text().split("\n") if line.startswith(prefixes)]
+
+
+def scalars(tmp_path, typical, lines, names):
+    deck = "scalar check\nR1 a 0 1\nV1 a 0 1\n.control\nset numdgt=10\nop\n" + "\n".join(lines) + f"\nprint {' '.join(names)}\n.endc\n.end\n"
+    return simulate.run(deck, typical, tmp_path)
+
+
+@pytest.mark.parametrize("hot, cold", [((1.030, 1.020), (1.025, 1.010)), ((1.025, 1.010), (1.030, 1.020)),
+                                       ((1.030, 1.005), (1.025, 1.010)), ((1.025, 1.010), (1.030, 1.005))])
+def test_the_box_picks_the_greatest_and_least_of_both_halves(tmp_path, typical, hot, cold):
+    given = [f"let hot_max = {hot[0]}", f"let hot_min = {hot[1]}", f"let cold_max = {cold[0]}", f"let cold_min = {cold[1]}"]
+    result = scalars(tmp_path, typical, given + bench_lines("tempco", ("let vmax", "let vmin")), ["vmax", "vmin"])
+    assert result.value("vmax") == pytest.approx(max(hot[0], cold[0])) and result.value("vmin") == pytest.approx(min(hot[1], cold[1]))
+
+
+@pytest.mark.parametrize("order", [(0.5, 1.2, 0.9, 1.1), (1.2, 0.5, 1.1, 0.9), (0.9, 1.1, 1.2, 0.5), (1.1, 0.9, 0.5, 1.2)])
+def test_vce_max_picks_the_greatest_in_any_position(tmp_path, typical, order):
+    sources = "\n".join(f"V{index} n{index} 0 {value}" for index, value in enumerate(order))
+    deck = (f"vce check\n{sources}\n.control\nset numdgt=10\nop\nlet last = 0\n"
+            f"compose vce values v(n0) v(n1)-0 v(n2) v(n3)\n" + "\n".join(bench_lines("dc", ("let vce_max_v",))) + "\nprint vce_max_v\n.endc\n.end\n")
+    assert simulate.run(deck, typical, tmp_path).value("vce_max_v") == pytest.approx(max(order))
+
+
+# TEMPCO BENCH
+@pytest.mark.parametrize("name", ["fs_res_high", "sf_res_low"])
+def test_the_box_tc_holds_whichever_half_has_the_extremes(netlists, tmp_path, name):
+    # fs_res_high peaks at -40 C and dips near 97 C, sf_res_low peaks at 125 C and dips at -40 C
+    result = simulate.run(simulate.bench_deck("tempco", netlists.includes(tmp_path / "cells")), runner.corner(CONFIG, name), tmp_path / name)
+    points = [(float(temp), float(volts)) for temp, volts in re.findall(r"(?m)^\d+\t(\S+)\t(\S+)\t$", result.log)]
+    temps = sorted(temp for temp, _ in points)
+    assert len(points) == 26 and temps[0] == pytest.approx(-40) and temps[-1] == pytest.approx(125)
+    peak, dip = max(points, key=lambda point: point[1]), min(points, key=lambda point: point[1])
+    assert (peak[0] < 27 < dip[0]) if name == "fs_res_high" else (dip[0] < 27 < peak[0])
+    at_27 = [volts for temp, volts in points if temp == pytest.approx(27)][0]
+    assert result.value("tc_ppm") == pytest.approx((peak[1] - dip[1]) / (at_27 * 165) * 1e6, rel=1e-6)

@@ -3,13 +3,12 @@
 import dataclasses
 import math
 
-from ... import models
+from ... import models, spec
 from ... import sizes as sizing
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 KELVIN = 273.15
 IQ_MARGIN = 0.10          # below the iq row at the hot corner with low-resistance passives
-SIGMA_AIM_MV = 3.25       # at 27 C, with room for the scatter of a 40-sample estimate
 PAIR_SHARE = 0.35         # largest input-pair term against the core terms of sigma(Vref)
 SEGMENT_UM = 40           # nominal length of one resistor segment
 CC_UNIT_UM = 40           # side of one cap_cmim unit of Cc
@@ -120,7 +119,7 @@ def design(found_sizes, corner=None, temp=None):
         r2=resistance(segments["r2"][1], width, res, temp, segments["r2"][0]),
         rx=resistance(segments["rx"][1], width, res, temp, segments["rx"][0]),
         r1_segment=segments["r1"], r2_segment=segments["r2"], rx_segment=segments["rx"],
-        cc=sizing.count(found_sizes, "amplifier.cc_units") * side * side * models.cmim(getattr(corner, "cap", "typ")) ,
+        cc=sizing.count(found_sizes, "amplifier.cc_units") * side * side * models.cmim(getattr(corner, "cap", "typ")),
         temp=temp, hbt=models.npn13g2(1, hbt), hbt_t2=models.npn13g2(t2_emitters, hbt))
 
 
@@ -144,11 +143,6 @@ def ptat(one, temp=None):
     temp = one.temp if temp is None else temp
     current = dvbe(one.hbt, temp, one.ratio) / (2 * one.r2)
     return current, current / emission(one.hbt, temp)
-
-
-def vbe(one, current, temp):
-    """VBE of one T1 unit carrying current, from the card."""
-    return emission(one.hbt, temp) * thermal(temp) * math.log(current / saturation(one.hbt, temp))
 
 
 # FIRST SIZES
@@ -182,8 +176,6 @@ def first_sizes(rows, found_sizes, corners):
     """First sizes from the specification rows, at the counts and widths of the sizes.
 
     Returns {key of the sizes: (value, reason)} and the figures that led to them."""
-    from ... import spec
-
     one = design(found_sizes, temp=27.0, corner=None)
     resistor = models.rppd("typ")
     width = one.r1_segment[2]
@@ -255,49 +247,6 @@ def junction(zero_bias, potential, grading, reverse):
 
 
 # PREDICTIONS FROM AN OPERATING POINT
-def solve(matrix, right):
-    """x of matrix x = right, by elimination with partial pivoting."""
-    size = len(right)
-    rows = [list(row) + [value] for row, value in zip(matrix, right)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
-        if rows[pivot][column] == 0:
-            raise ValueError("the small-signal equations are singular")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for row in range(column + 1, size):
-            factor = rows[row][column] / rows[column][column]
-            rows[row] = [left - factor * top for left, top in zip(rows[row], rows[column])]
-    found = [0.0] * size
-    for row in reversed(range(size)):
-        found[row] = (rows[row][size] - sum(rows[row][k] * found[k] for k in range(row + 1, size))) / rows[row][row]
-    return found
-
-
-def amplifier(one, op, supply=0.0, plus=0.0, minus=0.0):
-    """Small-signal voltages (out, x, y, z, w) of the variant-3 amplifier for given supply and input bases.
-
-    Each unit is linearised at its operating point, the NMOS with its body effect (bulk on gnd),
-    the PMOS with bulk on its source. plus is the base of T4 (node b), minus the base of T3 (node a)."""
-    n, j = one.n, one.j
-    p2, p3, p6, m4, m5, m7 = (op[key] for key in ("m2", "m3", "m6", "m4", "m5", "m7"))
-    t3, t4 = op["t3"], op["t4"]
-    # unknowns out, x, y, z, w; each row is a node's current balance
-    matrix = [
-        [-n * p2["gds"] - n * (m4["gm"] + m4["gds"]), n * (m4["gm"] + m4["gds"] + m4["gmb"]), 0, -n * p2["gm"], 0],
-        [n * (m4["gm"] + m4["gds"]), -n * (m4["gm"] + m4["gds"] + m4["gmb"]) - j * abs(t4["go"]), 0, 0, 0],
-        [m5["gm"], 0, -(m5["gm"] + m5["gds"] + m5["gmb"]) - (n - 1) * (m7["gm"] + m7["gds"] + m7["gmb"]) - j * abs(t3["go"]), m5["gds"], (n - 1) * (m7["gm"] + m7["gds"])],
-        [-m5["gm"], 0, m5["gm"] + m5["gds"] + m5["gmb"], -(p3["gm"] + p3["gds"]) - m5["gds"], 0],
-        [0, 0, (n - 1) * (m7["gm"] + m7["gds"] + m7["gmb"]), -(n - 1) * p6["gm"], -(n - 1) * p6["gds"] - (n - 1) * (m7["gm"] + m7["gds"])],
-    ]
-    right = [
-        -n * (p2["gm"] + p2["gds"]) * supply,
-        j * t4["gm"] * plus,
-        j * t3["gm"] * minus,
-        -(p3["gm"] + p3["gds"]) * supply,
-        -(n - 1) * (p6["gm"] + p6["gds"]) * supply,
-    ]
-    return solve(matrix, right)
-
 def sensitivities(one, op):
     """dVref/d(offset) of the HBT areas and the input pair, and dVref/d(relative change) of each resistor."""
     branch = op["t2"]["ic"] * one.t2
@@ -343,7 +292,6 @@ def sigma_terms(one, op, found_sizes):
 
 def leakage_shift(one, op, temp=125.0):
     """Shift of Vref from the collector leakage of nodes b and c1 at temp."""
-    hot = dataclasses.replace(one, temp=temp)
     branch = op["t2"]["ic"] * one.t2
     rho = emission(one.hbt, temp) * thermal(temp) / branch
     from_b = one.t2 * leakage(one.hbt_t2, temp)

@@ -1,0 +1,208 @@
+Hand model of the bandgap
+=========================
+
+The hand model (``lenta_sizer/blocks/bandgap/hand.py``) turns the specification rows into first sizes and predicts the main figures of the schematic from an ngspice operating point. ``lenta-sizer hand`` prints both, with the simulated value and the ratio beside each hand value, at any corner of the table (``--corner``). This note gives the equations as we apply them to our schematic of variant 3, the first sizes with their reasons, and the table of one run.
+
+Schematic
+---------
+
+The block is rendered from the device table into ``cells/bandgap.spice``, which instantiates ``bandgap_core``. Every element is a kit device (rppd, npn13G2, sg13_hv_nmos, sg13_hv_pmos, cap_cmim), and every unit is an instance of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Nets (d/c, g/b, s/e, bulk)
+     - Units
+   * - CORE
+     - bandgap_core
+     - a b c1 e2 gnd
+     - 1 (96 T1 units, 192 four-emitter T2 units)
+   * - Rx, R1, R4, R2, R5
+     - rppd, 1 µm wide
+     - vref-n, n-a, n-b, a-c1, e2-gnd
+     - chains of 2, 14, 14, 2 and 2 equal segments
+   * - M1
+     - sg13_hv_nmos 8/2 µm
+     - vdd out vref gnd
+     - 1
+   * - T3, T4
+     - npn13G2, Nx = 1
+     - y a gnd, x b gnd
+     - j = 16 each
+   * - M3, M6, M2
+     - sg13_hv_pmos 4/10 µm
+     - z z vdd, w z vdd, out z vdd
+     - 1, n - 1, n (n = 5)
+   * - M4, M5, M7
+     - sg13_hv_nmos 2/4 µm
+     - out out x, z out y, w w y
+     - n, 1, n - 1
+   * - Cc
+     - cap_cmim 40 x 40 µm
+     - out gnd
+     - 6 (14.4 pF)
+   * - M17, C2, M18, M19, M20, M21, M22
+     - start-up
+     - s2 z vdd, s2 gnd, p s2 vdd, p vref gnd, q p vdd, q p gnd, out q vdd
+     - 1 each
+
+The NMOS bulks are on gnd, so M1 and the amplifier NMOS see their body effect. The PMOS bulks are on vdd. The start-up follows 'A Low-Power Bandgap Voltage Reference for LDO', section 2.2. M17 copies the current of M3 into C2 (1 pF) once the loop runs, which turns M18 off, and M19 pulls the inverter input low once vref rises, which turns M22 off.
+
+Equations
+---------
+
+With equal branch currents I the loop forces V(a) = V(b), so the currents in R1 and R4 are equal, and
+
+- ΔVBE = nf(T) VT ln m, with m = 8 and nf(T) = nf (1 + tnf (T - tnom)) read from the npn13G2 card (nf = 1.018, tnf = 1.5e-4/K),
+- I_PTAT = nf(T) VT ln m / (R2 + R5), printed beside the literal ln(m) VT / (R2 + R5) (DR-14),
+- Vref = VBE(T1) + nf(T) VT ln m (R1 + 2Rx) / (R2 + R5), eq. (1), with VBE(T1) read from the operating point,
+- Vdd_min = Vref + VGS(M1) + VOD, eq. (2). M2 runs in weak inversion and keeps 63% of its saturated current at a VSD of VT, which the loop makes up by lowering its gate, so we take VOD = VT.
+
+The resistances come from the rppd card: R = rsh l / (w + 0.012 µm) (1 + tc1 ΔT + tc2 ΔT²) + 2 x 35 Ω·µm / w (1 - 950 ppm/K ΔT) for each segment. On single devices this agrees with ngspice within 0.05% from 20 µm to 80 µm and at 125 °C.
+
+The amplifier gain is eq. (12), A5(0) = n gm(T4) r_o(M2), where r_o(M2) is that of the whole of M2, so A5 = gm(T4) / gds of one M2 unit. Eq. (13) gives A1(0) near 1, which does not hold on our schematic: the simulated A1(0) is 0.096. The output swing reaches node b through the collector-base conductance gmu of T4 (its collector x follows the output through the diode M4), and node b sits behind Rb = R4 + Rx ∥ (R1 + VT/I). This local loop divides the supply's path to the output by 1 + A5 j gmu Rb, about 10 at tt. The same loop divides the loop gain from M1's gate, which we measure as about 20 dB under A3 A4 A5. We therefore use the general form of eq. (3) for the PSRR,
+
+    PSRR(0) = (1 + T) / (A1 A3 + A2),  T = A3 A4 A5 / (1 + A5 j gmu Rb),  A1 = A1,eq.(13) / (1 + A5 j gmu Rb),
+
+with A3 = gm1 / (gm1 + gmb1 + gds1) the follower M1 with its body effect, A2 = gds1 / (gm1 + gmb1 + gds1) the supply's path through M1's drain, and A4 = R1 / (R1 + VT/I + Rx) from vref to the amplifier input. The factor 1 + A5 j gmu Rb cancels in PSRR(0) when A2 is small, so PSRR(0) is close to A4 A5 / A1,eq.(13). The paper's eq. (4), A5/A1 with A1 = 1, is printed beside it.
+
+The node b pole is 1 / (2π Rb Cb). Each four-emitter unit of T2 puts its cbc, cbep, cbcp and overlap cbco on node b (11.2 fF at tt on a single unit in an ac run), and T4 adds its base capacitances. The extracted core adds 626 fF of wiring, which the schematic figures leave out. The loop crossover is gm(T4) A3 A4 / (2π Cc), where the local loop through gmu no longer acts because the output swing is small there.
+
+The sigma of Vref sums, at the corner's temperature, the area draw of every HBT unit (10% one sigma, nf VT of VBE), the PMOS threshold draw of the mirror (4.5 mV·µm, input offset nf VT sqrt(2/n) σVT gm/Id), and the rppd draws of each segment (1.5%·µm on the sheet resistance, 0.01 µm on width and length). Each source reaches Vref through a sensitivity of our schematic:
+
+- T1, 1 + (VT/I + R1 + 2Rx)/(R2 + R5), about 10.2,
+- T2, (VT/I + R1 + 2Rx)/(R2 + R5), about 9.2,
+- the input offset, (VT/I + R1 + Rx)/R1 plus a small PTAT term, about 1.17,
+- R1, R4, R2, R5 and Rx, each from the current balance that the loop enforces.
+
+The leakage shift at 125 °C takes the collector-to-substrate current of every T2 unit from node b (Lb) and of every T1 unit from node c1 (Lc1), from the card's ibcip and ibcnp (86 pA and 229 pA a unit at 125 °C). The loop forces I(R1) = I(R4) = I(T2) + Lb, so Vref rises by about (R1 + 2Rx) Lb, less a part from c1.
+
+First sizes
+-----------
+
+``lenta-sizer hand`` gives the first sizes from the rows and the counts of the sizes file (N1 = 96, n = 5, the widths):
+
+- The iq row (10 µA) is held at the corner with the largest PTAT current, ff_hot_high at 125 °C with the bcs passives, which carries 1.466 times the typical current by hand. With 10% margin the typical Iq is 6.20 µA. Each amplifier branch carries j/N1 of a core branch, so a core branch carries 2.658 µA, and R2 = R5 = 10.30 kΩ (two segments of 19.77 µm each).
+- The zero TC at 27 °C follows the slope of nf(T) VT ln m along the PTAT current, which gives a gain (R1 + 2Rx)/(R2 + R5) of 8.638, R1 = R4 = 148.3 kΩ (14 segments of 40.95 µm) and Rx = 14.8 kΩ (two segments of 28.58 µm), a tenth of R1, left as the trim resistor.
+- j is the smallest multiple of 4 at which the input pair adds at most 0.35 of the core's 3.22 mV, which gives j = 16 (1.09 mV).
+- Cc puts the crossover at half the node b pole (352 kHz with the wiring of the extracted core), which gives 13.1 pF, six units of 40 µm x 40 µm (14.4 pF).
+
+Only R1 differs in the shipped sizes. The hand R1 gives a zero TC at 27 °C, but the leakage of node b bends Vref up above 100 °C, so the shipped segment of 40.05 µm is the one of least worst-corner TC on the schematic (see Leakage and the TC). Without the leakage the best R1 segment at tt is 40.87 µm, within 0.2% of the hand value.
+
+Hand table
+----------
+
+``lenta-sizer hand`` at tt with 40 mismatch samples, on commit a7aacf4 and the sizes of this note (2026-12-25, eight cores, 58 s):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Hand
+     - Simulated
+     - Ratio
+   * - Vref, eq. (1)
+     - 1.0348 V
+     - 1.0362 V
+     - 0.999
+   * - I_PTAT, nf(T) VT ln m / (R2 + R5)
+     - 2.658 µA
+     - 2.666 µA
+     - 0.997
+   * - I_PTAT, literal VT ln m / (R2 + R5)
+     - 2.611 µA
+     - 2.666 µA
+     - 0.980
+   * - Vdd_min, eq. (2)
+     - 2.068 V
+     - 2.076 V
+     - 0.996
+   * - A5(0), eq. (12)
+     - 101.1 dB
+     - 100.2 dB
+     - 1.009
+   * - A1(0), eq. (13) over 1 + A5 j gmu Rb
+     - 0.075
+     - 0.096
+     - 0.787
+   * - A1(0), eq. (13)
+     - 1.000
+     - 0.096
+     - 10.4
+   * - PSRR(0), eq. (3)
+     - 99.3 dB
+     - 99.2 dB
+     - 1.001
+   * - PSRR(0), eq. (4)
+     - 101.1 dB
+     - 99.2 dB
+     - 1.019
+   * - VCE of T1, T2
+     - 0.543 V
+     - 0.543 V
+     - 1.000
+   * - VCE of T3, T4
+     - 1.150 V
+     - 1.152 V
+     - 0.998
+   * - sigma(Vref)
+     - 3.52 mV
+     - 3.24 mV
+     - 1.085
+   * - node b pole (no wiring)
+     - 452 kHz
+     - 355 kHz
+     - 1.273
+   * - loop crossover
+     - 130 kHz
+     - 112 kHz
+     - 1.159
+   * - Vref shift from leakage at 125 °C
+     - 8.3 mV
+     - 7.3 mV
+     - 1.143
+
+The simulated A5(0) comes from the loop opened at M1's gate on a copy of the rendered netlist, in which only M1's gate terminal moves to a new net (DR-15). The loop is closed at DC through a large inductor and driven at AC through a large capacitor, so the operating point is that of the closed block. A1(0) is read the same way with the supply driven and vref held at AC ground. The node b pole is read with the amplifier output held at AC ground, as the -3 dB point of v(b)/v(n). The leakage shift is the difference of Vref at 125 °C between the netlist and a study copy whose T1 and T2 substrate terminals sit on their collectors. Iq is 6.22 µA at tt.
+
+The terms of sigma(Vref) at tt are T1 2.68 mV, T2 1.70 mV, T3 and T4 1.07 mV, R2 and R5 0.71 mV each, R4 0.34 mV, Rx 0.19 mV, the PMOS mirror 0.17 mV and R1 0.04 mV. The core alone gives 3.17 mV, so the design sits near its 3.25 mV aim only through the core's N1 = 96, and a 40-sample estimate scatters by about 11%. At 125 °C the sum scales by 1.33 to about 4.7 mV.
+
+The tests in ``tests/test_hand_model.py`` hold each hand figure to the simulation at tt: Vref within 1%, Vdd_min within 50 mV, A5(0) and PSRR(0) within 3 dB, the PTAT current within 2%, sigma(Vref) within 20% of 40 samples, each sensitivity within 10% of a perturbed operating point (1 mV in series with the bases of T1, T2 or T4, or 1% on the length of one resistor), the node b pole within a factor of 1.5 and the leakage shift within 30%. The slope of ΔVBE from 17 °C to 37 °C is held within 1% of the hand slope (DR-14).
+
+Listed miss: A1(0) is held within 10% and reads 21% low, because the divisor 1 + A5 j gmu Rb uses the hand A5 of eq. (12), which lies about 2 dB over the simulated A5. The test stays in as an expected failure.
+
+Leakage and the TC
+------------------
+
+The collector leakage of the T2 array (43.7 nA from node b at 125 °C) is the largest threat to the tc row. We reproduced the study of the plan with the real amplifier and rppd, by a golden-section search of the box TC over the R1 segment at tt, with ``lenta-sizer study --out doc/attempts/tc_leakage.txt`` (2026-12-25, 13 minutes on eight cores, the replica runs stopped at 300 s each). Every attempt and its figures are in that file, which the command writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Within the iq row
+     - Best box TC at tt
+   * - 1, the split of the first sizes (2.66 µA a core branch, amplifier branches at j/N1 = 1/6 of it)
+     - yes, 9.23 µA at ff_hot_high
+     - 28.1 ppm/°C with the leakage, 8.0 ppm/°C without it
+   * - 2, j = 8 and 2.86 µA a core branch at the same Iq
+     - yes
+     - 25.8 ppm/°C, with sigma(Vref) 0.15 mV higher
+   * - 3, a replica of 24 four-emitter units with every terminal on one net, its leakage mirrored eight times into node b by PMOS units of the amplifier
+     - yes
+     - 11.1 ppm/°C where it converged, but three of the six runs of the search failed in ngspice
+   * - 4, junction area on c1
+     - no
+     - not simulated: c1 cancels at about half weight, so about 90 nA of leakage is needed there, about 27,000 µm² of npn13G2 collectors at 3.3 pA/µm², over the area row
+
+The replica works where ngspice finds its operating point, and brings the TC near the 8.0 ppm/°C of the circuit without leakage. Its node carries a few pA at 27 °C, every replica unit has near-singular internal nodes, and half of the runs failed. Sign-off runs 40 samples at six corners, so a remedy that fails in ngspice this often cannot be judged, and we keep the split. The replica is the candidate once its operating point can be found in every run.
+
+We ship attempt 1 with the R1 segment chosen for the least worst-corner TC, 40.05 µm. With the tt optimum of 39.59 µm the worst corner was fs_res_high at 49.4 ppm/°C. At 40.05 µm the TC is 30.9 ppm/°C at tt and 40.8 ppm/°C at the worst corner, sf_res_low (attempt 4), above the 20 ppm/°C aim at tt and under the 50 ppm/°C row at every corner.
+
+Hazards
+-------
+
+- With the rppd resistors on a node, a nodeset on that node fails under KLU ("KLU mode cannot create a new element"), so the benches of the block use the default solver.
+- At -40 °C, 15 of 40 mismatch samples of ss_cold_low found a second state with Vref near 0.5 V and almost no core current, from the nodesets of 27 °C. The dc bench therefore finds its operating point at 27 °C and carries it to the corner's temperature by a dc sweep, whose last point gives the figures. In DC the start-up cannot act, because M17 charges C2 to vdd in every state with any current.
+- A temperature sweep costs about 0.1 s a point on the schematic, almost all in the temperature update of the 400 HBT models, so the tempco bench takes 15 points on the hot side and 11 on the cold side.
