@@ -15,13 +15,22 @@ class ModelError(RuntimeError):
     pass
 
 
-def folder(kit=KIT):
+def kit_folder(kit=KIT):
     if kit != KIT:
-        raise ModelError(f"kit {kit!r} is not supported, only {KIT}")
+        raise ModelError(f"the kit {kit!r} is not supported; the tool knows {KIT} only")
     root = os.environ.get("PDK_ROOT")
-    found = Path(root or "", kit, "libs.tech/ngspice/models")
-    if not root or not found.is_dir():
-        raise ModelError(f"the ngspice models of {kit} are not found: PDK_ROOT={root!r} has no {kit}/libs.tech/ngspice/models")
+    if not root:
+        raise ModelError("PDK_ROOT is not set")
+    found = Path(root, kit)
+    if not found.is_dir():
+        raise ModelError(f"{found}: no such kit folder (PDK_ROOT={root})")
+    return found
+
+
+def folder(kit=KIT):
+    found = kit_folder(kit) / "libs.tech/ngspice/models"
+    if not found.is_dir():
+        raise ModelError(f"the ngspice models of {kit} are not found in {found}")
     return found
 
 

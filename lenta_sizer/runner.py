@@ -8,9 +8,9 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import spec
+from . import models, spec
 
-KIT = "ihp-sg13g2"
+KIT = models.KIT
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 LEVELS = ("typ", "bcs", "wcs")
 CORNER_KEYS = {"name", "process", "vdd", "temp", "res", "cap", "hbt"}
@@ -80,15 +80,10 @@ def corner(config, name):
 
 # KIT
 def _kit_folder(kit):
-    if kit != KIT:
-        raise RunError(f"the kit {kit!r} is not supported; the runner knows {KIT} only")
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RunError("PDK_ROOT is not set")
-    folder = Path(root, kit)
-    if not folder.is_dir():
-        raise RunError(f"{folder}: no such kit folder (PDK_ROOT={root})")
-    return folder
+    try:
+        return models.kit_folder(kit)
+    except models.ModelError as error:
+        raise RunError(str(error)) from None
 
 
 def sections(corner, mismatch=False, kit=KIT):

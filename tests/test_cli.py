@@ -26,7 +26,7 @@ def test_hand_refuses_a_corner_that_is_not_in_the_table(tmp_path):
 
 def test_hand_fails_clearly_without_the_kit(tmp_path):
     done = sizer("hand", "--samples", "0", "--folder", str(tmp_path), env=os.environ | {"PYTHONPATH": str(ROOT), "PDK_ROOT": str(tmp_path)})
-    assert done.returncode == 1 and "are not found" in done.stderr
+    assert done.returncode == 1 and "no such kit folder" in done.stderr
 
 
 def test_netlist_refuses_an_unknown_cell(tmp_path):

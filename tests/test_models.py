@@ -55,11 +55,18 @@ def test_a_wrong_kit_fails():
 
 def test_a_missing_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
-    with pytest.raises(models.ModelError, match="are not found"):
+    with pytest.raises(models.ModelError, match="PDK_ROOT is not set"):
         models.rppd()
 
 
-def test_a_kit_folder_without_models_fails(monkeypatch, tmp_path):
+def test_a_pdk_root_without_the_kit_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(models.ModelError, match="are not found"):
+    with pytest.raises(models.ModelError, match="no such kit folder"):
+        models.cmim()
+
+
+def test_a_kit_folder_without_models_fails(monkeypatch, tmp_path):
+    (tmp_path / "ihp-sg13g2").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(models.ModelError, match="ngspice models of ihp-sg13g2 are not found"):
         models.cmim()
