@@ -62,7 +62,7 @@ With equal branch currents I the loop forces V(a) = V(b), so the currents in R1 
 
 The resistances come from the rppd card: R = rsh l / (w + 0.012 µm) (1 + tc1 ΔT + tc2 ΔT²) + 2 x 35 Ω·µm / w (1 - 950 ppm/K ΔT) for each segment. On single devices this agrees with ngspice within 0.05% from 20 µm to 80 µm and at 125 °C.
 
-The amplifier gain is eq. (12), A5(0) = n gm(T4) r_o(M2), where r_o(M2) is that of the whole of M2, so A5 = gm(T4) / gds of one M2 unit. Eq. (13) gives A1(0) near 1, which does not hold on our schematic: the simulated A1(0) is 0.096. The output swing reaches node b through the collector-base conductance gmu of T4 (its collector x follows the output through the diode M4), and node b sits behind Rb = R4 + Rx ∥ (R1 + VT/I). This local loop divides the supply's path to the output by 1 + A5 j gmu Rb, about 10 at tt. The same loop divides the loop gain from M1's gate, which we measure as about 20 dB under A3 A4 A5. We therefore use the general form of eq. (3) for the PSRR,
+The amplifier gain is eq. (12), A5(0) = n gm(T4) r_o(M2), where r_o(M2) is that of the whole of M2, so A5 = gm(T4) / gds of one M2 unit. Eq. (13) gives A1(0) near 1, which does not hold on our schematic: the simulated A1(0) is 0.096. The output swing reaches node b through the collector-base conductance gmu of T4 (its collector x follows the output through the diode M4), and node b sits behind Rb = R4 + Rx ∥ (R1 + VT/I). This local loop divides the supply's path to the output by 1 + A5 j gmu Rb, about 10 at tt. The same loop divides the loop gain from M1's gate. At tt the gain from vref to the amplifier input reads 0.87 with the output held at AC ground and 0.10 with it free, about 19 dB apart (ac runs of the tool's pole and loop decks). We therefore use the general form of eq. (3) for the PSRR,
 
     PSRR(0) = (1 + T) / (A1 A3 + A2),  T = A3 A4 A5 / (1 + A5 j gmu Rb),  A1 = A1,eq.(13) / (1 + A5 j gmu Rb),
 
