@@ -60,7 +60,7 @@ With equal branch currents I the loop forces V(a) = V(b), so the currents in R1 
 - Vref = VBE(T1) + nf(T) VT ln m (R1 + 2Rx) / (R2 + R5), eq. (1), with VBE(T1) read from the operating point,
 - Vdd_min = Vref + VGS(M1) + VOD, eq. (2). M2 runs in weak inversion and keeps 63% of its saturated current at a VSD of VT, which the loop makes up by lowering its gate, so we take VOD = VT.
 
-The resistances come from the rppd card: R = rsh l / (w + 0.012 µm) (1 + tc1 ΔT + tc2 ΔT²) + 2 x 35 Ω·µm / w (1 - 950 ppm/K ΔT) for each segment. On single devices this agrees with ngspice within 0.05% from 20 µm to 80 µm and at 125 °C.
+The resistances come from the rppd card: R = rsh l / (w + 0.012 µm) (1 + tc1 ΔT + tc2 ΔT²) + 2 x 35 Ω·µm / w (1 + tc1rc ΔT, with tc1rc = -950 ppm/K) for each segment. On single devices this agrees with ngspice within 0.05% from 20 µm to 80 µm and at 125 °C.
 
 The amplifier gain is eq. (12), A5(0) = n gm(T4) r_o(M2), where r_o(M2) is that of the whole of M2, so A5 = gm(T4) / gds of one M2 unit. Eq. (13) gives A1(0) near 1, which does not hold on our schematic: the simulated A1(0) is 0.096. The output swing reaches node b through the collector-base conductance gmu of T4 (its collector x follows the output through the diode M4), and node b sits behind Rb = R4 + Rx ∥ (R1 + VT/I). This local loop divides the supply's path to the output by 1 + A5 j gmu Rb, about 10 at tt. The same loop divides the loop gain from M1's gate. At tt the gain from vref to the amplifier input reads 0.87 with the output held at AC ground and 0.10 with it free, about 19 dB apart (ac runs of the tool's pole and loop decks). We therefore use the general form of eq. (3) for the PSRR,
 
@@ -87,7 +87,7 @@ First sizes
 - The iq row (10 µA) is held at the corner with the largest PTAT current, ff_hot_high at 125 °C with the bcs passives, which carries 1.466 times the typical current by hand. With 10% margin the typical Iq is 6.20 µA. Each amplifier branch carries j/N1 of a core branch, so a core branch carries 2.658 µA, and R2 = R5 = 10.30 kΩ (two segments of 19.77 µm each).
 - The zero TC at 27 °C follows the slope of nf(T) VT ln m along the PTAT current, which gives a gain (R1 + 2Rx)/(R2 + R5) of 8.638, R1 = R4 = 148.3 kΩ (14 segments of 40.95 µm) and Rx = 14.8 kΩ (two segments of 28.58 µm), a tenth of R1, left as the trim resistor.
 - j is the smallest multiple of 4 at which the input pair adds at most 0.35 of the core's 3.22 mV, which gives j = 16 (1.09 mV).
-- Cc puts the crossover at half the node b pole (352 kHz with the wiring of the extracted core), which gives 13.1 pF, six units of 40 µm x 40 µm (14.4 pF).
+- Cc puts the crossover at half the node b pole (355 kHz with the wiring of the extracted core, behind R4 + Rx ∥ (R1 + VT/I)), which gives 13.0 pF, six units of 40 µm x 40 µm (14.4 pF).
 
 Only R1 differs in the shipped sizes. The hand R1 gives a zero TC at 27 °C, but the leakage of node b bends Vref up above 100 °C, so the shipped segment of 40.05 µm is the one of least worst-corner TC on the schematic (see Leakage and the TC). Without the leakage the best R1 segment at tt is 40.87 µm, within 0.2% of the hand value.
 

@@ -110,10 +110,11 @@ def rppd(corner="typ", kit=KIT):
     if not body:
         raise ModelError("resistors_mod.lib has no subcircuit rppd")
     values = dict(re.findall(r"(?m)^\+\s*(\w+)\s*=\s*([-+\d.eE]+)\s*(?:;.*)?$", body.group(0)))
-    for key in ("tc1", "tc2", "rzspec", "xw"):
+    keys = ("tc1", "tc2", "tc1rc", "rzspec", "xw")
+    for key in keys:
         if key not in values:
             raise ModelError(f"resistors_mod.lib: rppd has no {key}")
-    return {"rsh": section_params("cornerRES.lib", f"res_{corner}", kit)["rsh_rppd"]} | {key: float(values[key]) for key in ("tc1", "tc2", "rzspec", "xw")}
+    return {"rsh": section_params("cornerRES.lib", f"res_{corner}", kit)["rsh_rppd"]} | {key: float(values[key]) for key in keys}
 
 
 def cmim(corner="typ", kit=KIT):

@@ -126,3 +126,9 @@ def test_the_box_tc_holds_whichever_half_has_the_extremes(netlists, tmp_path, na
     assert (peak[0] < 27 < dip[0]) if name == "fs_res_high" else (dip[0] < 27 < peak[0])
     at_27 = [volts for temp, volts in points if temp == pytest.approx(27)][0]
     assert result.value("tc_ppm") == pytest.approx((peak[1] - dip[1]) / (at_27 * 165) * 1e6, rel=1e-6)
+
+
+def test_the_tool_starts_from_the_nodesets_of_the_dc_bench():
+    assert simulate.NODESET.startswith(".nodeset v(vref)=") and "v(xdut.q)={vdd}" in simulate.NODESET
+    assert simulate.NODESET in (ROOT / "benches/dc.sp").read_text()
+    assert simulate.bench_nodesets("tempco") == simulate.NODESET == simulate.bench_nodesets("psrr")

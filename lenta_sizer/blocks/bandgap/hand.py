@@ -56,7 +56,7 @@ def resistance(length, width, card, temp, segments=1):
     """A chain of rppd segments, each length x width in um, with its contacts."""
     rise = temp - 27
     body = card["rsh"] * length / (width + 0.006 + card["xw"]) * (1 + card["tc1"] * rise + card["tc2"] * rise ** 2)
-    contacts = 2 * card["rzspec"] * 1e6 / width * (1 - 950e-6 * rise)
+    contacts = 2 * card["rzspec"] * 1e6 / width * (1 + card["tc1rc"] * rise)
     return segments * (body + contacts)
 
 
@@ -217,7 +217,7 @@ def first_sizes(rows, found_sizes, corners):
     per_unit = (junction(t2_card["cjcp"], t2_card["ps"], t2_card["ms"], 0.6) + junction(t2_card["cjc"], t2_card["pc"], t2_card["mc"], 0.03)
                 + junction(t2_card["cjep"], t2_card["pc"], t2_card["mc"], 0.03) + t2_card["cbco"])
     node_b = one.t2 * per_unit + WIRING_B_F
-    pole = 1 / (2 * math.pi * (r1 + rx) * node_b)
+    pole = 1 / (2 * math.pi * node_b_resistance(r1, rx, vt / branch) * node_b)
     gm4 = j * branch / one.t1 / (emission(one.hbt, 27.0) * vt)
     # the follower's gain is taken as 1, which errs toward a larger Cc
     core_gain = r1 / (r1 + vt / branch + rx)
@@ -240,6 +240,11 @@ def first_sizes(rows, found_sizes, corners):
                "gain": gain, "core_sigma_mv": core_mv, "pair_sigma_mv": pair_mv, "node_b_pf": node_b * 1e12,
                "pole_b_khz": pole / 1e3, "cc_pf": cc * 1e12}
     return sizes, figures
+
+
+def node_b_resistance(r1, rx, rho):
+    """R4 in series with node n, which Rx feeds from vref against R1 and T1."""
+    return r1 + rx * (r1 + rho) / (r1 + rho + rx)
 
 
 def junction(zero_bias, potential, grading, reverse):
@@ -303,8 +308,8 @@ def leakage_shift(one, op, temp=125.0):
 def predict(one, op, found_sizes, wiring=0.0):
     """Hand figures of the shipped schematic from an operating point at the design's temperature.
 
-    op holds node voltages (vref, a, b, ...) and, per device, the operating point of one unit:
-    t1, t2, t3, t4 (ic, vbe, vbc, gm, go, cbe, cbc, cbcp) and m1 to m5 (ids, vgs, vds, gm, gds, gmb, vdss)."""
+    op holds node voltages (vref, a, b, ...) and, per device group, the operating point of one unit,
+    as simulate.operating_point reads it."""
     current, literal = ptat(one)
     vt = thermal(one.temp)
     rho = emission(one.hbt, one.temp) * vt / current
@@ -319,7 +324,7 @@ def predict(one, op, found_sizes, wiring=0.0):
     a1_paper = ro_t4 / (1 / (one.n * op["m2"]["gm"]) + ro_t4)
     a3 = m1["gm"] / (m1["gm"] + m1["gmb"] + m1["gds"])
     a2 = m1["gds"] / (m1["gm"] + m1["gmb"] + m1["gds"])
-    resistance_b = one.r1 + one.rx * (one.r1 + rho) / (one.r1 + rho + one.rx)
+    resistance_b = node_b_resistance(one.r1, one.rx, rho)
     a4 = one.r1 / (one.r1 + rho + one.rx)
     # The output swing reaches node b through T4's collector-base conductance, which divides
     # the swing from the supply by 1 + A5 j gmu Rb.

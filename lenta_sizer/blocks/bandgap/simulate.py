@@ -24,13 +24,25 @@ UNITS = {
 }
 PARAMETERS = {"hbt": ("ic", "vbe", "vbc", "gm", "go", "gmu", "cbe", "cbc", "cbep", "cbcp"), "mos": ("ids", "vgs", "vds", "gm", "gds", "gmb", "vdss")}
 NODES = ("vref", "xdut.n", "xdut.a", "xdut.b", "xdut.c1", "xdut.e2", "xdut.out", "xdut.x", "xdut.y", "xdut.z", "xdut.w")
-NODESET = (".nodeset v(vref)=1.03 v(xdut.n)=0.96 v(xdut.a)=0.57 v(xdut.b)=0.57 v(xdut.c1)=0.54 v(xdut.e2)=0.03\n"
-           "+ v(xdut.out)=2.0 v(xdut.x)=1.1 v(xdut.y)=1.1 v(xdut.z)={vdd-0.7} v(xdut.w)=1.9\n"
-           "+ v(xdut.s2)={vdd} v(xdut.p)=0 v(xdut.q)={vdd}\n")
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+def bench_nodesets(name="dc"):
+    """The .nodeset lines of a bench, so that the tool's decks start where the benches do."""
+    lines, inside = [], False
+    for line in (BENCHES / f"{name}.sp").read_text().split("\n"):
+        inside = line.startswith(".nodeset") or (inside and line.startswith("+"))
+        if inside:
+            lines.append(line)
+    if not lines:
+        raise SimulationError(f"benches/{name}.sp has no .nodeset")
+    return "\n".join(lines) + "\n"
+
+
+NODESET = bench_nodesets()
 
 
 # NETLISTS
