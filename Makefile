@@ -3,7 +3,7 @@ PYTHON = $(VENV)/bin/python
 SIZER = PYTHONPATH=$(CURDIR) $(PYTHON) -m lenta_sizer.cli
 SIZES = sizes/bandgap.toml
 
-.PHONY: all install netlist layout views test clean
+.PHONY: all install netlist layout views variants test clean
 
 all: install netlist layout
 
@@ -26,6 +26,10 @@ layout:
 views: netlist
 	cp build/cells/bandgap_core.spice cells/bandgap_core.spice
 	cp build/cells/bandgap.spice cells/bandgap.spice
+
+# The gain study of the three amplifier variants at every corner, about half a minute on eight cores
+variants: install
+	$(SIZER) variants --sizes $(SIZES) --out doc/variants.rst
 
 test: all
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q

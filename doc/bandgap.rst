@@ -1,7 +1,7 @@
 Bandgap reference
 =================
 
-The block is the low-power, high-PSRR bandgap reference of the plan, on IHP SG13G2. A core of two npn13G2 arrays sets a PTAT current, a self-biased active-load amplifier holds the two core branches equal, and the follower M1 feeds the core from vref. The core (``bandgap_core``, see the core notes) is drawn. The whole block (``bandgap``) is a schematic, whose devices, equations and first sizes are in the hand-model notes.
+The block is the low-power, high-PSRR bandgap reference of the plan, on IHP SG13G2. A core of two npn13G2 arrays sets a PTAT current, a self-biased active-load amplifier holds the two core branches equal, and the follower M1 feeds the core from vref. The core (``bandgap_core``, see the core notes) is drawn. The whole block (``bandgap``) is a schematic, whose devices, equations and first sizes are in the hand-model notes. The amplifier is the variant with M6 and M7 (variant 3). The plain mirror (variant 1) and the self-biased load without M6 and M7 (variant 2) are rendered from the same table for the gain study in the note 'Amplifier variants', where variant 3 gives 98.9 dB of PSRR at 100 Hz at tt against 85.7 dB and 49.5 dB.
 
 Ports
 -----

@@ -39,7 +39,7 @@ Findings of the design review
      - The plain-mirror fault patched the template, but the layout generator still drew variant 3. Sign-off read about 90 dB of PSRR on the extracted netlist, and LVS failed instead of the named row. The other circuit faults failed in the same way.
      - high
      - The block is described once, as a table of devices that the templates and the layout generator both read. A circuit fault patches that table or the sizes file, and its build renders the netlist and redraws the layout.
-     - Yes. The block table (lenta_sizer/blocks/bandgap/block.toml) and sizes/bandgap.toml are read by both the netlist template and the layout generator. The fault ``emitter_ratio_one`` patches sizes/bandgap.toml and rebuilds with ``make netlist layout``. tests/test_faults.py shows that the faulted copy still passes LVS, and the faults check of ``signoff run`` shows the row ``core_dvbe_vt`` catching it.
+     - Yes. The block table (lenta_sizer/blocks/bandgap/block.toml) and sizes/bandgap.toml are read by both the netlist template and the layout generator. The fault ``emitter_ratio_one`` patches sizes/bandgap.toml and rebuilds with ``make netlist layout``. tests/test_faults.py shows that the faulted copy still passes LVS, and the faults check of ``signoff run`` shows the row ``core_dvbe_vt`` catching it. The fault ``plain_mirror_load`` patches the variant in sizes/bandgap.toml to the plain mirror and rebuilds with ``make netlist``. The top cell has no layout yet, so the faults check shows the row ``psrr_100hz`` catching it on the schematic (40.9 dB at ff_hot_high against at least 70). It moves to the extracted netlist when the top cell is drawn from the same table.
    * - DR-6. Unit counts could not be drawn or changed in the way the plan assumed.
      - The budget asked for 32 or 48 units in T1, but the generator drew square clusters only. A count of 40 from the optimiser gives a netlist that the layout cannot match, and alterparam and reset cannot change the number of instances in a loaded netlist.
      - medium
@@ -140,5 +140,5 @@ Review of the next issues
      - M1's gate and the amplifier output are one net inside the cell.
      - medium
      - The tool opens the loop on a copy of its rendered netlist by moving only M1's gate terminal to a new net, which a deck reaches as xdut.g1.
-     - Yes for the tool's A5(0). ``tests/test_block_benches.py`` shows that the opened copy differs in that one terminal only, and that the netlist gives the dc bench's Vref closed and opened at DC. The loop bench of sign-off is not built yet (``lenta:loop``).
+     - Yes for the tool's A5(0). ``tests/test_block_benches.py`` shows that the opened copy differs in that one terminal only, and that the netlist gives the dc bench's Vref closed and opened at DC. The gain study of the three amplifier variants opens each variant's netlist in the same way, and ``tests/test_variants.py`` holds the hand A5(0) of each within 3 dB of it at tt. The loop bench of sign-off is not built yet (``lenta:loop``).
 

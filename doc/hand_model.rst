@@ -70,6 +70,16 @@ with A3 = gm1 / (gm1 + gmb1 + gds1) the follower M1 with its body effect, A2 = g
 
 The node b pole is 1 / (2π Rb Cb). Each four-emitter unit of T2 puts its cbc, cbep, cbcp and overlap cbco on node b (11.2 fF at tt on a single unit in an ac run), and T4 adds its base capacitances. The extracted core adds 626 fF of wiring, which the schematic figures leave out. The loop crossover is gm(T4) A3 A4 / (2π Cc), where the local loop through gmu no longer acts because the output swing is small there.
 
+The schematic above is variant 3, the one that ships. The block table also renders variants 1 and 2 for the gain study (``amplifier.variant`` in the sizes file):
+
+- Variant 1, the plain mirror of the paper's Fig. 3. T3's collector is on M3's diode and T4's collector is the output, with M3 and M2 at n units each and no M4 to M7. Eq. (5) gives A5(0) = gm(T4) (r_o(M2) ∥ r_o(T4)). The supply reaches the output through M2 and, mirrored, through T3's output conductance, so A1(0) = (1/r_o(M2) + g(T3)) / (1/r_o(M2) + g(T4)), near 1.
+- Variant 2, the self-biased load without M6 and M7, with M3 and M5 at n units. M5 over T3 cancels T4's output conductance (eqs. (6) and (7)), so A5(0) = gm(T4) r_o(M2), eq. (8).
+- Variant 3 raises the output resistance n times, eqs. (9) to (12), so the step A5(3)/A5(2) is n by hand.
+
+In variant 1 T4's collector sits about 1.5 V over its base, and the collector-base conductance gmu of the npn13G2 model (weak avalanche) is about ten times its go there (20.8 nS against 1.91 nS for the 16 units at tt). It loads the output like go, so r_o(T4) of the hand model is 1 / (j (go + gmu)) in every variant. With go alone the hand A5(0) of variant 1 read 76.3 dB against 57.6 dB simulated, in a first run of ``make variants`` at tt. In variants 2 and 3 gmu is 0.68 nS and the self-biased load cancels it with go.
+
+``make variants`` writes the note 'Amplifier variants' with the hand and simulated A5(0), the PSRR of the psrr bench, the VCE of T3 and T4 and the gain step at every corner. At tt it gives A5(0) of 57.5, 87.1 and 101.1 dB by hand against 57.6, 87.1 and 100.2 dB simulated, and a simulated step of 4.52 against n = 5. Variant 1 leaves 2.0 V to 2.9 V across T3 and T4, above the 1.5 V row, so it is a study circuit only.
+
 The sigma of Vref sums, at the corner's temperature, the area draw of every HBT unit (10% one sigma, nf VT of VBE), the PMOS threshold draw of the mirror (4.5 mV·µm, input offset nf VT sqrt(2/n) σVT gm/Id), and the rppd draws of each segment (1.5%·µm on the sheet resistance, 0.01 µm on width and length). Each source reaches Vref through a sensitivity of our schematic:
 
 - T1, 1 + (VT/I + R1 + 2Rx)/(R2 + R5), about 10.2,

@@ -127,20 +127,21 @@ def perturbed(netlists, typical, tmp_path_factory):
         "rx": dataclasses.replace(netlists, block=longer(netlists.block, "Rx", factor)),
     }
 
+    cells = {name: case.includes(folder / f"{name}_cells") for name, case in cases.items()}
+
     def one(name):
-        cells = cases[name].includes(folder / f"{name}_cells")
-        return name, simulate.run(simulate.op_deck(cells), typical, folder / name)
+        return name, simulate.run(simulate.op_deck(cells[name]), typical, folder / name)
 
     with concurrent.futures.ThreadPoolExecutor(simulate.workers()) as pool:
         results = dict(pool.map(one, cases))
-    return results, factor
+    return results, factor, cells["nominal"]
 
 
 @pytest.mark.parametrize("name", ["t1", "t2", "pair", "r1", "r4", "r2", "r5", "rx"])
 def test_dr1_each_sensitivity_against_a_perturbed_operating_point_within_10_percent(perturbed, shipped_sizes, typical, name):
-    results, factor = perturbed
+    results, factor, cells = perturbed
     one = hand.design(shipped_sizes, typical)
-    op = simulate.operating_point(results["nominal"])
+    op = simulate.operating_point(results["nominal"], cells)
     shift = results[name].value("v(vref)") - results["nominal"].value("v(vref)")
     if name in ("t1", "t2", "pair"):
         simulated = shift / STEP

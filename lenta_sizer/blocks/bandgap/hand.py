@@ -5,6 +5,7 @@ import math
 
 from ... import models, spec
 from ... import sizes as sizing
+from . import netlist
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 KELVIN = 273.15
@@ -81,6 +82,7 @@ class Design:
     t2_emitters: int
     j: int
     n: int
+    variant: int
     r1: float
     r2: float
     rx: float
@@ -115,6 +117,7 @@ def design(found_sizes, corner=None, temp=None):
         t1=sizing.count(found_sizes, "core.t1_units"), t2=sizing.count(found_sizes, "core.t2_units"),
         t1_emitters=sizing.count(found_sizes, "core.t1_emitters", most=10), t2_emitters=t2_emitters,
         j=sizing.count(found_sizes, "amplifier.j"), n=sizing.count(found_sizes, "amplifier.n", least=2),
+        variant=netlist.variant(found_sizes),
         r1=resistance(segments["r1"][1], width, res, temp, segments["r1"][0]),
         r2=resistance(segments["r2"][1], width, res, temp, segments["r2"][0]),
         rx=resistance(segments["rx"][1], width, res, temp, segments["rx"][0]),
@@ -305,6 +308,27 @@ def leakage_shift(one, op, temp=125.0):
     return rho * (d2 + from_b - from_c1) + (one.r1 + 2 * one.rx) * (d2 + from_b), from_b, from_c1
 
 
+def amplifier_gain(variant, n, gm4, ro_m2, ro_t4):
+    """A5(0) of an amplifier variant, with ro_m2 the output resistance of all n units of M2.
+
+    Variant 1 is loaded by M2 and T4 (eq. (5)). The self-biased load cancels T4's output
+    conductance (eqs. (6) to (8)), and M6 and M7 raise the output resistance n times (eqs. (9) to (12))."""
+    if variant == 1:
+        return gm4 * ro_m2 * ro_t4 / (ro_m2 + ro_t4)
+    if variant == 2:
+        return gm4 * ro_m2
+    return n * gm4 * ro_m2
+
+
+def vce_pair(variant, op, vref):
+    """VCE of T3 and T4: the plain mirror puts T3 under M3's diode and T4 on the output, the self-biased
+    load puts both a VGS of M4 under the output."""
+    out = vref + op["m1"]["vgs"]
+    if variant == 1:
+        return {"vce_t3_v": op["vdd"] - abs(op["m3"]["vgs"]), "vce_t4_v": out}
+    return {"vce_t3_v": out - op["m4"]["vgs"], "vce_t4_v": out - op["m4"]["vgs"]}
+
+
 def predict(one, op, found_sizes, wiring=0.0):
     """Hand figures of the shipped schematic from an operating point at the design's temperature.
 
@@ -317,11 +341,19 @@ def predict(one, op, found_sizes, wiring=0.0):
     m1 = op["m1"]
     terms = sigma_terms(one, op, found_sizes)
 
-    # GAINS, eqs. (12) and (13), and the paths of eq. (3)
+    # GAINS, eqs. (5), (8), (12) and (13), and the paths of eq. (3)
     gm4 = one.j * op["t4"]["gm"]
-    a5 = gm4 / op["m2"]["gds"]
-    ro_t4 = 1 / (one.j * abs(op["t4"]["go"]))
-    a1_paper = ro_t4 / (1 / (one.n * op["m2"]["gm"]) + ro_t4)
+    ro_m2 = 1 / (one.n * op["m2"]["gds"])
+    # The collector-base conductance (weak avalanche) is part of the output conductance. At the
+    # 1.5 V collector-base voltage of variant 1 it is ten times go.
+    ro_t4 = 1 / (one.j * (abs(op["t4"]["go"]) + op["t4"]["gmu"]))
+    a5 = amplifier_gain(one.variant, one.n, gm4, ro_m2, ro_t4)
+    if one.variant == 1:
+        # the supply reaches the output through M2 and, mirrored, through T3's output conductance
+        conductance_t3 = one.j * (abs(op["t3"]["go"]) + op["t3"]["gmu"])
+        a1_paper = (1 / ro_m2 + conductance_t3) / (1 / ro_m2 + 1 / ro_t4)
+    else:
+        a1_paper = ro_t4 / (1 / (one.n * op["m2"]["gm"]) + ro_t4)
     a3 = m1["gm"] / (m1["gm"] + m1["gmb"] + m1["gds"])
     a2 = m1["gds"] / (m1["gm"] + m1["gmb"] + m1["gds"])
     resistance_b = node_b_resistance(one.r1, one.rx, rho)
@@ -354,8 +386,7 @@ def predict(one, op, found_sizes, wiring=0.0):
         "psrr0_paper_db": 20 * math.log10((1 + a5) / a1_paper),
         "vce_t1_v": op["t1"]["vbe"] - current * one.r2,
         "vce_t2_v": op["t1"]["vbe"] - current * one.r2,
-        "vce_t3_v": vref + m1["vgs"] - op["m4"]["vgs"],
-        "vce_t4_v": vref + m1["vgs"] - op["m4"]["vgs"],
+        **vce_pair(one.variant, op, vref),
         "sigma_vref_mv": 1e3 * math.sqrt(sum(value ** 2 for value in terms.values())),
         "pole_b_hz": pole,
         "crossover_hz": crossover,

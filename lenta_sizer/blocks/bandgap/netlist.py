@@ -6,14 +6,10 @@ import re
 import jinja2
 
 from ... import sizes as sizing
-from . import TEMPLATES, devices, table
+from . import TEMPLATES, TableError, devices, table, variant_numbers
 from . import floorplan as plans
 
 CELLS = ("bandgap_core", "bandgap")
-
-
-class TableError(ValueError):
-    pass
 
 
 @dataclasses.dataclass(frozen=True)
@@ -52,6 +48,12 @@ def bandgap_core(found_sizes, sizes_path, found_table=None):
         cell="bandgap_core", about=cell["about"], ports=cell["ports"], groups=groups, drawn_only=drawn_only, ratio=plan.ratio, sizes_path=sizes_path)
 
 
+def variant(found_sizes, found_table=None, where="sizes"):
+    """The amplifier variant that the sizes name."""
+    known = variant_numbers(found_table or table())
+    return sizing.count(found_sizes, "amplifier.variant", where, least=known[0], most=known[-1])
+
+
 def units(device, found_sizes, where):
     """The unit count of a device: a number, a key of the sizes or a key less a whole number."""
     found = device["units"]
@@ -76,10 +78,10 @@ def length(value, found_sizes, where):
 
 
 def instances(found_sizes, found_table=None, where="sizes"):
-    """Every instance of the cell bandgap, unit by unit, in table order."""
+    """Every instance of the cell bandgap in the variant of the sizes, unit by unit, in table order."""
     found_table = found_table or table()
     found = []
-    for device in devices(found_table, "bandgap"):
+    for device in devices(found_table, "bandgap", variant(found_sizes, found_table, where)):
         count = units(device, found_sizes, where)
         parameters = []
         for key, value in device.get("size", {}).items():
@@ -101,9 +103,11 @@ def instances(found_sizes, found_table=None, where="sizes"):
 def bandgap(found_sizes, sizes_path, found_table=None):
     found_table = found_table or table()
     cell = found_table["cell"]["bandgap"]
+    number = variant(found_sizes, found_table, str(sizes_path))
     listed = instances(found_sizes, found_table, str(sizes_path))
     groups = []
-    for device in devices(found_table, "bandgap"):
+    for device in devices(found_table, "bandgap", number):
         groups.append({"device": device, "instances": [one for one in listed if one.device == device["name"]]})
+    about = f"{cell['about']}, variant {number} ({found_table['variant'][str(number)]})"
     return environment().get_template("bandgap.spice.j2").render(
-        cell="bandgap", about=cell["about"], ports=cell["ports"], groups=groups, sizes_path=sizes_path)
+        cell="bandgap", about=about, ports=cell["ports"], groups=groups, sizes_path=sizes_path)

@@ -13,17 +13,12 @@ from . import netlist
 ROOT = Path(__file__).resolve().parents[3]
 BENCHES = ROOT / "benches"
 GATE = "g1"
-# one unit of each device group, by its path in the flattened deck
-UNITS = {
-    "t1": ("q.xdut.xcore.xt1_1.qnpn13g2", "hbt"), "t2": ("q.xdut.xcore.xt2_1.qnpn13g2", "hbt"),
-    "t3": ("q.xdut.xt3_1.qnpn13g2", "hbt"), "t4": ("q.xdut.xt4_1.qnpn13g2", "hbt"),
-    "m1": ("n.xdut.xm1.nsg13_hv_nmos", "mos"), "m2": ("n.xdut.xm2_1.nsg13_hv_pmos", "mos"),
-    "m3": ("n.xdut.xm3.nsg13_hv_pmos", "mos"), "m4": ("n.xdut.xm4_1.nsg13_hv_nmos", "mos"),
-    "m5": ("n.xdut.xm5.nsg13_hv_nmos", "mos"), "m6": ("n.xdut.xm6_1.nsg13_hv_pmos", "mos"),
-    "m7": ("n.xdut.xm7_1.nsg13_hv_nmos", "mos"),
-}
+# one unit of each device group, as named in the netlist
+GROUPS = {"t1": "XCORE.XT1_1", "t2": "XCORE.XT2_1", "t3": "XT3", "t4": "XT4", "m1": "XM1", "m2": "XM2", "m3": "XM3",
+          "m4": "XM4", "m5": "XM5", "m6": "XM6", "m7": "XM7"}
 PARAMETERS = {"hbt": ("ic", "vbe", "vbc", "gm", "go", "gmu", "cbe", "cbc", "cbep", "cbcp"), "mos": ("ids", "vgs", "vds", "gm", "gds", "gmb", "vdss")}
-NODES = ("vref", "xdut.n", "xdut.a", "xdut.b", "xdut.c1", "xdut.e2", "xdut.out", "xdut.x", "xdut.y", "xdut.z", "xdut.w")
+NODES = ("vdd", "vref", "xdut.n", "xdut.a", "xdut.b", "xdut.c1", "xdut.e2", "xdut.out", "xdut.x", "xdut.y", "xdut.z", "xdut.w")
+KINDS = {"npn13G2": ("q", "hbt"), "sg13_hv_nmos": ("n", "mos"), "sg13_hv_pmos": ("n", "mos")}
 
 
 class SimulationError(RuntimeError):
@@ -45,18 +40,72 @@ def bench_nodesets(name="dc"):
 NODESET = bench_nodesets()
 
 
+def kept(text, nets):
+    """A deck with its nodesets on inner nets of the bandgap cell kept only where the net is in nets."""
+    lines, inside, headed = [], False, False
+    for line in text.split("\n"):
+        inside = line.startswith(".nodeset") or (inside and line.startswith("+"))
+        if not inside:
+            lines.append(line)
+            continue
+        headed = headed and line.startswith("+")
+        line = re.sub(r"\s*v\(xdut\.(\w+)\)=\S+", lambda found: found.group(0) if found.group(1) in nets else "", line)
+        if line.strip() in ("+", ".nodeset"):
+            continue
+        if not headed:
+            line = ".nodeset" + line[1:] if line.startswith("+") else line
+            headed = True
+        lines.append(line)
+    return "\n".join(lines)
+
+
 # NETLISTS
+def instance_lines(text):
+    """(name, nets, type) of each instance line of a netlist."""
+    found = []
+    for line in text.split("\n"):
+        if line.startswith("X"):
+            words = line.split()
+            last = max(index for index, word in enumerate(words) if "=" not in word)
+            found.append((words[0], words[1:last], words[last]))
+    return found
+
+
+@dataclasses.dataclass(frozen=True)
+class Cells:
+    """The .include lines of the rendered cells, with what a deck may probe in them."""
+    lines: str
+    nets: frozenset
+    units: dict  # group: (path of one unit, kind)
+
+    def nodeset(self, text=None):
+        return kept(NODESET if text is None else text, self.nets)
+
+    def nodes(self):
+        return [node for node in NODES if not node.startswith("xdut.") or node[5:] in self.nets]
+
+
 @dataclasses.dataclass(frozen=True)
 class Netlists:
     core: str
     block: str
 
     def includes(self, folder):
-        """Write both cells into folder and return the .include lines."""
+        """Write both cells into folder and return their Cells."""
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "bandgap_core.spice").write_text(self.core)
         (folder / "bandgap.spice").write_text(self.block)
-        return f".include {folder.resolve() / 'bandgap_core.spice'}\n.include {folder.resolve() / 'bandgap.spice'}\n"
+        lines = f".include {folder.resolve() / 'bandgap_core.spice'}\n.include {folder.resolve() / 'bandgap.spice'}\n"
+        block, core = instance_lines(self.block), instance_lines(self.core)
+        nets = frozenset(net for _, found, _ in block for net in found)
+        types = {name: kind for name, _, kind in block} | {f"XCORE.{name}": kind for name, _, kind in core}
+        units = {}
+        for group, name in GROUPS.items():
+            unit = next((one for one in (name, f"{name}_1") if one in types), None)
+            if unit:
+                prefix, kind = KINDS[types[unit]]
+                units[group] = (f"{prefix}.xdut.{unit.lower()}.{prefix}{types[unit].lower()}", kind)
+        return Cells(lines, nets, units)
 
 
 def rendered(found_sizes, sizes_path):
@@ -86,23 +135,23 @@ def without_leakage(text):
 
 
 # DECKS
-def probes():
-    lines = [f"print @{path}[{parameter}]" for path, kind in UNITS.values() for parameter in PARAMETERS[kind]]
-    return "\n".join(lines + [f"print v({node})" for node in NODES])
+def probes(cells):
+    lines = [f"print @{path}[{parameter}]" for path, kind in cells.units.values() for parameter in PARAMETERS[kind]]
+    return "\n".join(lines + [f"print v({node})" for node in cells.nodes()])
 
 
-def operating_point(result):
-    """{group: {parameter: value}} of one unit each, and the node voltages under their short names."""
-    found = {group: {parameter: result.device(path, parameter) for parameter in PARAMETERS[kind]} for group, (path, kind) in UNITS.items()}
-    for node in NODES:
+def operating_point(result, cells):
+    """{group: {parameter: value}} of one unit of each group that the cells hold, and the node voltages under their short names."""
+    found = {group: {parameter: result.device(path, parameter) for parameter in PARAMETERS[kind]} for group, (path, kind) in cells.units.items()}
+    for node in cells.nodes():
         found[node.split(".")[-1]] = result.value(f"v({node})")
     return found
 
 
 def op_deck(cells):
-    return (f"bandgap operating point with the operating point of one unit of each device\n{cells}"
-            f"Vsupply vdd 0 {{vdd}}\nXdut vdd 0 vref bandgap\n{NODESET}"
-            f".control\nset numdgt=10\nop\nlet iq_ua = -i(vsupply) * 1e6\nprint iq_ua\n{probes()}\n.endc\n.end\n")
+    return (f"bandgap operating point with the operating point of one unit of each device\n{cells.lines}"
+            f"Vsupply vdd 0 {{vdd}}\nXdut vdd 0 vref bandgap\n{cells.nodeset()}\n"
+            f".control\nset numdgt=10\nop\nlet iq_ua = -i(vsupply) * 1e6\nprint iq_ua\n{probes(cells)}\n.endc\n.end\n")
 
 
 def open_loop_deck(cells, supply):
@@ -112,30 +161,30 @@ def open_loop_deck(cells, supply):
     measures = ("meas ac a1_db find vdb(xdut.out) at=1" if supply else
                 "let a5 = mag(v(xdut.out) / (v(xdut.b) - v(xdut.a)))\nlet a5_db = 20 * log10(a5[0])\nprint a5_db\n"
                 "let loop_db = vdb(xdut.out) - vdb(xdut.g1)\nmeas ac crossover_hz when loop_db=0 fall=1\nmeas ac loop_db_1hz find loop_db at=1")
-    return (f"bandgap loop opened at the gate of M1\n{cells}{drive}\nXdut vdd 0 vref bandgap\n"
-            f"Lclose xdut.out xdut.{GATE} 1e9\nCdrive xdut.{GATE} source 1\n{NODESET}"
+    return (f"bandgap loop opened at the gate of M1\n{cells.lines}{drive}\nXdut vdd 0 vref bandgap\n"
+            f"Lclose xdut.out xdut.{GATE} 1e9\nCdrive xdut.{GATE} source 1\n{cells.nodeset()}\n"
             f".control\nset numdgt=10\nac dec 20 1 1e8\n{measures}\n.endc\n.end\n")
 
 
 def pole_deck(cells):
     """Node b over node n with the amplifier output held at AC ground and the loop opened at M1's gate."""
-    return (f"bandgap node b pole\n{cells}Vsupply vdd 0 {{vdd}}\nVtest source 0 dc 0 ac 1\nXdut vdd 0 vref bandgap\n"
-            f"Lclose xdut.out xdut.{GATE} 1e9\nCdrive xdut.{GATE} source 1\nChold xdut.out 0 1\n{NODESET}"
+    return (f"bandgap node b pole\n{cells.lines}Vsupply vdd 0 {{vdd}}\nVtest source 0 dc 0 ac 1\nXdut vdd 0 vref bandgap\n"
+            f"Lclose xdut.out xdut.{GATE} 1e9\nCdrive xdut.{GATE} source 1\nChold xdut.out 0 1\n{cells.nodeset()}\n"
             ".control\nset numdgt=10\nac dec 50 1 1e9\nlet ratio_db = vdb(xdut.b) - vdb(xdut.n)\n"
             "let corner_db = ratio_db - ratio_db[0] + 3\nmeas ac pole_b_hz when corner_db=0 fall=1\n.endc\n.end\n")
 
 
 def supply_deck(cells):
     """Lowest supply at which Vref lies within 1% of its value at 3.3 V."""
-    return (f"bandgap lowest supply\n{cells}Vsupply vdd 0 3.3\nXdut vdd 0 vref bandgap\n{NODESET}"
+    return (f"bandgap lowest supply\n{cells.lines}Vsupply vdd 0 3.3\nXdut vdd 0 vref bandgap\n{cells.nodeset()}\n"
             ".control\nset numdgt=10\nop\nlet nominal = v(vref)\ndc vsupply 3.3 1.5 -0.005\n"
             "let error = abs(v(vref) / op1.nominal - 1)\nmeas dc vdd_min_v find v(vdd) when error=0.01 rise=1\n.endc\n.end\n")
 
 
 def bench_deck(name, cells):
-    """A bench of benches/ with the rendered cells included after its title."""
+    """A bench of benches/ with the rendered cells included after its title, and its nodesets on the nets that they hold."""
     title, _, body = (BENCHES / f"{name}.sp").read_text().partition("\n")
-    return f"{title}\n{cells}{body}"
+    return f"{title}\n{cells.lines}{cells.nodeset(body)}"
 
 
 # RUNS
@@ -175,7 +224,7 @@ def figures(netlists, corner, folder, t2_units, samples=0):
         futures = {name: pool.submit(run, deck, at, folder / name, **options) for name, (deck, at, options) in jobs.items()}
         results = {name: future.result() for name, future in futures.items()}
 
-    op = operating_point(results["op"])
+    op = operating_point(results["op"], cells)
     found = {
         "vref_v": op["vref"],
         "i_ptat_ua": op["t2"]["ic"] * t2_units * 1e6,

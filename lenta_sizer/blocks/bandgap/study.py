@@ -28,14 +28,14 @@ def replica(units, ratio, unit_w, unit_l):
     return "\n".join(lines)
 
 
-def variant(netlists, leakage=True, extra=""):
+def altered(netlists, leakage=True, extra=""):
     core = netlists.core if leakage else simulate.without_leakage(netlists.core)
     block = netlists.block.replace(".ends bandgap", f"{extra}\n.ends bandgap") if extra else netlists.block
     return simulate.Netlists(core, block)
 
 
 def tempco(found_sizes, corner, folder, leakage=True, extra=""):
-    netlists = variant(simulate.rendered(found_sizes, "sizes/bandgap.toml"), leakage, extra)
+    netlists = altered(simulate.rendered(found_sizes, "sizes/bandgap.toml"), leakage, extra)
     cells = netlists.includes(Path(folder) / "cells")
     length = found_sizes["resistor"]["r1_length"]
     try:

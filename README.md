@@ -2,7 +2,7 @@
 
 lenta-sizer sizes analog blocks on IHP SG13G2. It turns a specification table into device sizes by hand equations, renders the netlists from a device table, draws the layouts with the kit's PCells and carries each block through extraction and sign-off. The first block is a low-power, high-PSRR bandgap reference with a self-biased active-load amplifier.
 
-So far the core of the bandgap is drawn and signed off as a cell: the npn13G2 pair T1 and T2 in a 3x3 common-centroid array with dummies and a substrate guard ring (cell `bandgap_core`), with its core bench and rows. The whole block (cell `bandgap`, variant 3 with the start-up) is a schematic without a layout, which sign-off holds to the specification's rows on the schematic with the dc, tempco and psrr benches. The hand model sizes it and checks itself against ngspice (`doc/hand_model.rst`). The open items are listed in `signoff/pending`.
+So far the core of the bandgap is drawn and signed off as a cell: the npn13G2 pair T1 and T2 in a 3x3 common-centroid array with dummies and a substrate guard ring (cell `bandgap_core`), with its core bench and rows. The whole block (cell `bandgap`, amplifier variant 3 with the start-up) is a schematic without a layout, which sign-off holds to the specification's rows on the schematic with the dc, tempco and psrr benches. The hand model sizes it and checks itself against ngspice (`doc/hand_model.rst`). The open items are listed in `signoff/pending`.
 
 ## Commands
 
@@ -13,6 +13,7 @@ So far the core of the bandgap is drawn and signed off as a cell: the npn13G2 pa
 | `make views` | copies the rendered netlists over the committed `cells/bandgap_core.spice` and `cells/bandgap.spice` after a change of sizes, table or template (sign-off checks that they are equal) |
 | `lenta-sizer hand` | prints the first sizes from the specification rows, and the hand model against ngspice at a corner (`--corner`, `--samples`) |
 | `lenta-sizer study --out FILE` | the study of the collector leakage against the box TC, every attempt with its figures |
+| `make variants` | runs `lenta-sizer variants`, the gain study of the three amplifier variants at every corner, and writes `doc/variants.rst` |
 
 `lenta-sizer netlist` and `lenta-sizer layout` are the package's own commands that the Makefile calls.
 
@@ -36,10 +37,10 @@ The Python packages are Jinja2, klayout and pytest. The plan's Optuna and SciPy 
 | Path | Contents |
 |---|---|
 | `lenta_sizer/` | what every block shares: spec reader, sizes reader, kit layers and PCells, the kit's model cards, the ngspice runner |
-| `lenta_sizer/blocks/bandgap/` | device table, floorplan, templates and netlists, layout generator, hand model, the tool's own simulations and the leakage study of the bandgap |
+| `lenta_sizer/blocks/bandgap/` | device table, floorplan, templates and netlists, layout generator, hand model, the tool's own simulations, the leakage study and the gain study of the amplifier variants |
 | `sizes/bandgap.toml` | the shipped sizes |
 | `cells/bandgap_core.spice`, `cells/bandgap.spice` | the rendered netlists, generated |
 | `benches/` | ngspice decks |
 | `signoff/` | `bandgap.toml`, the locked limits copy and `pending` |
 | `tests/` | pytest, with own inputs in `tests/cases/` and fault patches in `tests/faults/` |
-| `doc/` | notes on the block, the core and the hand model, the design review, and the records of attempts in `doc/attempts/` |
+| `doc/` | notes on the block, the core, the hand model and the amplifier variants, the design review, and the records of attempts in `doc/attempts/` |
