@@ -98,6 +98,14 @@ def test_two_devices_of_one_name_in_a_variant_fail(tmp_path):
         bandgap.table(tmp_path / "block.toml")
 
 
+@pytest.mark.parametrize("section, words", [("", "names no \\[variant\\]"), ('[variant]\none = "plain"\n', "not all whole numbers")])
+def test_a_table_without_whole_variant_numbers_fails(tmp_path, section, words):
+    text = re.sub(r"(?s)\[variant\]\n.*?\n\n", section + "\n", bandgap.TABLE.read_text(), count=1)
+    (tmp_path / "block.toml").write_text(text)
+    with pytest.raises(bandgap.TableError, match=words):
+        bandgap.table(tmp_path / "block.toml")
+
+
 def test_a_variant_device_without_a_variant_fails():
     with pytest.raises(bandgap.TableError, match="no variant was given"):
         bandgap.devices(bandgap.table(), "bandgap")

@@ -32,8 +32,10 @@ def table(path=TABLE):
 
 def variant_numbers(found):
     """The amplifier variants of the table, as whole numbers."""
+    if not found.get("variant"):
+        raise TableError("the block table names no [variant]")
     try:
-        return sorted(int(key) for key in found.get("variant", {"1": ""}))
+        return sorted(int(key) for key in found["variant"])
     except ValueError:
         raise TableError(f"the variants {sorted(found['variant'])} are not all whole numbers") from None
 
