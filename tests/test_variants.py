@@ -176,7 +176,46 @@ def test_the_gain_step_is_the_ratio_of_the_two_gains():
     assert variants.step(made, "tt", "hand") == pytest.approx(10 ** 0.7)
 
 
+@pytest.mark.parametrize("number", [1, 2, 3])
+def test_psrr0_by_hand_within_3_db_of_the_psrr_bench_at_1_hz(typical_figures, number):
+    one = next(figures for figures in typical_figures if figures.variant == number)
+    assert one.hand["psrr0_db"] == pytest.approx(one.simulated["psrr_1hz_db"], abs=3)
+
+
+@pytest.mark.parametrize("number", [1, 2, 3])
+def test_vce_of_the_pair_by_hand_within_20_mv_of_the_operating_point(typical_figures, number):
+    one = next(figures for figures in typical_figures if figures.variant == number)
+    assert one.hand["vce_t3_v"] == pytest.approx(one.simulated["vce_t3_v"], abs=0.02)
+    assert one.hand["vce_t4_v"] == pytest.approx(one.simulated["vce_t4_v"], abs=0.02)
+
+
+# WORST CORNERS
+def made(corner, a5, psrr, vce_t3, vce_t4):
+    return variants.Figures(1, corner, {}, {"a5_db": a5, "psrr_100hz_db": psrr, "vce_t3_v": vce_t3, "vce_t4_v": vce_t4})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_corners_are_the_least_gain_and_psrr_and_the_greatest_vce(order):
+    figures = [made("hot", 50.0, 60.0, 2.1, 1.9), made("cold", 55.0, 45.0, 1.8, 2.4)][::order]
+    least_a5, least_psrr, (vce, most_vce) = variants.worst(figures, 1)
+    assert (least_a5.corner, least_psrr.corner, vce, most_vce.corner) == ("hot", "cold", 2.4, "cold")
+
+
+def test_the_worst_corners_of_a_variant_without_figures_fail():
+    with pytest.raises(bandgap.TableError, match="no figures of variant 2"):
+        variants.worst([made("tt", 50.0, 60.0, 2.0, 2.0)], 2)
+
+
 # REPORT
+def test_the_ngspice_version_is_read_and_a_garbled_one_fails(monkeypatch):
+    printed = lambda text: lambda *args, **options: subprocess.CompletedProcess(args, 0, text, "")
+    monkeypatch.setattr(variants.subprocess, "run", printed("******\n** ngspice-45 : Circuit level simulation program\n"))
+    assert variants.ngspice_version() == "ngspice-45"
+    monkeypatch.setattr(variants.subprocess, "run", printed("spice of some kind\n"))
+    with pytest.raises(simulate.SimulationError, match="printed no version"):
+        variants.ngspice_version()
+
+
 def test_the_report_table_fits_its_widest_cell():
     lines = variants.table_lines(["a", "bb"], [[1, "long cell"], [22, "x"]])
     assert lines == ["==  =========", "a   bb", "==  =========", "1   long cell", "22  x", "==  ========="]

@@ -199,6 +199,13 @@ def run(deck, corner, folder, **options):
         raise SimulationError(str(error)) from None
 
 
+def run_many(jobs):
+    """{key: (deck, corner, folder, options)} run on all cores, as {key: Result}."""
+    with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
+        futures = {key: pool.submit(run, deck, at, folder, **options) for key, (deck, at, folder, options) in jobs.items()}
+        return {key: future.result() for key, future in futures.items()}
+
+
 def figures(netlists, corner, folder, t2_units, samples=0):
     """Simulated figures of the schematic at a corner, for the hand table.
 
@@ -220,9 +227,7 @@ def figures(netlists, corner, folder, t2_units, samples=0):
     }
     for sample in range(1, samples + 1):
         jobs[f"sample_{sample}"] = (bench_deck("dc", cells), corner, {"seed": sample, "mismatch": True})
-    with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
-        futures = {name: pool.submit(run, deck, at, folder / name, **options) for name, (deck, at, options) in jobs.items()}
-        results = {name: future.result() for name, future in futures.items()}
+    results = run_many({name: (deck, at, folder / name, options) for name, (deck, at, options) in jobs.items()})
 
     op = operating_point(results["op"], cells)
     found = {

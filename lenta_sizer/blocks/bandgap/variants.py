@@ -1,6 +1,5 @@
 """The three amplifier variants at the shipped sizes: A5(0) with the loop opened at M1's gate, PSRR and the VCE of the pair."""
 
-import concurrent.futures
 import copy
 import dataclasses
 import datetime
@@ -28,35 +27,27 @@ def with_variant(found_sizes, number):
     return changed
 
 
-def jobs(found_sizes, sizes_path, corners, folder):
-    """{(variant, corner, deck name): (deck, corner, cells)} of every variant at every corner."""
-    found = {}
-    for number in variant_numbers(table()):
-        sizes = with_variant(found_sizes, number)
-        netlists = simulate.rendered(sizes, sizes_path)
-        cells = netlists.includes(folder / f"variant_{number}" / "cells")
-        opened = simulate.Netlists(netlists.core, simulate.opened(netlists.block)).includes(folder / f"variant_{number}" / "opened")
-        for corner in corners:
-            found[number, corner.name, "op"] = (simulate.op_deck(cells), corner, cells)
-            found[number, corner.name, "loop"] = (simulate.open_loop_deck(opened, supply=False), corner, opened)
-            found[number, corner.name, "psrr"] = (simulate.bench_deck("psrr", cells), corner, cells)
-    return found
-
-
 def measure(found_sizes, sizes_path, corners, folder):
     """Figures of every variant at every corner, in variant and corner order."""
     folder = Path(folder)
-    planned = jobs(found_sizes, sizes_path, corners, folder)
-    with concurrent.futures.ThreadPoolExecutor(simulate.workers()) as pool:
-        futures = {key: pool.submit(simulate.run, deck, corner, folder / f"variant_{key[0]}" / f"{key[1]}_{key[2]}")
-                   for key, (deck, corner, _) in planned.items()}
-        results = {key: future.result() for key, future in futures.items()}
+    numbers = variant_numbers(table())
+    cells, jobs = {}, {}
+    for number in numbers:
+        netlists = simulate.rendered(with_variant(found_sizes, number), sizes_path)
+        cells[number] = netlists.includes(folder / f"variant_{number}" / "cells")
+        opened = simulate.Netlists(netlists.core, simulate.opened(netlists.block)).includes(folder / f"variant_{number}" / "opened")
+        for corner in corners:
+            decks = {"op": simulate.op_deck(cells[number]), "loop": simulate.open_loop_deck(opened, supply=False),
+                     "psrr": simulate.bench_deck("psrr", cells[number])}
+            for name, deck in decks.items():
+                jobs[number, corner.name, name] = (deck, corner, folder / f"variant_{number}" / f"{corner.name}_{name}", {})
+    results = simulate.run_many(jobs)
 
     found = []
-    for number in variant_numbers(table()):
+    for number in numbers:
         sizes = with_variant(found_sizes, number)
         for corner in corners:
-            op = simulate.operating_point(results[number, corner.name, "op"], planned[number, corner.name, "op"][2])
+            op = simulate.operating_point(results[number, corner.name, "op"], cells[number])
             predicted, _ = hand.predict(hand.design(sizes, corner), op, sizes)
             psrr = results[number, corner.name, "psrr"]
             simulated = {
@@ -78,6 +69,17 @@ def step(figures, corner, source="simulated"):
     if 2 not in by_variant or 3 not in by_variant:
         raise TableError(f"the gain step at {corner} needs variants 2 and 3")
     return 10 ** ((by_variant[3]["a5_db"] - by_variant[2]["a5_db"]) / 20)
+
+
+def worst(figures, number):
+    """The figures of a variant with the least A5(0) and the least PSRR at 100 Hz, and the greatest VCE of T3
+    and T4 with its figures."""
+    mine = [one for one in figures if one.variant == number]
+    if not mine:
+        raise TableError(f"there are no figures of variant {number}")
+    vce = lambda one: max(one.simulated["vce_t3_v"], one.simulated["vce_t4_v"])
+    most = max(mine, key=vce)
+    return min(mine, key=lambda one: one.simulated["a5_db"]), min(mine, key=lambda one: one.simulated["psrr_100hz_db"]), (vce(most), most)
 
 
 # REPORT
@@ -166,11 +168,7 @@ def report(found_sizes, sizes_path, corners, folder, command):
     lines += ["Worst corners", "-------------", ""]
     rows = []
     for number in numbers:
-        mine = [one for one in figures if one.variant == number]
-        least_a5 = min(mine, key=lambda one: one.simulated["a5_db"])
-        least_psrr = min(mine, key=lambda one: one.simulated["psrr_100hz_db"])
-        most_vce = max(mine, key=lambda one: max(one.simulated["vce_t3_v"], one.simulated["vce_t4_v"]))
-        vce = max(most_vce.simulated["vce_t3_v"], most_vce.simulated["vce_t4_v"])
+        least_a5, least_psrr, (vce, most_vce) = worst(figures, number)
         rows.append([number, f"{least_a5.simulated['a5_db']:.1f} ({least_a5.corner})",
                      f"{least_psrr.simulated['psrr_100hz_db']:.1f} ({least_psrr.corner})", f"{vce:.3f} ({most_vce.corner})"])
     lines += table_lines(["Variant", "Least A5(0), dB", "Least PSRR 100 Hz, dB", "Greatest VCE of T3 and T4, V"], rows)
