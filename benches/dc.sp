@@ -13,22 +13,28 @@ Esense sense 0 vref xdut.n {1 / rx_segments}
 Vsense sense sense_r 0
 XRsense sense_r 0 0 rppd w={rx_width} l={rx_length}
 
-Bcorner corner_temp 0 V = temper
-
 * Every core, amplifier and start-up node, since a nodeset on vref alone can leave the
 * operating point in the zero-current state
-.nodeset v(vref)=1.03 v(xdut.n)=0.96 v(xdut.a)=0.57 v(xdut.b)=0.57 v(xdut.c1)=0.54 v(xdut.e2)=0.03
-+ v(xdut.out)=2.0 v(xdut.x)=1.1 v(xdut.y)=1.1 v(xdut.z)={vdd-0.7} v(xdut.w)=1.9
-+ v(xdut.s2)={vdd} v(xdut.p)=0 v(xdut.q)={vdd}
+.param node_vref=1.03 node_n=0.96 node_a=0.57 node_b=0.57 node_c1=0.54 node_e2=0.03 node_out=2.0
++ node_z={vdd-0.7} node_s2={vdd} node_p=0 node_q={vdd}
+.nodeset v(vref)={node_vref} v(xdut.n)={node_n} v(xdut.a)={node_a} v(xdut.b)={node_b} v(xdut.c1)={node_c1}
++ v(xdut.e2)={node_e2} v(xdut.out)={node_out} v(xdut.z)={node_z}
++ v(xdut.s2)={node_s2} v(xdut.p)={node_p} v(xdut.q)={node_q}
+* The load nodes of M6 and M7 keep plain numbers and are not carried: the plain-mirror
+* load has no such nodes, and ngspice ignores a plain nodeset on a missing node but stops
+* with '.nodeset syntax error' on a parameter one. w sits at the output: with 1.9 V there,
+* the loop bench found no operating point at tt with three units of Cc and reltol = 1e-4
+.nodeset v(xdut.x)=1.1 v(xdut.y)=1.1 v(xdut.w)=2.0
 
 .control
 set numdgt=10
 
 * The nodesets hold at 27 C. At -40 C some mismatch samples found a second state near 0.5 V
 * with almost no core current, so the operating point is carried from 27 C to the corner's
-* temperature by a sweep, whose last point is the figure.
-op
-let corner = v(corner_temp)
+* temperature by a sweep, whose last point is the figure. No operating point is taken at the
+* corner's temperature itself: one at ff, 125 C and 3.3 V failed to converge from the nodesets
+* in a deck that held the elements of the other benches too.
+let corner = $temp
 let start = 27
 let step = (corner - 27) / 8
 if abs(step) < 0.01

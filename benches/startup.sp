@@ -16,9 +16,16 @@ Esense sense 0 vref xdut.n {1 / rx_segments}
 Vsense sense sense_r 0
 XRsense sense_r 0 0 rppd w={rx_width} l={rx_length}
 
-.nodeset v(vref)=1.03 v(xdut.n)=0.96 v(xdut.a)=0.57 v(xdut.b)=0.57 v(xdut.c1)=0.54 v(xdut.e2)=0.03
-+ v(xdut.out)=2.0 v(xdut.x)=1.1 v(xdut.y)=1.1 v(xdut.z)={vdd-0.7} v(xdut.w)=1.9
-+ v(xdut.s2)={vdd} v(xdut.p)=0 v(xdut.q)={vdd}
+.param node_vref=1.03 node_n=0.96 node_a=0.57 node_b=0.57 node_c1=0.54 node_e2=0.03 node_out=2.0
++ node_z={vdd-0.7} node_s2={vdd} node_p=0 node_q={vdd}
+.nodeset v(vref)={node_vref} v(xdut.n)={node_n} v(xdut.a)={node_a} v(xdut.b)={node_b} v(xdut.c1)={node_c1}
++ v(xdut.e2)={node_e2} v(xdut.out)={node_out} v(xdut.z)={node_z}
++ v(xdut.s2)={node_s2} v(xdut.p)={node_p} v(xdut.q)={node_q}
+* The load nodes of M6 and M7 keep plain numbers and are not carried: the plain-mirror
+* load has no such nodes, and ngspice ignores a plain nodeset on a missing node but stops
+* with '.nodeset syntax error' on a parameter one. w sits at the output: with 1.9 V there,
+* the loop bench found no operating point at tt with three units of Cc and reltol = 1e-4
+.nodeset v(xdut.x)=1.1 v(xdut.y)=1.1 v(xdut.w)=2.0
 
 * With the default truncation-error tolerance (trtol = 7) one run on the extracted core stopped with
 * 'timestep too small' in the 1 us ramp, and the settling moved by 1.7 us against a 10 ns limit on the
@@ -27,6 +34,27 @@ XRsense sense_r 0 0 rppd w={rx_width} l={rx_length}
 
 .control
 set numdgt=10
+
+* The nodesets hold at 27 C. The operating point is carried from there to the corner's
+* temperature by a sweep, and its last point becomes the nodesets of the analyses below:
+* from the nodesets of 27 C alone, operating points at ff, 125 C and 2.7 V failed to converge
+* for some sizes.
+let corner = $temp
+let start = 27
+let step = (corner - 27) / 8
+if abs(step) < 0.01
+  let start = corner - 0.1
+  let step = 0.1
+end
+dc temp $&start $&corner $&step
+let last = length(v(vref)) - 1
+let held = v(vref)[last]
+alterparam node_vref = $&held
+foreach node n a b c1 e2 out z s2 p q
+  let held = v(xdut.$node)[last]
+  alterparam node_$node = $&held
+end
+reset
 op
 let vref_op = v(vref)
 let core_op_ua = i(vsense) * 1e6

@@ -34,6 +34,7 @@ class Corner:
     res: str = "typ"  # typ bcs wcs
     cap: str = "typ"
     hbt: str = "typ"
+    options: str = ""  # the configuration's [spice] options, which sign-off applies to every simulation
 
 
 # CORNERS
@@ -62,8 +63,12 @@ def _corner(entry, where):
 def corners(config):
     """The corners of a sign-off configuration by name, in file order."""
     found = {}
+    try:
+        options = spec.options(config)
+    except spec.SpecError as error:
+        raise RunError(str(error)) from None
     for entry in spec.load(config)[0]:
-        one = _corner(entry, str(config))
+        one = dataclasses.replace(_corner(entry, str(config)), options=options)
         if one.name in found:
             raise RunError(f"{config}: two corners are named {one.name}")
         found[one.name] = one
@@ -112,6 +117,7 @@ def header(corner, mismatch=False, seed=1, kit=KIT):
         raise RunError(f"seed = {seed!r} is not a whole number")
     lines = [f".lib {path} {section}" for path, section in sections(corner, mismatch, kit)]
     lines += [f".temp {_text(corner.temp)}", f".param vdd={_text(corner.vdd)}", f".option seed={seed}"]
+    lines += [f".option {corner.options}"] if corner.options else []
     return "\n".join(lines) + "\n"
 
 
@@ -171,7 +177,8 @@ def _finite(text):
     return value if math.isfinite(value) else None
 
 
-def _values(stdout, path):
+def values(stdout, path):
+    """{name: value} of the 'name = value' lines of ngspice's output; a value that is not a finite number fails."""
     values, garbled = {}, []
     for line in stdout.splitlines():
         match = VALUE_LINE.match(line)
@@ -227,7 +234,7 @@ def execute(text, folder, *, expect=(), timeout=900, kit=KIT):
         raise RunError(f"{path}: ngspice reported:\n{_quote(offending)}")
 
     # VALUES
-    result = Result(folder=folder, values=_values(done.stdout, path), log=log)
+    result = Result(folder=folder, values=values(done.stdout, path), log=log)
     missing = []
     for name in expect:
         try:

@@ -1,3 +1,4 @@
+import dataclasses
 import re
 
 import pytest
@@ -32,10 +33,12 @@ def test_dr9_core_ua_passes_at_the_shipped_sizes(netlists, typical, tmp_path, co
 
 
 def test_dr9_core_ua_fails_in_the_zero_current_state(netlists, typical, tmp_path, core_ua_row):
-    # the amplifier output is held at 0 V with low nodesets, which leaves M1 and the core without current
+    # the amplifier output is held at 0 V, which leaves M1 and the core without current. ngspice finds that dead
+    # state without nodesets at its default reltol: with nodesets of 0 V, or with the configuration's
+    # reltol = 1e-4, it stops with 'timestep too small' at the first point of the dc bench's sweep
     deck = simulate.bench_deck("dc", netlists.includes(tmp_path / "cells"))
-    deck = re.sub(r"(?ms)^\.nodeset.*?(?=^\.control)", ".nodeset v(vref)=0 v(xdut.n)=0 v(xdut.a)=0 v(xdut.b)=0\nVheld xdut.out 0 0\n", deck)
-    result = simulate.run(deck, typical, tmp_path / "run")
+    deck = re.sub(r"(?ms)^\.nodeset.*?(?=^\.control)", "Vheld xdut.out 0 0\n", deck)
+    result = simulate.run(deck, dataclasses.replace(typical, options=""), tmp_path / "run")
     assert result.value("core_ua") < 0.01
     assert not core_ua_row.within(result.value("core_ua"))
 
@@ -102,7 +105,9 @@ def test_the_box_tc_holds_whichever_half_has_the_extremes(netlists, tmp_path, na
 
 
 def test_the_tool_starts_from_the_nodesets_of_the_dc_bench():
-    assert simulate.NODESET.startswith(".nodeset v(vref)=") and "v(xdut.q)={vdd}" in simulate.NODESET
-    assert simulate.NODESET in (ROOT / "benches/dc.sp").read_text()
+    nodeset = simulate.bench_nodesets()
+    assert nodeset.startswith(".param node_vref=1.03 ") and "\n.nodeset v(vref)={node_vref} " in nodeset and "v(xdut.q)={node_q}" in nodeset
+    assert nodeset.endswith("\n.nodeset v(xdut.x)=1.1 v(xdut.y)=1.1 v(xdut.w)=2.0\n")
+    assert set(nodeset.splitlines()) <= set((ROOT / "benches/dc.sp").read_text().splitlines())
     for bench in ("tempco", "psrr", "startup", "loop"):
-        assert simulate.bench_nodesets(bench) == simulate.NODESET, bench
+        assert simulate.bench_nodesets(bench) == nodeset, bench

@@ -29,7 +29,7 @@ def hot():
 def test_corners_come_in_file_order_and_default_to_typ():
     found = runner.corners(CONFIG)
     assert list(found) == ["tt", "ss_cold_low", "ff_hot_high", "ff_hot_low", "sf_res_low", "fs_res_high"]
-    assert found["tt"] == runner.Corner(name="tt", process="tt", vdd=3.3, temp=27.0)
+    assert found["tt"] == runner.Corner(name="tt", process="tt", vdd=3.3, temp=27.0, options="reltol=1e-4")
     assert (found["sf_res_low"].res, found["sf_res_low"].cap, found["sf_res_low"].hbt) == ("bcs", "bcs", "wcs")
 
 
@@ -58,8 +58,21 @@ def test_a_section_that_is_not_in_its_file_fails():
 
 def test_header_of_ff_hot_high(hot):
     lines = runner.header(hot, seed=7).splitlines()
-    assert lines[-3:] == [".temp 125", ".param vdd=3.6", ".option seed=7"]
+    assert lines[-4:] == [".temp 125", ".param vdd=3.6", ".option seed=7", ".option reltol=1e-4"]
     assert lines[0].startswith(".lib /") and lines[0].endswith("/cornerMOShv.lib mos_ff")
+
+
+def test_the_header_carries_the_options_that_sign_off_applies(tt):
+    # the startup transient of the shipped sizes stops with 'Timestep too small' at tt without reltol = 1e-4
+    assert runner.header(tt).splitlines()[-1] == ".option reltol=1e-4"
+    assert ".option reltol" not in runner.header(runner.Corner(name="tt", process="tt", vdd=3.3, temp=27))
+
+
+def test_garbled_options_fail(tmp_path):
+    config = tmp_path / "bandgap.toml"
+    config.write_text(CONFIG.read_text().replace('options = "reltol=1e-4"', "options = 1e-4"))
+    with pytest.raises(runner.RunError, match="options is not a string"):
+        runner.corners(config)
 
 
 @pytest.mark.parametrize("call", [lambda one: runner.sections(one, kit="nokit"),
@@ -112,7 +125,7 @@ def test_divider_at_ff_hot_high(hot, tmp_path):
     assert result.value("temp_c") == 125
     lines = (tmp_path / "run.sp").read_text().splitlines()
     assert lines[0] == "divider and diode-connected npn13G2"
-    assert lines[1:8] == runner.header(hot).splitlines()
+    assert lines[1:9] == runner.header(hot).splitlines()
     assert ".temp 125" in lines and ".param vdd=3.6" in lines
     assert {line.split()[-1] for line in lines if line.startswith(".lib ")} == {"mos_ff", "hbt_bcs", "res_bcs", "cap_bcs"}
 

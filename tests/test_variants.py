@@ -122,6 +122,17 @@ def test_a_nodeset_line_left_empty_passes_its_head_on():
     assert found == "title\n\n.nodeset v(xdut.z)=2\n.control\nlet a = v(xdut.x)\n"
 
 
+@pytest.mark.parametrize("bench", ["dc", "tempco", "psrr", "loop", "startup"])
+def test_parameter_nodesets_name_only_nets_of_every_variant(shipped, tmp_path, bench):
+    # ngspice stops with '.nodeset syntax error' on a parameter nodeset of a missing node
+    given = re.findall(r"v\(xdut\.(\w+)\)=\{", simulate.bench_nodesets(bench))
+    assert given
+    for number in (1, 2, 3):
+        shipped["amplifier"]["variant"] = number
+        nets = simulate.rendered(shipped, "sizes/bandgap.toml").includes(tmp_path / str(number)).nets
+        assert [name for name in given if name not in nets] == []
+
+
 def test_the_probed_units_follow_the_variant(shipped, tmp_path):
     shipped["amplifier"]["variant"] = 1
     cells = simulate.rendered(shipped, "sizes/bandgap.toml").includes(tmp_path)

@@ -10,8 +10,8 @@ from pathlib import Path
 from ... import runner
 from . import netlist
 
-ROOT = Path(__file__).resolve().parents[3]
-BENCHES = ROOT / "benches"
+# The benches are files of the project, which every command runs in
+BENCHES = Path("benches")
 GATE = "g1"
 # one unit of each device group, as named in the netlist
 GROUPS = {"t1": "XCORE.XT1_1", "t2": "XCORE.XT2_1", "t3": "XT3", "t4": "XT4", "m1": "XM1", "m2": "XM2", "m3": "XM3",
@@ -28,19 +28,26 @@ class SimulationError(RuntimeError):
     pass
 
 
+def bench(name):
+    """The text of a bench deck of the project."""
+    path = BENCHES / f"{name}.sp"
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise SimulationError(f"{path}: {error.strerror}; lenta-sizer runs in the project's folder, which holds benches/ and signoff/") from None
+
+
 def bench_nodesets(name="dc"):
-    """The .nodeset lines of a bench, so that the tool's decks start where the benches do."""
+    """The .nodeset lines of a bench with the .param lines of their values, so that the tool's decks start where
+    the benches do."""
     lines, inside = [], False
-    for line in (BENCHES / f"{name}.sp").read_text().split("\n"):
-        inside = line.startswith(".nodeset") or (inside and line.startswith("+"))
+    for line in bench(name).split("\n"):
+        inside = line.startswith((".nodeset", ".param node_")) or (inside and line.startswith("+"))
         if inside:
             lines.append(line)
     if not lines:
         raise SimulationError(f"benches/{name}.sp has no .nodeset")
     return "\n".join(lines) + "\n"
-
-
-NODESET = bench_nodesets()
 
 
 def kept(text, nets):
@@ -82,7 +89,7 @@ class Cells:
     units: dict  # group: (path of one unit, kind)
 
     def nodeset(self, text=None):
-        return kept(NODESET if text is None else text, self.nets)
+        return kept(bench_nodesets() if text is None else text, self.nets)
 
     def nodes(self):
         return [node for node in NODES if not node.startswith("xdut.") or node[5:] in self.nets]
@@ -200,7 +207,7 @@ def loop_deck(includes, cload):
     """The loop bench with the include lines of the models and an opened netlist, and the load on vref, in front of its body."""
     if not CAPACITANCE.fullmatch(cload):
         raise SimulationError(f"cload = {cload!r} is not a capacitance that ngspice reads")
-    title, _, body = (BENCHES / "loop.sp").read_text().partition("\n")
+    title, _, body = bench("loop").partition("\n")
     return f"{title}\n{includes}.param cload={cload}\n{body}"
 
 
@@ -223,7 +230,7 @@ def supply_deck(cells):
 
 def bench_deck(name, cells):
     """A bench of benches/ with the rendered cells included after its title, and its nodesets on the nets that they hold."""
-    title, _, body = (BENCHES / f"{name}.sp").read_text().partition("\n")
+    title, _, body = bench(name).partition("\n")
     return f"{title}\n{cells.lines}{cells.nodeset(body)}"
 
 
