@@ -3,7 +3,7 @@ PYTHON = $(VENV)/bin/python
 SIZER = PYTHONPATH=$(CURDIR) $(PYTHON) -m lenta_sizer.cli
 SIZES = sizes/bandgap.toml
 
-.PHONY: all install netlist layout views variants dynamics test clean
+.PHONY: all install size adopt netlist layout views variants dynamics test clean
 
 all: install netlist layout
 
@@ -13,6 +13,16 @@ $(VENV)/.installed: pyproject.toml $(shell find lenta_sizer -name '*.py' -o -nam
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check '.[test]'
 	touch $@
+
+# The search of the sizes over the corners against every row, with its default budget. It writes
+# build/sizes/bandgap.toml and resumes from build/size/study.db after a stop.
+size: install
+	$(SIZER) size --out build/sizes/bandgap.toml
+
+# Ship the sizes that make size wrote, with their netlists
+adopt:
+	cp build/sizes/bandgap.toml $(SIZES)
+	$(MAKE) views
 
 # netlist and layout never reinstall, since a fault's copy shares the environment
 netlist:

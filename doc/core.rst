@@ -25,14 +25,14 @@ Ports
 Sizes
 -----
 
-N1 is 96, not the budget's 100. T2 is split into eight clusters of N1/4 four-emitter units, each with as many emitters as T1, so N1 must be a multiple of 4. At 96 the 3x3 array draws in rows of one height with full clusters (T1 8 x 12 units, the side clusters 8 x 3 and the six end clusters 6 x 4), and the end bands are only 1.5 µm narrower than the middle band. At 100 the clusters are 5 x 5 and each end row needs 59 µm of filler. The hand sigma of dvbe_vt rises by 2% from 0.01225 to 0.0125.
+N1 is 112, the count that the optimiser chose among 96, 112 and 128 (see the optimiser notes, Outcome). T2 is split into eight clusters of N1/4 four-emitter units, each with as many emitters as T1, so N1 must be a multiple of 4. At 112 the 3x3 array draws with full clusters in the shapes of least area that the floorplan finds for the count: T1 7 x 16 units, the side clusters 7 x 4 and the six end clusters 4 x 7. The end bands are then the wider, by 54.8 µm. The hand sigma of dvbe_vt is 0.1 sqrt(1/112 + 1/224) = 0.01157, against 0.0125 at the 96 units of the first sizes and 0.01225 at the budget's 100.
 
 The emitter ratio, the unit counts and the cluster shapes are in ``sizes/bandgap.toml``. The device table ``lenta_sizer/blocks/bandgap/block.toml`` gives the nets. The netlist template and the layout generator both read the same floorplan, and the generator refuses a count that fills no cluster shape.
 
 Layout
 ------
 
-Units in a row share their substrate rings, which gives a pitch of 5.80 µm for a one-emitter unit and 11.35 µm for a four-emitter unit, and 6.21 µm between rows. Every row is centred, so the array is symmetric about its centre in both axes and the emitter centroids of T1 and T2 coincide. A ring of dummies surrounds the clusters (a one-emitter dummy at each row end and a dummy row above and below), 44 one-emitter and 24 four-emitter units in all. Collectors, bases and emitters reach horizontal Metal3 tracks through Metal2 stubs, and the tracks end on Metal4 buses left of the array, which carry the port labels. A p+ guard ring with contacts and Metal1 surrounds the array and the buses and is tied to gnd. Metal5 and TopMetal1 stay free for Cc.
+Units in a row share their substrate rings, which gives a pitch of 5.80 µm for a one-emitter unit and 11.35 µm for a four-emitter unit, and 6.21 µm between rows. Every row is centred, so the array is symmetric about its centre in both axes and the emitter centroids of T1 and T2 coincide. A ring of dummies surrounds the clusters (a one-emitter dummy at each row end and a dummy row above and below), 34 one-emitter and 42 four-emitter units in all. Collectors, bases and emitters reach horizontal Metal3 tracks through Metal2 stubs, and the tracks end on Metal4 buses left of the array, which carry the port labels. A p+ guard ring with contacts and Metal1 surrounds the array and the buses and is tied to gnd. Metal5 and TopMetal1 stay free for Cc.
 
 .. list-table::
    :header-rows: 1
@@ -40,11 +40,11 @@ Units in a row share their substrate rings, which gives a pitch of 5.80 µm for 
    * - Item
      - Value
    * - Array of units
-     - 149.8 µm x 137.1 µm (20,541 µm²)
+     - 250.9 µm x 106.5 µm (26,708 µm²)
    * - Cell with buses and guard ring
-     - 166.6 µm x 142.9 µm (23,810 µm²)
+     - 267.3 µm x 111.9 µm (29,897 µm²)
    * - Instances
-     - 96 T1, 192 T2, 68 dummies
+     - 112 T1, 224 T2, 76 dummies
 
 The cell passes the kit's DRC, LVS matches 356 devices and 5 ports, and the extraction gives the netlist that the benches simulate (``signoff run`` of ``.ci/run`` on a clean clone of commit b93b158, two cores, 2026-12-25).
 
@@ -105,7 +105,7 @@ The dvbe_vt row is out of reach at 125 °C. The kit's npn13G2 model has nf = 1.0
      - 0.5 µA
      - 2.1445
 
-Lower currents read lower, because the collector leakage of T1 (96 units at 86 pA, 8.3 nA at 125 °C) leaves node c1 and takes that share of the current from T1. At 0.3 µA the figure reads 2.1323 and at 0.1 µA 2.0696 (``signoff sim signoff/bandgap.toml core --samples 0 --at ibranch=0.3u``). The row is met there only because one error offsets another, and at that current the 44 nA that leaves node b is 15% of the branch current, which the tc row cannot carry (design review, DR-8). The row is kept at its limits, split by corner so that the emitter-ratio fault stays visible at the corners where the row is met, and held open in the pending list. The npn13G2L, whose nf is 1.004, is the only device of the kit that would bring the row inside at 125 °C, and it is not the plan's device.
+Lower currents read lower, because the collector leakage of T1 (at the 96 units of these attempts, 86 pA a unit and 8.3 nA in all at 125 °C) leaves node c1 and takes that share of the current from T1. At 0.3 µA the figure reads 2.1323 and at 0.1 µA 2.0696 (``signoff sim signoff/bandgap.toml core --samples 0 --at ibranch=0.3u``). The row is met there only because one error offsets another, and at that current the 44 nA that leaves node b is 15% of the branch current, which the tc row cannot carry (design review, DR-8). The row is kept at its limits, split by corner so that the emitter-ratio fault stays visible at the corners where the row is met, and held open in the pending list. The npn13G2L, whose nf is 1.004, is the only device of the kit that would bring the row inside at 125 °C, and it is not the plan's device.
 
 Leakage of node b
 -----------------
@@ -115,4 +115,4 @@ At ff_hot_high the bench reads 43.7 nA against the hand value of 44.0 nA (192 fo
 Fault
 -----
 
-The fault ``emitter_ratio_one`` patches ``sizes/bandgap.toml`` to 96 one-emitter T2 units in smaller clusters and rebuilds the netlist and the layout with ``make netlist layout``. The faulted copy still passes LVS (``tests/test_faults.py``), and ``core_dvbe_vt`` catches it at all four of its corners, where dvbe_vt reads about zero.
+The fault ``emitter_ratio_one`` patches ``sizes/bandgap.toml`` to 112 one-emitter T2 units in smaller clusters and rebuilds the netlist and the layout with ``make netlist layout``. The faulted copy still passes LVS (``tests/test_faults.py``), and ``core_dvbe_vt`` catches it at all four of its corners, where dvbe_vt reads about zero.

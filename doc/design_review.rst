@@ -29,42 +29,42 @@ Findings of the design review
      - Node b carries the T2 collectors (about 2.2 fF each) behind R4 (about 200 kΩ). With 36 units in T1 its pole falls from 22 MHz to about 0.5 MHz, and a macro-model loop with 3 pF gives 15° of phase margin (30° with 49 units and j = 16).
      - high
      - Cc is sized with j at the final array size. The loop bench measures the phase margin at all six corners against a row of at least 45°, and the hand model places the node b pole.
-     - Yes on the schematic. The loop bench measures the phase margin by Tian's method at all six corners with 0 pF and 10 pF on vref, against the row ``pm`` of our own (at least 45°). On the schematic sign-off reads at least 59.9° (sf_res_low, 10 pF), and with the extracted core the note 'Loop and start-up' gives at least 56.4°, against 51.9° and 46.2° for five and four units of Cc. A test holds the margin within 5° of the one that the overshoot of a closed-loop current step into node b gives by the second-order relation, and the hand margin within 5° of the loop bench at tt. The hand model places the node b pole, and a test holds it within a factor of 1.5 of an ac run with the amplifier output held (452 kHz against 355 kHz at tt). The row waits for the top cell's layout (``bandgap:spec:pm*``).
+     - Yes on the schematic. The loop bench measures the phase margin by Tian's method at all six corners with 0 pF and 10 pF on vref, against the row ``pm`` of our own (at least 45°). At the optimiser's sizes (N1 = 112, Cc units of 35 µm) sign-off reads at least 54.9° on the schematic (sf_res_low, 10 pF), and the search read 51.0° there with the extracted core. At the first sizes (N1 = 96, Cc units of 40 µm) the note 'Loop and start-up' gave at least 56.4° with the extracted core, against 51.9° and 46.2° for five and four units of Cc. A test holds the margin within 5° of the one that the overshoot of a closed-loop current step into node b gives by the second-order relation, and the hand margin within 5° of the loop bench at tt. The hand model places the node b pole, and a test holds it within a factor of 1.5 of an ac run with the amplifier output held (452 kHz against 355 kHz at tt). The row waits for the top cell's layout (``bandgap:spec:pm*``).
    * - DR-4. The area budget does not close at the sizes that the other rows need.
      - With 49 one-emitter units in T1, 392 in T2, j = 16 and a 10 pF Cc, the block comes to 53,000 µm² to 57,000 µm² with routing, over the 50,000 µm² row. The sum in the plan had also left out the T3 and T4 array.
      - high
      - T2 is built of 2 N1 four-emitter units against N1 one-emitter units in T1, which needs about 35% less array area for the same sigma. Cc is placed over the HBT array where DRC allows, and the budget counts all parts.
-     - Partly. The core array is drawn with 96 one-emitter T1 units and 192 four-emitter T2 units, and sign-off measures its area (``bandgap_core.area_um2``). The area row of the whole block is not built yet (``bandgap:spec:area*``). The comparison of two or three array sizes belongs to the array-size study, not built yet.
+     - Partly. The core array is drawn with 112 one-emitter T1 units and 224 four-emitter T2 units, and sign-off measures its area (``bandgap_core.area_um2``, 29,897 µm²). The optimiser holds the area row with a planning area of the whole block (44,893 µm² at the shipped sizes, note 'Optimiser'), and it left out N1 = 128, whose planning area came to at least 51,098 µm². The area row of the whole block is not built yet (``bandgap:spec:area*``). The comparison of two or three array sizes belongs to the array-size study, not built yet.
    * - DR-5. The circuit faults did not reach the netlist that sign-off simulates.
      - The plain-mirror fault patched the template, but the layout generator still drew variant 3. Sign-off read about 90 dB of PSRR on the extracted netlist, and LVS failed instead of the named row. The other circuit faults failed in the same way.
      - high
      - The block is described once, as a table of devices that the templates and the layout generator both read. A circuit fault patches that table or the sizes file, and its build renders the netlist and redraws the layout.
-     - Yes. The block table (lenta_sizer/blocks/bandgap/block.toml) and sizes/bandgap.toml are read by both the netlist template and the layout generator. The fault ``emitter_ratio_one`` patches sizes/bandgap.toml and rebuilds with ``make netlist layout``. tests/test_faults.py shows that the faulted copy still passes LVS, and the faults check of ``signoff run`` shows the row ``core_dvbe_vt`` catching it. The fault ``plain_mirror_load`` patches the variant in sizes/bandgap.toml to the plain mirror and rebuilds with ``make netlist``. The top cell has no layout yet, so the faults check shows the row ``psrr_100hz`` catching it on the schematic (40.9 dB at ff_hot_high against at least 70). It moves to the extracted netlist when the top cell is drawn from the same table.
+     - Yes. The block table (lenta_sizer/blocks/bandgap/block.toml) and sizes/bandgap.toml are read by both the netlist template and the layout generator. The fault ``emitter_ratio_one`` patches sizes/bandgap.toml and rebuilds with ``make netlist layout``. tests/test_faults.py shows that the faulted copy still passes LVS, and the faults check of ``signoff run`` shows the row ``core_dvbe_vt`` catching it. The fault ``plain_mirror_load`` patches the variant in sizes/bandgap.toml to the plain mirror and rebuilds with ``make netlist``. The top cell has no layout yet, so the faults check shows the row ``psrr_100hz`` catching it on the schematic (40.3 dB at ff_hot_high against at least 70, sign-off of the optimiser's sizes). It moves to the extracted netlist when the top cell is drawn from the same table.
    * - DR-6. Unit counts could not be drawn or changed in the way the plan assumed.
      - The budget asked for 32 or 48 units in T1, but the generator drew square clusters only. A count of 40 from the optimiser gives a netlist that the layout cannot match, and alterparam and reset cannot change the number of instances in a loaded netlist.
      - medium
      - The optimiser enumerates a short list of drawable counts outside the search and renders and loads a netlist for each. The generator refuses a count that it cannot draw.
-     - Yes for drawing. The generator refuses a count that it cannot draw (tests/test_floorplan.py), and LVS in sign-off matches the device counts of the sizes file (356 devices, with 68 dummies). The enumeration of drawable counts in the optimiser is not built yet (``lenta:optimiser``).
+     - Yes for the core. The generator refuses a count that it cannot draw (tests/test_floorplan.py), and LVS in sign-off matches the device counts of the sizes file. The optimiser enumerates the counts of T1 units of its list (96, 112 and 128) outside the search, takes for each the cluster shapes of least area that the floorplan draws, draws and extracts the core with ``signoff extract`` and loads one netlist a corner for it (note 'Optimiser'). ``tests/test_search.py`` shows the shapes of the shipped count, a count that does not draw and one that no shape draws. j and n stay at the sizes' values until the input pair and the MOS devices have generators of their own.
    * - DR-7. The worst-corner reducer misreads rows with statistic, at or stretch.
      - Reduced as the worst value over the corners, the vref_sigma row (figure dc.vref_mv, max 5, statistic sigma) holds about 1,044 mV against 5. All trials then fail by a constant and the search has no gradient toward the unit counts. The at and stretch rows are misread in the same way.
      - medium
      - The tool reads all keys of a row. A sigma row comes from the hand model during the search and from its samples for the chosen sizes. An at row is evaluated at its conditions, and a stretch row is recorded without gating.
-     - Partly. lenta_sizer/spec.py reads all keys that a row may carry and refuses an unknown key (tests/test_spec.py). The worst-corner reducer and its fault are not built yet (``lenta:optimiser``, ``lenta:fault_reducer_swapped``).
+     - Yes. lenta_sizer/spec.py reads all keys that a row may carry and refuses an unknown key (tests/test_spec.py). The reducer (``lenta_sizer/reducer.py``) takes the least value of a min row and the greatest of a max row over the row's corners and every combination of its ``at`` key, reads a statistic row from its own key (the hand model's sigma during the search, the statistic of the row's samples for the chosen sizes), and records stretch rows and rows out of reach without letting them gate the score. ``tests/test_reducer.py`` holds each kind of row with unequal values in both orders, values just past each limit and missing or garbled readings, and the fault ``reducer_swapped`` (min and max exchanged) fails 11 of its cases in the faults check of ``signoff run``.
    * - DR-8. Collector leakage of the T2 array bends the TC at the hot end.
      - The npn13G2 model leaks 86 pA per one-emitter instance and 229 pA per four-emitter instance at 125 °C. With 64 units in T1 and 512 in T2, about 45 nA leaves node b and raises Vref by about 12 mV there. The best box TC rose from 16 ppm/°C to 56 ppm/°C, over the 50 ppm/°C row.
      - high
      - The hand model includes the leakage. The sizes are chosen against it with a higher core current, a matched junction area on node a, or both. TC is checked at the chosen array size over all corners before the layout is frozen.
-     - Partly. The core bench prints the leakage of node b. On the extracted core it reads 43.7 nA at ff_hot_high against the hand value 44.0 nA (192 four-emitter units at 229 pA). The hand model gives the shift of Vref at 125 °C from the leakage of nodes b and c1 (8.3 mV against 7.3 mV simulated at tt), and a test holds it within 30%. The leakage study with the real amplifier and rppd is recorded in the hand-model notes (Leakage and the TC): the split of current that we ship gives 30.9 ppm/°C at tt and 40.8 ppm/°C at the worst corner on the schematic, and a replica mirror into node b reached 11.1 ppm/°C where ngspice converged, which was in half of its runs. The tc row runs at every corner on the schematic (``bandgap:spec:tc*``).
+     - Partly. The core bench prints the leakage of node b. On the extracted core it reads 51.0 nA at ff_hot_high against the hand value 51.3 nA (224 four-emitter units at 229 pA), at the optimiser's sizes. The hand model gives the shift of Vref at 125 °C from the leakage of nodes b and c1 (8.3 mV against 7.3 mV simulated at tt), and a test holds it within 30%. The leakage study with the real amplifier and rppd is recorded in the hand-model notes (Leakage and the TC): the split of current of the first sizes gave 30.9 ppm/°C at tt and 40.8 ppm/°C at the worst corner on the schematic, and the optimiser's sizes, which hold the least margin over all rows rather than the TC alone, give 38.2 ppm/°C at tt and 45.4 ppm/°C at ss_cold_low, and a replica mirror into node b reached 11.1 ppm/°C where ngspice converged, which was in half of its runs. The tc row runs at every corner on the schematic (``bandgap:spec:tc*``).
    * - DR-9. A nodeset on vref alone lets a stuck block pass as started.
      - On the core with an ideal amplifier (gain 1e5), a nodeset of 1.04 V on vref alone landed the operating point at 0.283 V. With the operating point and the transient both stuck low, the started figure reads 1 and the settling time 0. One Monte Carlo sample in the low state pushes sigma to about 160 mV.
      - medium
      - The operating points that figures depend on have nodesets on all core and amplifier nodes, and each bench prints the core current. The started figure also needs vref and the core current inside absolute windows, and the temperature sweep runs outward from 27 °C.
-     - Yes on the schematic. The dc, tempco, psrr, startup and loop benches set nodesets on all core, amplifier and start-up nodes, the tempco sweep runs outward from 27 °C, and the dc bench carries its operating point from 27 °C to the corner's temperature, since 15 of 40 samples at ss_cold_low found a low state from the nodesets alone. The row core_ua holds the core current at every corner and sample, and a test shows it failing with the amplifier output held at 0 V and passing at the shipped sizes. The startup bench needs vref between 0.9 V and 1.2 V and the core current between 2.5 µA and 12 µA at the stop time for a started figure of 1. Tests show started = 0 with the operating point and the transients held low, on a stand-in whose operating point and transient both end at 30 mV, and just past each window, and the fault ``startup_pullup_removed`` (M22 removed) is caught by the row started_1us.
+     - Yes on the schematic. The dc, tempco, psrr, startup and loop benches set nodesets on all core, amplifier and start-up nodes, the tempco sweep runs outward from 27 °C, and the dc bench carries its operating point from 27 °C to the corner's temperature, since 15 of 40 samples at ss_cold_low found a low state from the nodesets alone. The psrr, loop and startup benches carry it in the same way and take its last point as their nodesets. The row core_ua holds the core current at every corner and sample, and a test shows it failing with the amplifier output held at 0 V and passing at the shipped sizes. The startup bench needs vref between 0.9 V and 1.2 V and the core current between 2.5 µA and 12 µA at the stop time for a started figure of 1. Tests show started = 0 with the operating point and the transients held low, on a stand-in whose operating point and transient both end at 30 mV, and just past each window, and the fault ``startup_pullup_removed`` (M22 removed) is caught by the row started_1us.
    * - DR-10. An alterparam that reaches no device is silent, and the corner processes load no mismatch models.
      - A parameter name that no device uses changes nothing and raises no error, and all candidates of that dimension read the same figures. The six corner processes load no mismatch sections and cannot give the sigma row.
      - medium
      - After each reset the runner reads back one device value for each parameter that it changed, and fails the candidate where a value did not move. The sigma row comes from the hand model during the search and from a process with the mismatch models for the chosen sizes.
-     - Partly. The ngspice runner of the package (``lenta_sizer/runner.py``) fails a run on any ngspice error, a missing device, parameter or vector, or a garbled value, with a test for each. The read-back after alterparam comes with the optimiser (``lenta:optimiser``).
+     - Yes. The runner fails a run on any ngspice error, a missing device, parameter or vector, or a garbled value. The search keeps one ngspice session (``lenta_sizer/session.py``) for each corner, temperature and bench, which after each alterparam and reset reads back one device value for every parameter of the candidate and fails the candidate where a parameter changed and its device value did not move. ``tests/test_session.py`` shows it on a case (tests/cases/session/divider.sp) with a parameter that reaches no device, and ``tests/test_search.py`` on the search's own deck with a size read back from a device that it does not reach. The sessions load no mismatch sections. The sigma rows come from the hand model's mismatch sum during the search, and for the sizes before and after from the rows' own 40 samples with the mismatch sections.
 
 Second review
 -------------
@@ -125,12 +125,12 @@ Review of the next issues
      - ``make test`` depends on ``all``, and 300 evaluations over six corners cost about an hour.
      - high
      - The search is its own target, ``make size``, and ``make test`` renders from the committed sizes.
-     - Not built yet (``lenta:optimiser``). No search runs in ``make test`` today.
+     - Yes. ``make size`` runs the search and writes build/sizes/bandgap.toml, ``make adopt`` copies it to sizes/bandgap.toml, and ``make test`` renders the committed sizes. ``tests/test_cli.py`` shows that ``make test`` calls no search and ``make size`` does. The search's own tests run a budget of two trials and two refinement steps on a table of one corner, and a full run of ``make size`` with the default budget took about 2 h 40 min on eight cores (note 'Optimiser', Outcome).
    * - DR-13. The optimiser would size against an incomplete set of rows.
      - The settle, started, area and own rows had no figures, and the node b capacitance grows with N1.
      - high
      - The loop and start-up benches come before the optimiser, which reads signoff/bandgap.toml with its included table.
-     - Partly. The loop and startup benches give the pm, settle and started rows their figures. The optimiser is not built yet (``lenta:optimiser``). The spec reader already reads the own rows with the table.
+     - Yes. The optimiser reads the rows of signoff/bandgap.toml with its included table, own rows too, and refuses to start where a gating row has no figure in the search. Each count is simulated with its extracted core, and its area is the drawn core's bounding box plus planning areas of the other parts, to be checked against bandgap.area_um2 once the top cell is drawn. ``tests/test_search.py`` holds the planned area of the shipped sizes to a hand calculation and reads every row at every point of its corners and conditions.
    * - DR-14. The literal ln(m) VT does not hold for the kit's npn13G2.
      - nf = 1.018 with tnf = 1.5e-4 per kelvin puts ΔVBE 2.35% over ln 8 VT and its slope 7.5% over the literal one.
      - high

@@ -18,13 +18,13 @@ The block is rendered from the device table into ``cells/bandgap.spice``, which 
    * - CORE
      - bandgap_core
      - a b c1 e2 gnd
-     - 1 (96 T1 units, 192 four-emitter T2 units)
+     - 1 (112 T1 units, 224 four-emitter T2 units)
    * - Rx, R1, R4, R2, R5
      - rppd, 1 µm wide
      - vref-n, n-a, n-b, a-c1, e2-gnd
      - chains of 2, 14, 14, 2 and 2 equal segments
    * - M1
-     - sg13_hv_nmos 8/2 µm
+     - sg13_hv_nmos 10.88/1.51 µm
      - vdd out vref gnd
      - 1
    * - T3, T4
@@ -32,17 +32,17 @@ The block is rendered from the device table into ``cells/bandgap.spice``, which 
      - y a gnd, x b gnd
      - j = 16 each
    * - M3, M6, M2
-     - sg13_hv_pmos 4/10 µm
+     - sg13_hv_pmos 5.22/8.21 µm
      - z z vdd, w z vdd, out z vdd
      - 1, n - 1, n (n = 5)
    * - M4, M5, M7
-     - sg13_hv_nmos 2/4 µm
+     - sg13_hv_nmos 2.37/5.34 µm
      - out out x, z out y, w w y
      - n, 1, n - 1
    * - Cc
-     - cap_cmim 40 x 40 µm
+     - cap_cmim 35 x 35 µm
      - out gnd
-     - 6 (14.4 pF)
+     - 6 (11.0 pF)
    * - M17, C2, M18, M19, M20, M21, M22
      - start-up
      - s2 z vdd, s2 gnd, p s2 vdd, p vref gnd, q p vdd, q p gnd, out q vdd
@@ -78,7 +78,7 @@ The schematic above is variant 3, the one that ships. The block table also rende
 
 In variant 1 T4's collector sits about 1.5 V over its base, and the collector-base conductance gmu of the npn13G2 model (weak avalanche) is about ten times its go there (20.8 nS against 1.91 nS for the 16 units at tt). It loads the output like go, so r_o(T4) of the hand model is 1 / (j (go + gmu)) in every variant. With go alone the hand A5(0) of variant 1 read 76.3 dB against 57.6 dB simulated, in a first run of ``make variants`` at tt. In variants 2 and 3 gmu is 0.68 nS and the self-biased load cancels it with go.
 
-``make variants`` writes the note 'Amplifier variants' with the hand and simulated A5(0), the PSRR of the psrr bench, the VCE of T3 and T4 and the gain step at every corner. At tt it gives A5(0) of 57.5, 87.1 and 101.1 dB by hand against 57.6, 87.1 and 100.2 dB simulated, and a simulated step of 4.52 against n = 5. Variant 1 leaves 2.0 V to 2.9 V across T3 and T4, above the 1.5 V row, so it is a study circuit only.
+``make variants`` writes the note 'Amplifier variants' with the hand and simulated A5(0), the PSRR of the psrr bench, the VCE of T3 and T4 and the gain step at every corner. At tt and the shipped sizes it gives A5(0) of 58.3, 86.6 and 100.6 dB by hand against 58.4, 86.5 and 98.8 dB simulated, and a simulated step of 4.13 against n = 5. Variant 1 leaves 1.9 V to 3.0 V across T3 and T4, above the 1.5 V row, so it is a study circuit only.
 
 The sigma of Vref sums, at the corner's temperature, the area draw of every HBT unit (10% one sigma, nf VT of VBE), the PMOS threshold draw of the mirror (4.5 mV·µm, input offset nf VT sqrt(2/n) σVT gm/Id), and the rppd draws of each segment (1.5%·µm on the sheet resistance, 0.01 µm on width and length). Each source reaches Vref through a sensitivity of our schematic:
 
@@ -92,14 +92,14 @@ The leakage shift at 125 °C takes the collector-to-substrate current of every T
 First sizes
 -----------
 
-``lenta-sizer hand`` gives the first sizes from the rows and the counts of the sizes file (N1 = 96, n = 5, the widths):
+The table above gives the shipped sizes, which the optimiser chose (note 'Optimiser'). ``lenta-sizer hand`` gives the first sizes from the rows and the counts of the sizes file. This section and the hand table below are those of the first sizes file (N1 = 96, n = 5, the widths), from which the optimiser started:
 
 - The iq row (10 µA) is held at the corner with the largest PTAT current, ff_hot_high at 125 °C with the bcs passives, which carries 1.466 times the typical current by hand. With 10% margin the typical Iq is 6.20 µA. Each amplifier branch carries j/N1 of a core branch, so a core branch carries 2.658 µA, and R2 = R5 = 10.30 kΩ (two segments of 19.77 µm each).
 - The zero TC at 27 °C follows the slope of nf(T) VT ln m along the PTAT current, which gives a gain (R1 + 2Rx)/(R2 + R5) of 8.638, R1 = R4 = 148.3 kΩ (14 segments of 40.95 µm) and Rx = 14.8 kΩ (two segments of 28.58 µm), a tenth of R1, left as the trim resistor.
 - j is the smallest multiple of 4 at which the input pair adds at most 0.35 of the core's 3.22 mV, which gives j = 16 (1.09 mV).
 - Cc puts the crossover at half the node b pole (355 kHz with the wiring of the extracted core, behind R4 + Rx ∥ (R1 + VT/I)), which gives 13.0 pF, six units of 40 µm x 40 µm (14.4 pF). The loop bench holds that count. On the schematic with the extracted core and 10 pF on vref, six units give a least phase margin of 56.4° over the corners, against 51.9° for five and 46.2° for four (note 'Loop and start-up'). Six units leave about 11° over the 45° row for the wiring that the top cell adds on node b and the output. j stays at 16 from the mismatch sum, since a larger j raises the crossover with gm(T4).
 
-Only R1 differs in the shipped sizes. The hand R1 gives a zero TC at 27 °C, but the leakage of node b bends Vref up above 100 °C, so the shipped segment of 40.05 µm is the one of least worst-corner TC on the schematic (see Leakage and the TC). Without the leakage the best R1 segment at tt is 40.87 µm, within 0.2% of the hand value.
+The first shipped sizes differed from these only in R1. The hand R1 gives a zero TC at 27 °C, but the leakage of node b bends Vref up above 100 °C, so the segment of 40.05 µm that shipped then was the one of least worst-corner TC on the schematic (see Leakage and the TC). Without the leakage the best R1 segment at tt is 40.87 µm, within 0.2% of the hand value.
 
 Hand table
 ----------
@@ -212,11 +212,11 @@ The collector leakage of the T2 array (43.7 nA from node b at 125 °C) is the la
 
 The replica works where ngspice finds its operating point, and brings the TC near the 8.0 ppm/°C of the circuit without leakage. Its node carries a few pA at 27 °C, every replica unit has near-singular internal nodes, and half of the runs failed. Sign-off runs 40 samples at six corners, so a remedy that fails in ngspice this often cannot be judged, and we keep the split. The replica is the candidate once its operating point can be found in every run.
 
-We ship attempt 1 with the R1 segment chosen for the least worst-corner TC, 40.05 µm. With the tt optimum of 39.59 µm the worst corner was fs_res_high at 49.4 ppm/°C. At 40.05 µm the TC is 30.9 ppm/°C at tt and 40.8 ppm/°C at the worst corner, sf_res_low (attempt 4), above the 20 ppm/°C aim at tt and under the 50 ppm/°C row at every corner.
+The first sizes shipped attempt 1 with the R1 segment chosen for the least worst-corner TC, 40.05 µm. With the tt optimum of 39.59 µm the worst corner was fs_res_high at 49.4 ppm/°C. At 40.05 µm the TC was 30.9 ppm/°C at tt and 40.8 ppm/°C at the worst corner, sf_res_low (attempt 4), above the 20 ppm/°C aim at tt and under the 50 ppm/°C row at every corner. The optimiser keeps the split of attempt 1 and holds the least margin over all rows rather than the TC alone: its sizes give 38.2 ppm/°C at tt and 45.4 ppm/°C at ss_cold_low (``signoff run`` of 2026-12-25 on the working tree of the optimiser issue), while sigma(Vref), 4.85 mV of the 5 mV row at the hand sizes in the optimiser's 40 samples, comes to 4.14 mV in sign-off's.
 
 Hazards
 -------
 
 - With the rppd resistors on a node, a nodeset on that node fails under KLU ("KLU mode cannot create a new element"), so the benches of the block use the default solver.
-- At -40 °C, 15 of 40 mismatch samples of ss_cold_low found a second state with Vref near 0.5 V and almost no core current, from the nodesets of 27 °C. The dc bench therefore finds its operating point at 27 °C and carries it to the corner's temperature by a dc sweep, whose last point gives the figures. In DC the start-up cannot act, because M17 charges C2 to vdd in every state with any current.
+- At -40 °C, 15 of 40 mismatch samples of ss_cold_low found a second state with Vref near 0.5 V and almost no core current, from the nodesets of 27 °C. The dc bench therefore finds its operating point at 27 °C and carries it to the corner's temperature by a dc sweep, whose last point gives the figures. The psrr, loop and startup benches carry it in the same way and take the last point as their nodesets. In DC the start-up cannot act, because M17 charges C2 to vdd in every state with any current.
 - A temperature sweep costs about 0.1 s a point on the schematic, almost all in the temperature update of the 400 HBT models, so the tempco bench takes 15 points on the hot side and 11 on the cold side.

@@ -47,6 +47,25 @@ def main(argv=None):
             command.add_argument("--corner", default="tt")
             command.add_argument("--samples", type=int, default=40, help="mismatch samples for sigma(Vref), 0 for none")
     commands.add_parser("loop", help="the loop bench under sign-off, from its SIGNOFF_* variables")
+    for name, words in (("size", "search the sizes over the corners against every row, and write them"),
+                        ("rows", "every row at every corner for one sizes file, by the search's own evaluation")):
+        command = commands.add_parser(name, help=words)
+        command.add_argument("--sizes", default="sizes/bandgap.toml", type=Path)
+        command.add_argument("--config", default="signoff/bandgap.toml", type=Path)
+        command.add_argument("--folder", default=f"build/{name}", type=Path, help="run folders")
+        if name == "size":
+            # the search's defaults are filled in later, so that the other commands do not load Optuna
+            command.add_argument("--out", default="build/sizes/bandgap.toml", type=Path)
+            command.add_argument("--study", default="build/size/study.db", type=Path, help="SQLite file of the study, which a run resumes")
+            command.add_argument("--trials", type=int, help="TPE trials for each count (default: the search's budget)")
+            command.add_argument("--local", type=int, help="Nelder-Mead evaluations from the best trials (default: the search's budget)")
+            command.add_argument("--starts", type=int, help="best trials that the refinement starts from (default: the search's budget)")
+            command.add_argument("--seed", type=int, default=1)
+            command.add_argument("--counts", help="units of T1 to search, such as 96,112 (default: the search's counts)")
+            command.add_argument("--start", choices=("hand", "sizes", "random"), default="hand")
+        else:
+            command.add_argument("--no-samples", action="store_true", help="statistic rows from the hand model only")
+            command.add_argument("--bare", action="store_true", help="the same runs as batch decks, one process a corner")
     args = parser.parse_args(argv)
     try:
         if args.command == "loop":
@@ -55,6 +74,8 @@ def main(argv=None):
             for name, value in loop.from_environment().items():
                 print(f"{name} = {value:.6g}")
             return 0
+        if args.command in ("size", "rows"):
+            return sizing(args)
         found = sizes.load(args.sizes)
         if args.command == "netlist":
             write(args.out, netlists.render(args.cell, found, args.sizes))
@@ -86,9 +107,54 @@ def main(argv=None):
         else:
             print_hand(found, args)
     # the kit, model, run and simulation errors are RuntimeErrors
-    except (sizes.SizesError, floorplan.DrawError, netlists.TableError, spec.SpecError, RuntimeError) as error:
+    except (sizes.SizesError, floorplan.DrawError, netlists.TableError, spec.SpecError, RuntimeError, ValueError) as error:
         print(f"lenta-sizer: {error}", file=sys.stderr)
         return 1
+    return 0
+
+
+def sizing(args):
+    """The commands size and rows."""
+    import dataclasses
+    import datetime
+
+    from .blocks.bandgap import search
+
+    corners = list(runner.corners(args.config).values())
+    rows = spec.load(args.config)[1]
+    if args.command == "rows":
+        found = sizes.load(args.sizes)
+        count = search.prepare(found, sizes.count(found, "core.t1_units"), args.folder / "core", args.config)
+        one = search.problem(rows, corners, count, args.folder)
+        try:
+            evaluation = search.evaluate(one, search.sized_values(found), bare=args.folder / "bare" if args.bare else None)
+        finally:
+            one.close()
+        sampled = {} if args.no_samples else search.samples(rows, corners, count, found, args.folder / "samples")
+        print(f"Rows of {args.sizes} at every corner, {'batch decks' if args.bare else 'one ngspice session for each corner, temperature and bench'}, "
+              f"score {evaluation.score:.4g}")
+        for line in search.table(rows, None, evaluation, {}, sampled, corners):
+            print(line)
+        return 0
+
+    given = {"trials": args.trials, "local": args.local, "starts": args.starts}
+    budget = dataclasses.replace(search.Budget(), **{name: value for name, value in given.items() if value is not None})
+    try:
+        counts = list(search.COUNTS) if args.counts is None else [int(one) for one in args.counts.split(",")]
+    except ValueError:
+        raise search.SearchError(f"--counts {args.counts!r} is not a list of whole numbers") from None
+    outcome = search.size(args.config, args.sizes, args.folder, args.study, budget, args.seed, counts, args.start)
+    header = [f"Sizes of the bandgap reference, written by `lenta-sizer size` on {datetime.date.today()} from {args.sizes}",
+              f"and the rows of {args.config}: seed {args.seed}, start {args.start}, {budget.trials} TPE trials at each of",
+              f"N1 = {', '.join(map(str, counts))}, {budget.local} Nelder-Mead evaluations from the best {budget.starts}. "
+              "`make adopt` ships them."]
+    write(args.out, search.sizes_text(args.sizes.read_text(), outcome.sizes, header))
+    print(f"\nRows before (N1 = {outcome.count_before}, {args.start} sizes) and after (N1 = {outcome.count_after}), "
+          f"{outcome.evaluations} evaluations")
+    for line in search.table(rows, outcome.before, outcome.after, outcome.before_samples, outcome.after_samples, corners):
+        print(line)
+    for name, count in outcome.first_met.items():
+        print(f"{name}: {'no trial met every row' if count is None else f'every row met first at evaluation {count}'}")
     return 0
 
 

@@ -95,3 +95,11 @@ def named(rows, name):
         if one.name == name:
             return one
     raise SpecError(f"there is no row {name}")
+
+
+def options(path):
+    """The [spice] options of a configuration and the files that it includes, which sign-off applies to every simulation."""
+    found = [part.get("spice", {}).get("options", "") for part in _read(path, set())]
+    if any(not isinstance(one, str) for one in found):
+        raise SpecError(f"{path}: [spice] options is not a string")
+    return " ".join(one for one in found if one)

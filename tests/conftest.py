@@ -14,12 +14,13 @@ CONFIG = ROOT / "signoff/bandgap.toml"
 
 
 def planted(patch, folder, *build):
-    """A copy of the project in folder with a fault patch of tests/faults applied and its build run."""
+    """A copy of the project in folder with a fault patch of tests/faults applied and its build, if any, run."""
     copied = folder / "project"
     shutil.copytree(ROOT, copied, symlinks=True, ignore=shutil.ignore_patterns(".git", "build", ".venv", "__pycache__", ".pytest_cache"))
     (copied / ".venv").symlink_to(ROOT / ".venv")
     subprocess.run(["patch", "-p1", "--batch", "-i", str(ROOT / "tests/faults" / patch)], cwd=copied, check=True, capture_output=True)
-    subprocess.run(["make", *build], cwd=copied, check=True, capture_output=True)
+    if build:
+        subprocess.run(["make", *build], cwd=copied, check=True, capture_output=True)
     return copied
 
 

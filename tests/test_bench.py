@@ -31,7 +31,7 @@ def test_leakage_of_node_b_at_125c_is_the_hand_value(figures):
 
 
 def test_leakage_of_node_b_at_27c_is_under_1_pa_a_unit(figures):
-    assert 0 < figures["tt"]["leak_b_na"] < 192 * 1e-3
+    assert 0 < figures["tt"]["leak_b_na"] < 224 * 1e-3
 
 
 def test_dvbe_at_27c_is_nf_vt_ln_8(figures):

@@ -23,8 +23,8 @@ def test_array_is_symmetric_in_both_axes(shipped):
 
 def test_unit_counts_equal_the_sizes_file(shipped):
     plan = floorplan.core(shipped)
-    assert [unit.emitters for unit in plan.of("T1")] == [1] * 96
-    assert [unit.emitters for unit in plan.of("T2")] == [4] * 192
+    assert [unit.emitters for unit in plan.of("T1")] == [1] * 112
+    assert [unit.emitters for unit in plan.of("T2")] == [4] * 224
     assert plan.ratio == 8
 
 
@@ -40,15 +40,15 @@ def test_each_ring_cluster_holds_as_many_emitters_as_t1(shipped):
             column = (unit.x > centre_x) - (unit.x < centre_x) if band == 0 else index * 3 // len(units) - 1
             clusters[band, column] = clusters.get((band, column), 0) + unit.emitters
     assert (0, 0) not in clusters
-    assert sorted(clusters.values()) == [96] * 8
+    assert sorted(clusters.values()) == [112] * 8
 
 
 @pytest.mark.parametrize("key, value, words", [
-    ("t1_units", 95, "core.t1_units = 95 can't be drawn"),
-    ("t1_units", 97, "core.t1_units = 97 can't be drawn"),
-    ("t2_units", 196, "need a multiple of 8"),
-    ("t2_units", 200, "core.side_cluster [8, 3] holds 24 units and each cluster needs 25"),
-    ("side_cluster", [3, 8], "a cluster of 3 rows can't be centred in a band of 8 rows"),
+    ("t1_units", 111, "core.t1_units = 111 can't be drawn"),
+    ("t1_units", 113, "core.t1_units = 113 can't be drawn"),
+    ("t2_units", 220, "need a multiple of 8"),
+    ("t2_units", 232, "core.side_cluster [7, 4] holds 28 units and each cluster needs 29"),
+    ("side_cluster", [2, 14], "a cluster of 2 rows can't be centred in a band of 7 rows"),
 ])
 def test_a_count_that_cannot_be_drawn_is_refused(shipped, key, value, words):
     shipped["core"][key] = value
@@ -57,7 +57,7 @@ def test_a_count_that_cannot_be_drawn_is_refused(shipped, key, value, words):
 
 
 def test_a_centred_cluster_with_dummy_rows_is_drawn(shipped):
-    shipped["core"] |= {"t2_units": 96, "t2_emitters": 1, "side_cluster": [4, 3], "end_cluster": [6, 2]}
+    shipped["core"] |= {"t2_units": 112, "t2_emitters": 1, "side_cluster": [7, 2], "end_cluster": [2, 7]}
     plan = floorplan.core(shipped)
     assert plan.ratio == 1
     assert plan.centroid("T1") == plan.centroid("T2")
@@ -95,9 +95,9 @@ def test_a_count_given_as_text_fails_clearly():
 
 @pytest.mark.parametrize("change", [
     {},                                                        # middle band the wider
-    {"end_cluster": [3, 8]},                                   # end bands the wider
-    {"t1_cluster": [4, 24], "side_cluster": [8, 3]},           # T1 the shorter cluster of its band
-    {"t1_cluster": [8, 12], "side_cluster": [4, 6]},           # the side clusters the shorter
+    {"end_cluster": [2, 14]},                                  # end bands the wider
+    {"t1_cluster": [4, 28], "side_cluster": [14, 2]},          # T1 the shorter cluster of its band
+    {"t1_cluster": [8, 14], "side_cluster": [4, 7]},           # the side clusters the shorter
 ])
 def test_unequal_bands_and_clusters_stay_centred(shipped, change):
     shipped["core"] |= change

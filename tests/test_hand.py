@@ -19,13 +19,14 @@ def test_hand_values_of_the_shipped_core():
     assert found["emitter_ratio"] == 8
     assert found["dvbe_vt"] == pytest.approx(2.0794, abs=1e-4)
     # 229 pA a four-emitter unit at 125 C, read off the model by simulation
-    assert found["leak_b_na_125c"] == pytest.approx(192 * 0.229, rel=0.03)
+    assert found["leak_b_na_125c"] == pytest.approx(224 * 0.229, rel=0.03)
 
 
 def test_the_sigma_row_is_1_3_times_the_hand_value():
     _, rows = spec.load(ROOT / "signoff/bandgap.toml")
     found = hand.core(sizes.load(ROOT / "sizes/bandgap.toml"))
-    assert spec.named(rows, "core_dvbe_vt_sigma").max == pytest.approx(1.3 * found["dvbe_vt_sigma"], rel=1e-9)
+    # the limit is 1.3 times the hand value rounded down to four significant figures
+    assert 0.999 * 1.3 * found["dvbe_vt_sigma"] < spec.named(rows, "core_dvbe_vt_sigma").max <= 1.3 * found["dvbe_vt_sigma"]
 
 
 def test_the_dvbe_vt_rows_lie_within_3_percent_of_ln_8():

@@ -56,9 +56,9 @@ def test_drawn_centroids_of_t1_and_t2_coincide_within_1_nm(drawn):
 
 def test_drawn_units_equal_the_sizes_file(drawn):
     found = instances(drawn)
-    assert [len(unit) for unit in found["T1"]] == [1] * 96
-    assert [len(unit) for unit in found["T2"]] == [4] * 192
-    assert len(found["D"]) == 68
+    assert [len(unit) for unit in found["T1"]] == [1] * 112
+    assert [len(unit) for unit in found["T2"]] == [4] * 224
+    assert len(found["D"]) == 76
 
 
 def test_guard_ring_surrounds_the_array(drawn):
@@ -85,7 +85,7 @@ def test_every_port_is_labelled_on_metal4_in_the_top_cell(drawn):
 
 def test_the_command_refuses_an_undrawable_count(tmp_path):
     sizes = tmp_path / "bandgap.toml"
-    sizes.write_text((ROOT / "sizes/bandgap.toml").read_text().replace("t1_units = 96", "t1_units = 40"))
+    sizes.write_text((ROOT / "sizes/bandgap.toml").read_text().replace("t1_units = 112", "t1_units = 40"))
     done = subprocess.run([sys.executable, "-m", "lenta_sizer.cli", "layout", "--sizes", str(sizes), "--out", str(tmp_path / "x.gds")],
                           capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 1

@@ -15,14 +15,14 @@ def test_rendered_instances_equal_the_table(shipped):
     text = netlist.bandgap_core(shipped, "sizes/bandgap.toml")
     found = instances(text)
     table = {device["name"]: device for device in bandgap.table()["device"]}
-    for name, units, emitters in (("T1", 96, 1), ("T2", 192, 4)):
+    for name, units, emitters in (("T1", 112, 1), ("T2", 224, 4)):
         mine = [words for words in found if re.fullmatch(rf"X{name}_\d+", words[0])]
         assert len(mine) == units
         assert all(words[1:5] == table[name]["nets"] and words[5] == "npn13G2" and words[6] == f"Nx={emitters}" for words in mine)
     dummies = [words for words in found if words[0].startswith("XD_")]
-    assert len(dummies) == len(floorplan.core(shipped).of("D")) == 68
+    assert len(dummies) == len(floorplan.core(shipped).of("D")) == 76
     assert all(words[1:5] == ["gnd"] * 4 for words in dummies)
-    assert len(found) == 96 + 192 + 68
+    assert len(found) == 112 + 224 + 76
 
 
 def test_no_instance_carries_m(shipped):

@@ -19,7 +19,7 @@ def test_dvbe_vt_rows_just_past_each_side(rows, name, value, met):
     assert spec.named(rows, name).within(value) is met
 
 
-@pytest.mark.parametrize("value, met", [(0.0, True), (0.0125, True), (0.01625, True), (0.01626, False)])
+@pytest.mark.parametrize("value, met", [(0.0, True), (0.01157, True), (0.01504, True), (0.01505, False)])
 def test_sigma_row_just_past_its_limit(rows, value, met):
     assert spec.named(rows, "core_dvbe_vt_sigma").within(value) is met
 

@@ -77,8 +77,14 @@ def length(value, found_sizes, where):
     return value
 
 
-def instances(found_sizes, found_table=None, where="sizes"):
-    """Every instance of the cell bandgap in the variant of the sizes, unit by unit, in table order."""
+def symbol(key):
+    """The .param name under which a size of the sizes file is rendered, for a netlist whose sizes change by alterparam."""
+    return "size_" + key.replace(".", "_")
+
+
+def instances(found_sizes, found_table=None, where="sizes", symbols=()):
+    """Every instance of the cell bandgap in the variant of the sizes, unit by unit, in table order. A size whose key
+    is in symbols is rendered as its .param, {size_...}."""
     found_table = found_table or table()
     found = []
     for device in devices(found_table, "bandgap", variant(found_sizes, found_table, where)):
@@ -87,6 +93,8 @@ def instances(found_sizes, found_table=None, where="sizes"):
         for key, value in device.get("size", {}).items():
             if key == "Nx":
                 parameters.append((key, f"{value:d}"))
+            elif value in symbols:
+                parameters.append((key, f"{{{symbol(value)}}}"))
             else:
                 parameters.append((key, f"{length(value, found_sizes, where):.6g}u"))
         for index in range(count):
@@ -100,11 +108,11 @@ def instances(found_sizes, found_table=None, where="sizes"):
     return found
 
 
-def bandgap(found_sizes, sizes_path, found_table=None):
+def bandgap(found_sizes, sizes_path, found_table=None, symbols=()):
     found_table = found_table or table()
     cell = found_table["cell"]["bandgap"]
     number = variant(found_sizes, found_table, str(sizes_path))
-    listed = instances(found_sizes, found_table, str(sizes_path))
+    listed = instances(found_sizes, found_table, str(sizes_path), symbols)
     groups = []
     for device in devices(found_table, "bandgap", number):
         groups.append({"device": device, "instances": [one for one in listed if one.device == device["name"]]})

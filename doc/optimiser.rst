@@ -1,0 +1,206 @@
+Optimiser
+=========
+
+The optimiser refines the hand sizes of the bandgap against every row of ``signoff/bandgap.toml`` and the table that it includes, at every corner, with the benches that sign-off runs. ``make size`` runs it with the default budget and writes ``build/sizes/bandgap.toml``, and ``make adopt`` makes those the shipped sizes and refreshes the committed netlists. ``make test`` renders the committed sizes and never starts a search (DR-12).
+
+Search
+------
+
+Unit counts change the number of instances, which alterparam cannot do, so the search enumerates a short list of counts of T1 units outside the search and searches the continuous sizes at each (DR-6). For each count the core takes the cluster shapes of least area that the floorplan draws, the layout generator draws it (its refusal decides what is drawable), and ``signoff extract`` extracts it, so the wiring and the collector capacitance on node b count (DR-13). T2 always has twice as many four-emitter units as T1. j and n stay at the values of the sizes file until the input pair and the MOS devices have generators of their own to refuse a count. The counts are 96, 112 and 128.
+
+At each count Optuna's TPE sampler (multivariate, with constant liar for several workers) runs a budget of trials. The first trial is the start, by default the hand model's first sizes (``lenta-sizer hand``) on the counts of the sizes file: its gain (R1 + 2Rx)/(R2 + R5) and R2, with the R1 segment that gives that gain at the file's counts of segments and its Rx, which the search holds. At N1 = 112 the hand model asks for 15 segments of R1, Rx of 29.15 µm and seven units of Cc, which the start leaves at the file's 14, 28.58 µm and six. The next nine trials are random. Each trial asks a sampler seeded from the seed and the numbers of finished and running trials, so a stopped run that resumes asks what an unbroken run would have asked. SciPy's Nelder-Mead, bounded to the box and started with a simplex of 0.05 of the box along each axis, then refines from the best trials of all counts. The chosen sizes are put on a 0.01 µm grid, evaluated again and written.
+
+The search space is a box around the hand sizes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dimension
+     - Range
+     - Scale
+     - Hand value
+   * - PTAT gain (R1 + 2Rx)/(R2 + R5), in lengths of rppd
+     - 8.2 to 9.0
+     - linear
+     - 8.695
+   * - R2 and R5 segment (resistor.r2_length)
+     - 17 µm to 23 µm
+     - linear
+     - 19.77 µm
+   * - M1 width and length
+     - 5.3 µm to 12 µm, 1.35 µm to 3 µm
+     - log
+     - 8 µm, 2 µm
+   * - PMOS unit width and length
+     - 2.7 µm to 6 µm, 6.7 µm to 15 µm
+     - log
+     - 4 µm, 10 µm
+   * - NMOS unit width and length
+     - 1.35 µm to 3 µm, 2.7 µm to 6 µm
+     - log
+     - 2 µm, 4 µm
+   * - Cc unit side (six units)
+     - 34 µm to 46 µm
+     - linear
+     - 40 µm
+
+The gain sets the TC and R2 the current, so the search moves the gain and R2 rather than R1 and R2, whose good values lie along a narrow diagonal: at the hand R2, 2% on R1 moves the worst-corner TC by about 29 ppm/°C. R1 follows from the gain and R2. The MOS sizes go from two thirds to one and a half times the hand sizes. In a first box of up to four times, two of the first three candidates found no operating point, at ff_hot_low in the loop bench and at ss_cold_low in the dc bench. Rx is held, since it is the trim resistor and the dc and startup benches copy its segment to read the core current, and the search fails where a bench's copy differs from the sizes. The start-up devices are held, since only the start-up rows depend on them.
+
+Rows and score
+--------------
+
+The rows are read with every key that they carry. A min or max row is reduced over its corners and every combination of its ``at`` key by its worst value, the least for a min row and the greatest for a max row, and every value that a bench prints under a name counts (DR-7). Its margin is normalised by the limit (by half the window for a row with both limits), and is negative where the row fails. A pass/fail row (started_1us, started_1ms) has no margin when met and -1 when it fails. A candidate's score is the least margin over the rows that gate, so the search centres the design on its tightest row.
+
+- A statistic row takes the hand model's value during the search: sigma(Vref) from the mismatch sum at each corner's operating point (that of the psrr bench), and the sigma of the core's dvbe_vt from the area draw of its units. The sizes before and after get the row's own 40 fixed-seed samples at every corner with the kit's mismatch sections.
+- A row with samples but no statistic (core_ua) is read on the nominal run during the search and on every sample before and after.
+- Stretch rows are recorded and gate nothing. A row out of reach (core_dvbe_vt_hot) is recorded and gates nothing either, since a figure that no size moves would pin every score.
+- The area row takes a planning area: the bounding box of the drawn core, the input pair (j units each of T3 and T4 in rows of eight with a ring of dummies and a guard ring), the rppd segments with their heads and dummy segments, the MOS units with their diffusion and twice that for wells and ties, C2, and Cc where it reaches past the core, which it covers between Metal5 and TopMetal1, with 15% for the wiring of the top cell. It is to be checked against bandgap.area_um2 once the top cell is drawn.
+- The search refuses to start where a row that gates has no figure in it.
+
+Evaluation
+----------
+
+Each count has one ngspice session (``lenta_sizer/session.py``) for each corner, temperature and bench, 34 at the six corners, each in its own run folder on one thread with a fixed seed. A session loads its bench once, on the netlist with the continuous sizes as parameters (the loop bench on the netlist opened at M1's gate, as its command does), with the kit's corner sections and the table's ngspice options. A candidate is set by alterparam and reset, after which the session reads back one device value for every parameter and fails the candidate where a parameter changed and its device did not move (DR-10). Each run sets its condition (the supply, the load, and the parameters that the bench alters, at their deck values) by alterparam and reset, and sends the bench's own control section. A run at another temperature than its corner's has a session of its own, since a reset inside a bench restores the deck's temperature. A first version merged the benches into one deck for each corner, and at ff_hot_low the loop bench's operating point failed to converge there for sizes at which its own deck converged, so each bench keeps its own deck.
+
+The runs follow from the rows. At every corner the dc bench runs at the corner, at 3.3 V for the iq row and at 3.6 V and 125 °C for the vce_max row, the tempco and psrr benches at the corner, and the loop bench at 0 pF and 10 pF. The core bench runs once a count, since no continuous size changes the core.
+
+The startup bench is screened: it runs only for a candidate whose other rows leave it a score above the best of its study. A score is a least margin, so more rows can only lower it, and a candidate that the screen passes by can never be the best. The candidates that the screen passes by are recorded as screened, and their score leaves out the start-up rows.
+
+A candidate fails on an ngspice error, a failed measure, a missing or garbled figure, a read-back that did not move, a loop gain with other than one crossing, or a time-out, and never reads one as zero. Its trial stores the score -10, below every real score, and the message.
+
+The study of each count and phase is kept in the SQLite file ``build/size/study.db``, with the search space, so a stopped run resumes: the search counts the finished trials of the study, fails a trial left running by the stop, and the refinement answers the points that it has already evaluated from the study. A study of another search space is refused.
+
+Benches
+-------
+
+The psrr, loop and startup benches carry their operating point from 27 °C to the corner's temperature by a dc sweep, as the dc bench does, and take its last point as their nodesets, whose values are parameters in every bench. The load nodes x, y and w of M6 and M7 keep plain values at 27 °C: the plain-mirror load has no such nodes, and ngspice ignores a plain nodeset on a node that is missing but stops with '.nodeset syntax error' on one given by a parameter (``tests/test_variants.py``). From the nodesets of 27 °C alone, the loop bench found no operating point at ff_hot_low for some sizes of the search. The dc bench no longer takes an operating point at the corner's temperature before its sweep, since it only read the temperature there, and one at ff, 125 °C and 3.3 V failed to converge.
+
+Outcome
+-------
+
+``make size`` ran on 2026-12-25 with the default budget (``search.Budget``): seed 1, the hand start, 40 TPE trials at each of N1 = 96, 112 and 128, and 30 Nelder-Mead evaluations, 15 from each of the best two trials. It evaluated 149 candidates: 120 TPE trials and 29 steps of the refinement, of which one was answered from the study. Both best trials were at N1 = 112, so the refinement ran there. The run stopped once, when the machine restarted during the first refinement, and resumed from ``build/size/study.db`` without evaluating a finished trial again. Its parts, from the times of the trials in the study, on eight cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Wall time
+     - Median evaluation (screened / with the startup bench)
+   * - draw, extract and the hand sizes
+     - 2 min
+     -
+   * - TPE at N1 = 96
+     - 22.7 min
+     - 22.5 s / 68.4 s
+   * - TPE at N1 = 112
+     - 51.7 min
+     - 59.4 s / 120.9 s
+   * - TPE at N1 = 128
+     - 29.3 min
+     - 30.2 s / 89.3 s
+   * - refinement, both starts
+     - 45.1 min, with the stop and one time-out of 15 min
+     - 46.9 s to 61.2 s screened
+   * - the chosen sizes and 40 samples before and after
+     - 7 min
+     -
+
+A full run thus takes about 2 h 40 min on eight cores. One candidate of the first refinement found no operating point in the loop bench at ss_cold_low (-40 °C) and ran until the session's time-out of 900 s, after which it failed with the score -10.
+
+Rows before and after, each at its worst corner, as ``make size`` printed them. Before is the hand model's first sizes at N1 = 96 (R1 segments of 40.95 µm, the start of the search), after is N1 = 112 with the sizes of ``sizes/bandgap.toml``. Both are evaluated with the extracted core of their count, and the statistic rows with (hand) from the hand model. The 40-sample runs of this table were run without the configuration's ngspice options (reltol = 1e-4), which the sessions had and which the runner now adds to every deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Before
+     - After
+   * - tc
+     - at most 50 ppm/°C
+     - 69.8 (sf_res_low), missed
+     - 45.4 (ss_cold_low)
+   * - iq
+     - at most 10 µA
+     - 9.23 (ff_hot_high)
+     - 8.71 (ff_hot_high)
+   * - psrr_100hz
+     - at least 70 dB
+     - 90.1 (ff_hot_low)
+     - 90.7 (ff_hot_low)
+   * - vref_sigma, 40 samples
+     - at most 5 mV
+     - 4.85 (ff_hot_high)
+     - 4.32 (ff_hot_high)
+   * - vref_sigma (hand)
+     - at most 5 mV
+     - 4.80 (ff_hot_high)
+     - 4.46 (ff_hot_high)
+   * - pm
+     - at least 45°
+     - 56.0 (sf_res_low, 10 pF)
+     - 51.0 (sf_res_low, 10 pF)
+   * - settle_1us
+     - at most 100 µs
+     - 35.3 (ss_cold_low)
+     - 31.6 (ss_cold_low)
+   * - settle_1ms, started_1us, started_1ms
+     - at most 100 µs, 1, 1
+     - 0, 1, 1
+     - 0, 1, 1
+   * - area (planned)
+     - at most 50,000 µm²
+     - 37,549
+     - 44,893
+   * - vce_max
+     - at most 1.5 V
+     - 1.22 (sf_res_low, 125 °C, 3.6 V)
+     - 1.16 (sf_res_low, 125 °C, 3.6 V)
+   * - core_ua, 40 samples
+     - 2.5 µA to 12 µA
+     - 3.69 (ss_cold_low)
+     - 3.57 (ss_cold_low)
+   * - core_dvbe_vt
+     - 2.0171 to 2.1418
+     - 2.1275 (sf_res_low)
+     - 2.1275 (sf_res_low)
+   * - core_dvbe_vt_hot, out of reach
+     - 2.0171 to 2.1418
+     - 2.1565 (ff_hot_high), missed
+     - 2.1555 (ff_hot_high), missed
+   * - core_dvbe_vt_sigma, 40 samples
+     - at most 0.01625 in that run
+     - 0.01265 (ff_hot_high)
+     - 0.01214 (ff_hot_high)
+   * - psrr_10khz, stretch
+     - at least 50 dB
+     - 67.9 (ss_cold_low)
+     - 66.0 (ss_cold_low)
+
+The score, the least margin of the rows that gate, went from -0.397 (tc) to 0.0916 (tc). The search read the TC at 46.2 ppm/°C off the grid, and the chosen sizes on the 0.01 µm grid read 45.4. The sizes that shipped before this run were the hand sizes with R1 segments of 40.05 µm, chosen by hand for the TC (hand-model notes, Leakage and the TC), and they met every row but core_dvbe_vt_hot on the schematic with sigma(Vref) at about 4.85 mV, 3% inside its row. The optimiser's sizes keep at least 9% on every row that gates. The core_dvbe_vt_sigma row was then tightened with the count to 1.3 times the hand value at 112 units, 0.01504.
+
+``signoff run`` re-simulated the adopted sizes on the schematic with its own benches and samples (2026-12-25, eight cores, 5.5 min): iq 8.71 µA (ff_hot_high), tc 45.4 ppm/°C (ss_cold_low), psrr_100hz 90.7 dB (ff_hot_low), vref_sigma 4.14 mV (ff_hot_high, 40 samples), settle_1us 31.5 µs (ss_cold_low), settle_1ms 0, started 1 at every corner and load, vce_max 1.16 V, core_ua from 3.53 µA, pm 54.9° (sf_res_low, 10 pF, on the schematic core), core_dvbe_vt_sigma 0.0121 and the core area 29,897 µm². A fresh draw of 200 samples with seed 7 at ff_hot_high and tt (``signoff sim signoff/bandgap.toml dc core --corner ff_hot_high,tt --samples 200 --seed 7``) gave sigma(Vref) 4.69 mV at ff_hot_high and 3.47 mV at tt, and the sigma of dvbe_vt 0.0116. The row of 5 mV is met there by 6%, and the hand mismatch sum (4.46 mV) reads 5% under that draw. Sign-off reads the x, y and w nodesets at 27 °C values, where the run of ``make size`` carried them with the output (see Benches); iq, tc, psrr_100hz and vce_max agree to the printed digits and settle_1us to 0.2 µs, while pm reads 3.9° more on the schematic core than on the extracted one.
+
+What the search could not reach:
+
+- core_dvbe_vt_hot, out of reach with the npn13G2 emission coefficient at 125 °C (core notes, Core rows). No size of the search moves it: 2.1565 before and 2.1555 after, against at most 2.1418.
+- N1 = 128 never met every row: its best trial scored -0.022, with the planned area at 51,098 µm² over the 50,000 µm² row, and N1 = 96 reached at most 0.0586, held by the hand sigma of Vref (4.71 mV).
+- The TC binds at the optimum: at N1 = 112 the best trials trade the TC at ss_cold_low against the hand sigma of Vref and the area, and no trial read less than 45.4 ppm/°C at the worst corner while keeping the others.
+- The aim of the design review's DR-16 for sigma(Vref), an upper end of the worst corner's 500-sample 95% interval of at most 4.1 mV, is not reached: the search holds the hand sigma to the row's 5 mV, and the fresh draw of 200 samples reads 4.69 mV at ff_hot_high, where a 40-sample estimate exceeds 5 mV in roughly one draw of four. The array-size study, not built yet, weighs N1, j and R2 and R5 against the area row for it.
+- The reserve of phase margin for the top cell's wiring: the first sizes left about 11° over the 45° row at sf_res_low with 10 pF on the extracted core, and the chosen sizes leave 6° (51.0°), since the row gates only the core's extraction and the search spent the rest on the area and the TC. The wiring of the top cell on node b and the output is not in the search until the top cell is drawn.
+- The line rows (line_reg, vdd_min) have no bench yet and are not in the search.
+
+Two ratios
+----------
+
+The cost of one evaluation against the floor: ``lenta-sizer rows --no-samples`` evaluates the shipped sizes at every corner once through the 34 sessions, and ``lenta-sizer rows --no-samples --bare`` runs the same runs as batch decks, one ngspice process for each session with all its runs in one control section. Three pairs in turn, after one warm-up each, on eight cores, each whole process from its start (the core drawn and extracted in the warm-up, then read from the run folder): the sessions took 159 s of wall time and 769 s of CPU, the batch decks 156 s and 719 s (medians). Pair by pair the ratio is 1.00 of wall time (0.95 to 1.10) and 1.08 of CPU time (1.07 to 1.11). Both read the same score, 0.0916, which also compares the sessions with a second simulation. The sessions thus cost what the batch decks cost: alterparam, reset and the read-back add about 8% of CPU time, and the wall times are equal within the scatter of the machine. An evaluation is dominated by the analyses themselves, above all the four transients of the startup bench, which the screen spares most candidates.
+
+The evaluations to meet every row: from the hand sizes the search at N1 = 96 met every row first at evaluation 6, and from a random start with the same budget and seed (``lenta-sizer size --start random --counts 96 --local 0``, 40 trials, seed 1) also at evaluation 6, a ratio of 1.0. The hand start itself misses the TC (score -0.397), and the random first trial came closer (-0.040). The next nine trials are TPE's random start-up trials, and since each trial asks a sampler seeded from the seed and the number of finished trials, both runs drew the same nine: trial 5 met every row in both, and both reached their best, 0.0586, at trial 31. The hand model's value to the search is thus the box it centres, within which a random draw does as well as its point, and not the point itself. At seed 1 the two starts cannot be told apart; a comparison over several seeds was not run.
+
+Tests
+-----
+
+- ``tests/test_reducer.py``: each kind of row with unequal values in both orders, values just past and at each limit, rows with ``at``, corners, statistics, stretch and out of reach, pass/fail rows, and missing, empty or garbled readings, which fail. The fault ``reducer_swapped`` exchanges min and max in the reducer, and the faults check of ``signoff run`` runs these tests on the faulted copy, which must fail.
+- ``tests/test_session.py``: a session runs a bench as its batch deck does, reads back a changed parameter from its device, fails a candidate whose parameter reaches no device (tests/cases/session/divider.sp), and fails on an ngspice error, a failed measure, a missing or garbled figure, a time-out and a process that stops, after which the next candidate starts a new process.
+- ``tests/test_optimiser.py``: a run stopped after a fixed number of trials and resumed loses at most one trial and asks what an unbroken run asks, the same seed and budget give the same best trial, two worker processes on one SQLite study run distinct trials and lose none, a failed candidate scores -10 and is never the best, and the refinement stays in its box, keeps to its budget and replays from the study.
+- ``tests/test_search.py``: the runs at the conditions of each row, the session of each corner, temperature and bench, the read-back of every size, the figures of the sessions against the same runs as batch decks and against the dc bench's own deck, the screen of the startup bench, the planned area against a hand calculation, the counts that draw and those that do not, the sizes file that the search writes, and a search of two trials and two refinement steps on a table of one corner that resumes without evaluating again.

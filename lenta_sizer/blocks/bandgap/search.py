@@ -1,0 +1,855 @@
+"""The search of the bandgap's sizes over the corners: the counts that draw, one ngspice session for each corner,
+the rows of the table and the sizes that it writes."""
+
+import concurrent.futures
+import copy
+import dataclasses
+import functools
+import itertools
+import math
+import re
+import statistics
+import subprocess
+import tomllib
+from pathlib import Path
+
+from ... import optimiser, reducer, runner, session, spec
+from ... import sizes as sizing
+from . import core_layout, floorplan, hand, netlist, simulate
+
+# SEARCH SPACE
+# A box around the hand sizes, which the search refines. The PTAT gain (R1 + 2Rx)/(R2 + R5), in lengths of rppd,
+# sets the TC and R2 the current, so the search moves the gain and R2 rather than R1 and R2, whose good values lie
+# along a narrow diagonal. The MOS sizes go from two thirds to one and a half times the hand sizes: in a first box
+# of up to four times, two of the first three candidates found no operating point at 2.7 V or at 125 C.
+GAIN = "gain"
+SPACE = optimiser.Space((
+    optimiser.Dimension(GAIN, 8.2, 9.0),
+    optimiser.Dimension("resistor.r2_length", 17.0, 23.0),
+    optimiser.Dimension("amplifier.m1_w", 5.3, 12.0, log=True),
+    optimiser.Dimension("amplifier.m1_l", 1.35, 3.0, log=True),
+    optimiser.Dimension("amplifier.pmos_w", 2.7, 6.0, log=True),
+    optimiser.Dimension("amplifier.pmos_l", 6.7, 15.0, log=True),
+    optimiser.Dimension("amplifier.nmos_w", 1.35, 3.0, log=True),
+    optimiser.Dimension("amplifier.nmos_l", 2.7, 6.0, log=True),
+    optimiser.Dimension("amplifier.cc_side", 34.0, 46.0),
+))
+# sizes that change by alterparam in one loaded netlist
+SIZED = ("resistor.r1_length",) + tuple(key for key in SPACE.keys() if key != GAIN)
+GRID_UM = 0.01  # the written sizes
+# Counts of T1 units, each with twice as many four-emitter units in T2. j and n stay at the sizes' values
+# until the input pair and the MOS devices have generators of their own to refuse a count.
+COUNTS = (96, 112, 128)
+BENCHES = ("dc", "tempco", "psrr", "loop")  # every candidate
+SCREENED = ("startup",)                     # only a candidate that can become the best
+CORE = "core"
+# device probed after a reset for each kind of sized device, by its instance path in the deck
+# (the capacitance of a cap_cmim reads 0 until an analysis, so its width is read)
+PROBES = {"rppd": "@n.{path}.nr1[{key}]", "sg13_hv_nmos": "@n.{path}.nsg13_hv_nmos[{key}]",
+          "sg13_hv_pmos": "@n.{path}.nsg13_hv_pmos[{key}]", "cap_cmim": "@c.{path}.c1[w]"}
+# bench parameters that copy a size of the sizes file, which the search holds
+MIRRORED = {"rx_segments": "resistor.rx_segments", "rx_length": "resistor.rx_length", "rx_width": "resistor.width"}
+
+# AREA
+# Planning figures until the top cell is drawn: the parts beside the core at their pitches, Cc over the core
+# array (Metal5 to TopMetal1) where it fits, and a share for the wiring of the top cell
+ROUTING = 0.15
+PAIR_ROW = 8                # units of T3 and T4 in one row of the pair
+GUARD_UM = 2.8              # gap and substrate ring on each side of an array
+RESISTOR_HEAD_UM = 1.0      # contact head at each end of an rppd segment
+RESISTOR_GAP_UM = 1.0       # between segments
+DUMMY_SEGMENTS = 2          # at the ends of each row of segments
+MOS_RIM_UM = 1.0            # diffusion, contacts and spacing around a MOS unit
+TAP_SHARE = 1.0             # wells and ties of the MOS rows, against the devices
+
+
+class SearchError(RuntimeError):
+    pass
+
+
+# COUNTS
+def shapes(units):
+    return [[rows, units // rows] for rows in range(1, units + 1) if units % rows == 0]
+
+
+def with_count(found_sizes, t1_units):
+    """The sizes with t1_units in T1, 2 t1_units four-emitter units in T2 and the cluster shapes of least area that the
+    floorplan draws; a count that no shape draws fails."""
+    if t1_units % 4:
+        raise floorplan.DrawError(f"core.t1_units = {t1_units} can't be drawn, since each of the eight T2 clusters needs a whole count")
+    best = None
+    for centre, side, end in itertools.product(shapes(t1_units), shapes(t1_units // 4), shapes(t1_units // 4)):
+        changed = copy.deepcopy(found_sizes)
+        changed["core"].update(t1_units=t1_units, t1_emitters=1, t2_units=2 * t1_units, t2_emitters=4,
+                               t1_cluster=centre, side_cluster=side, end_cluster=end)
+        try:
+            plan = floorplan.core(changed)
+        except floorplan.DrawError:
+            continue
+        if best is None or plan.width * plan.height < best[0]:
+            best = (plan.width * plan.height, changed)
+    if best is None:
+        raise floorplan.DrawError(f"core.t1_units = {t1_units} can't be drawn in any cluster shape")
+    return best[1]
+
+
+@dataclasses.dataclass(frozen=True)
+class Count:
+    """One drawable count: its sizes, the extracted bandgap_core and its drawn area."""
+    t1_units: int
+    sizes: dict
+    folder: Path
+    core: str
+    core_um2: float
+    t2_unit: str  # instance path of one T2 unit inside the bandgap cell
+
+    @property
+    def name(self):
+        return f"n1_{self.t1_units}"
+
+
+def t2_unit(core_text):
+    """The path of one T2 unit of the extracted core, which renumbers its devices: the first npn13G2 from b to e2 with its base on c1."""
+    for line in core_text.split("\n"):
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "Xx" and words[5].lower() == "npn13g2" \
+                and simulate.piece(words[1], "b") and simulate.piece(words[2], "c1") and simulate.piece(words[3], "e2"):
+            return f"xdut.xcore.{words[0].lower()}"
+    raise SearchError("the extracted bandgap_core has no npn13G2 from b to e2 with its base on c1")
+
+
+def prepare(found_sizes, t1_units, folder, config):
+    """Draw and extract the core at a count under folder, with `signoff extract` on the configuration's cell. The
+    drawing and extraction of the same core sizes in the folder serve again."""
+    folder = Path(folder)
+    changed = with_count(found_sizes, t1_units)
+    core_netlist = netlist.render("bandgap_core", changed, "the search")
+    path, key, cells = folder / "extracted/bandgap_core.spice", folder / "extracted/sizes.toml", folder / "cells/bandgap_core.spice"
+    wanted = "".join(f"{name} = {_toml(value)}\n" for name, value in changed["core"].items())
+    held = tomllib.loads(key.read_text()) if key.is_file() else {}
+    if not (path.is_file() and cells.is_file() and cells.read_text() == core_netlist
+            and key.read_text().startswith(wanted) and isinstance(held.get("area_um2"), float)):
+        key.unlink(missing_ok=True)
+        layout, _ = core_layout.draw(changed, "the search")
+        for part in ("gds", "cells", "extracted"):
+            (folder / part).mkdir(parents=True, exist_ok=True)
+        layout.write(str(folder / "gds/bandgap_core.gds"))
+        cells.write_text(core_netlist)
+        try:
+            done = subprocess.run(["signoff", "extract", str(config), "bandgap_core", "-D", f"build={folder}", "--to", str(folder / "extracted"),
+                                   "--out", str(folder / "signoff")], capture_output=True, text=True)
+        except FileNotFoundError:
+            raise SearchError("signoff is not found on PATH") from None
+        if done.returncode != 0 or not path.is_file():
+            raise SearchError(f"signoff extract of bandgap_core at {t1_units} T1 units failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+        held = {"area_um2": layout.top_cell().dbbox().area()}
+        key.write_text(wanted + f"area_um2 = {held['area_um2']!r}\n")
+    core = path.read_text()
+    return Count(t1_units, changed, folder, core, held["area_um2"], t2_unit(core))
+
+
+# AREA
+def area(found_sizes, core_um2):
+    """Planning area of the block in um2: the drawn core and the other parts at their pitches, with Cc over the core."""
+    j = sizing.count(found_sizes, "amplifier.j")
+    rows = math.ceil(2 * j / PAIR_ROW)
+    pair = ((PAIR_ROW + 2) * floorplan.pitch(1) + floorplan.RING) * ((rows + 2) * floorplan.ROW_PITCH + floorplan.RING) / 1e6
+    pair = (math.sqrt(pair) + 2 * GUARD_UM) ** 2
+    width = sizing.value(found_sizes, "resistor.width")
+    resistors = 0.0
+    for key, chains in (("r1", 2), ("r2", 2), ("rx", 1)):
+        segments = chains * sizing.count(found_sizes, f"resistor.{key}_segments") + DUMMY_SEGMENTS
+        resistors += segments * (sizing.value(found_sizes, f"resistor.{key}_length") + 2 * RESISTOR_HEAD_UM) * (width + RESISTOR_GAP_UM)
+    mos = 0.0
+    for one in netlist.instances(found_sizes):
+        size = dict(one.parameters)
+        if one.type.startswith("sg13_hv_"):
+            mos += (float(size["w"][:-1]) + 2 * MOS_RIM_UM) * (float(size["l"][:-1]) + 2 * MOS_RIM_UM)
+    mos *= 1 + TAP_SHARE
+    c2 = sizing.value(found_sizes, "startup.c2_side") ** 2
+    cc = sizing.count(found_sizes, "amplifier.cc_units") * sizing.value(found_sizes, "amplifier.cc_side") ** 2
+    return (core_um2 + max(0.0, cc - core_um2) + pair + resistors + mos + c2) * (1 + ROUTING)
+
+
+# DECKS
+def held(found_sizes, decks):
+    """The bench parameters that copy a size must equal the sizes, since the search does not move them."""
+    for name, text in decks.items():
+        for key, value in session.params(text, f"benches/{name}.sp").items():
+            if key in MIRRORED:
+                size = sizing.value(found_sizes, MIRRORED[key])
+                number = float(value[:-1]) if value.endswith("u") else float(value)
+                if not math.isclose(number, size, rel_tol=1e-9):
+                    raise SearchError(f"benches/{name}.sp sets {key} = {value}, but the sizes give {MIRRORED[key]} = {size}")
+
+
+@dataclasses.dataclass(frozen=True)
+class Run:
+    """One bench at one condition of a corner."""
+    bench: str
+    vdd: float
+    temp: float
+    params: tuple  # ((name, value), ...) of the deck, such as the load
+
+    def before(self, defaults):
+        """The lines that set the run's condition from any state of its session: the parameters that the bench
+        alters at their deck values, the run's own and the supply, which all keep through the bench's resets."""
+        values = dict(defaults) | dict(self.params) | {"vdd": _number(self.vdd)}
+        return [f"alterparam {name}={value}" for name, value in values.items()] + ["reset"]
+
+
+def _number(value):
+    return format(value, ".12g") if isinstance(value, (int, float)) else str(value)
+
+
+def runs(rows, corners, benches):
+    """{corner: {Run: [(figure, Point), ...]}}: every bench run that the rows need at each corner, and the readings that it gives."""
+    found = {corner.name: {} for corner in corners}
+    by_name = {corner.name: corner for corner in corners}
+    for row in rows:
+        bench = row.figure.split(".")[0]
+        if bench not in benches or row.statistic:
+            continue
+        for point in reducer.points(row, list(by_name)):
+            corner = by_name[point.corner]
+            conditions = dict(point.at)
+            params = tuple(sorted((name, str(value)) for name, value in conditions.items() if name not in ("vdd", "temp")))
+            run = Run(bench, float(conditions.get("vdd", corner.vdd)), float(conditions.get("temp", corner.temp)), params)
+            served = found[corner.name].setdefault(run, [])
+            if (row.figure, point) not in served:
+                served.append((row.figure, point))
+    return found
+
+
+@dataclasses.dataclass(frozen=True)
+class Deck:
+    """One bench of the search on the netlist of one count, with its sizes as parameters."""
+    text: str       # the bench without its control section
+    body: str       # the control section, which each run sends
+    defaults: dict  # parameters that the control section alters, at their deck values
+
+
+@dataclasses.dataclass(frozen=True)
+class Decks:
+    benches: dict   # name: Deck
+    params: dict    # .param name: value of each size in the decks
+    probes: dict    # .param name: device value that it reaches
+
+
+def search_decks(count, folder):
+    """The benches of the search, each on its own, on the netlist with its sizes as parameters. A deck that merged
+    the benches into one circuit had another node order, and at ff, 125 C and 2.7 V the loop bench's operating point
+    failed to converge there for sizes at which its own deck converged."""
+    folder = Path(folder)
+    keys = list(SIZED)
+    folder.mkdir(parents=True, exist_ok=True)
+    block = netlist.bandgap(count.sizes, "the search", symbols=keys)
+    (folder / "bandgap_core.spice").write_text(count.core)
+    (folder / "bandgap.spice").write_text(block)
+    (folder / "opened.spice").write_text(simulate.opened(block))
+
+    probes = {}
+    for one in netlist.instances(count.sizes, symbols=keys):
+        for key, text in one.parameters:
+            found = re.fullmatch(r"\{(\w+)\}", text)
+            if found and found.group(1) not in probes:
+                probes[found.group(1)] = PROBES[one.type].format(path=f"xdut.x{one.name.lower()}", key=key)
+    params = {netlist.symbol(key): f"{sizing.value(count.sizes, key):.12g}u" for key in keys}
+    if set(probes) != set(params):
+        raise SearchError(f"the sizes {sorted(set(params) - set(probes))} reach no device of the netlist")
+
+    texts = {name: simulate.bench(name) for name in BENCHES + SCREENED}
+    held(count.sizes, texts)
+    sized = "".join(f".param {name}={value}\n" for name, value in params.items())
+    benches = {}
+    for name, text in texts.items():
+        # the loop bench runs on the netlist with M1's gate moved to g1, as its command does
+        block_path = folder / ("opened.spice" if name == "loop" else "bandgap.spice")
+        head = f".include {(folder / 'bandgap_core.spice').resolve()}\n.include {block_path.resolve()}\n{sized}"
+        deck, body = session.split(text, f"benches/{name}.sp")
+        title, _, rest = deck.partition("\n")
+        found = session.params(text, f"benches/{name}.sp")
+        if name == "loop":
+            # the loop command puts the load in front of the bench
+            found = {"cload": "0p"} | found
+            rest = ".param cload=0p\n" + rest
+        # a name that a control variable completes, such as node_$node, stands for every parameter that starts with it
+        altered = re.findall(r"alterparam\s+(\w+)(\$)?", body)
+        defaults = {key: value for key, value in found.items() if any(key == one or (prefix and key.startswith(one)) for one, prefix in altered)}
+        if missing := [one + ("*" if prefix else "") for one, prefix in altered if not any(key == one or (prefix and key.startswith(one)) for key in defaults)]:
+            raise SearchError(f"benches/{name}.sp alters {', '.join(sorted(set(missing)))}, which it does not define")
+        benches[name] = Deck(f"{title}\n{head}{rest}", body, defaults)
+    return Decks(benches, params, probes)
+
+
+# EVALUATION
+@dataclasses.dataclass
+class Problem:
+    """What every evaluation shares: the rows, the corners, the runs that they need and the sessions of one count."""
+    rows: list
+    corners: list
+    count: Count
+    decks: Decks
+    runs: dict          # corner: {Run: [(figure, Point)]}
+    screened: dict      # corner: {Run: [(figure, Point)]}
+    core: dict          # readings of the core bench at each corner
+    sessions: dict      # (corner, temperature, bench): session.Session
+
+    def close(self):
+        for one in self.sessions.values():
+            one.close()
+
+
+def problem(rows, corners, count, folder, timeout=900):
+    """The sessions of a count: one for each corner, temperature and bench, since a reset inside a bench restores
+    the deck's temperature."""
+    folder = Path(folder)
+    gating = [row for row in rows if not row.stretch and not row.out_of_reach]
+    sources = set(BENCHES) | set(SCREENED) | {CORE, "bandgap"}
+    if missing := [row.name for row in gating if row.figure.split(".")[0] not in sources]:
+        raise SearchError(f"the rows {', '.join(missing)} gate and have no figure in the search")
+    names = [corner.name for corner in corners]
+    if len(set(names)) != len(names):
+        raise SearchError("two corners share a name")
+    decks = search_decks(count, folder / "deck")
+    every = runs(rows, corners, BENCHES)
+    late = runs(rows, corners, SCREENED)
+    core = core_readings(rows, corners, count, folder / "core")
+    sessions = {}
+    for corner in corners:
+        for run in sorted({run for found in (every, late) for run in found[corner.name]}, key=lambda one: (one.temp, one.bench)):
+            if (corner.name, run.temp, run.bench) in sessions:
+                continue
+            where = corner.name + ("" if run.temp == corner.temp else f"_{_number(run.temp)}c") + f"_{run.bench}"
+            sessions[corner.name, run.temp, run.bench] = session.Session(
+                decks.benches[run.bench].text, dataclasses.replace(corner, temp=run.temp), folder / where,
+                params=decks.params, probes=decks.probes, timeout=timeout)
+    return Problem(rows, corners, count, decks, every, late, core, sessions)
+
+
+def places(problem, runs_of):
+    """(corner, session key, {Run: readings}) of every session that has runs."""
+    found = []
+    for corner in problem.corners:
+        for key in problem.sessions:
+            mine = {run: served for run, served in runs_of[corner.name].items() if (corner.name, run.temp, run.bench) == key}
+            if mine:
+                found.append((corner, key, mine))
+    return found
+
+
+def core_readings(rows, corners, count, folder):
+    """The core bench at each corner on the extracted core, which no continuous size changes."""
+    cells = simulate.Netlists(count.core, netlist.render("bandgap", count.sizes, "the search")).includes(Path(folder) / "cells")
+    deck = simulate.bench_deck(CORE, cells)
+    results = simulate.run_many({corner.name: (deck, corner, Path(folder) / corner.name, {}) for corner in corners})
+    readings = {}
+    for row in rows:
+        if row.figure.split(".")[0] != CORE or row.statistic:
+            continue
+        for point in reducer.points(row, [corner.name for corner in corners]):
+            readings[row.figure, point] = results[point.corner].every(row.figure.split(".", 1)[1])
+    return readings
+
+
+HAND_PROBES = ("@q.{t2}.qnpn13g2[ic]", "@n.xdut.xm2_1.nsg13_hv_pmos[gm]", "@n.xdut.xm2_1.nsg13_hv_pmos[ids]")
+
+
+def at_corner(run, corner):
+    return (run.vdd, run.temp, run.params) == (corner.vdd, corner.temp, ())
+
+
+def steps(problem, corner, runs):
+    """(run, readings that it gives, lines that set its condition, control lines) of each run at a corner."""
+    found = []
+    for run, served in runs.items():
+        deck = problem.decks.benches[run.bench]
+        body = deck.body
+        if run.bench == "psrr" and at_corner(run, corner):
+            # the psrr bench's operating point at the corner feeds the hand model's mismatch sum
+            body += "\nprint " + " ".join(probe.format(t2=problem.count.t2_unit) for probe in HAND_PROBES)
+        found.append((run, served, run.before(deck.defaults), body))
+    return found
+
+
+def read(problem, corner, run, served, result):
+    """({(figure, Point): values}, operating point for the hand model or None) of one run's result."""
+    if run.bench == "loop":
+        try:
+            simulate.loop_figures(result)
+        except simulate.SimulationError as error:
+            raise session.SessionError(f"{corner.name}: {error}") from None
+    op = None
+    if run.bench == "psrr" and at_corner(run, corner):
+        op = {"t2": {"ic": result.value(HAND_PROBES[0].format(t2=problem.count.t2_unit))},
+              "m2": {name: result.value(probe) for name, probe in zip(("gm", "ids"), HAND_PROBES[1:])}}
+    return {(figure, point): result.every(figure.split(".", 1)[1]) for figure, point in served}, op
+
+
+def place_readings(problem, corner, key, values, runs):
+    """Set a candidate in one session and run its runs there: ({(figure, Point): values}, operating point for the
+    hand model or None)."""
+    one = problem.sessions[key]
+    one.change({netlist.symbol(size): f"{value:.12g}u" for size, value in values.items()})
+    readings, op = {}, None
+    for run, served, before, body in steps(problem, corner, runs):
+        found, at = read(problem, corner, run, served, one.run(run.bench, body, before))
+        readings.update(found)
+        op = at or op
+    return readings, op
+
+
+def bare_readings(problem, values, runs_of, folder):
+    """The same runs as batch ngspice, one process for each session with its runs in one control section: the floor
+    of an evaluation's time, and a second simulation of its figures."""
+    jobs, plans = {}, {}
+    for corner, key, runs in places(problem, runs_of):
+        session_ = problem.sessions[key]
+        text = session_.text.partition("\n")[2]
+        for size, value in values.items():
+            text = re.sub(rf"(?m)^\.param {netlist.symbol(size)}=.*$", f".param {netlist.symbol(size)}={value:.12g}u", text)
+        where = session_.folder.name
+        plans[where] = (corner, steps(problem, corner, runs))
+        control = ["set numdgt=10"]
+        for index, (_, _, before, body) in enumerate(plans[where][1]):
+            control += [f"echo {session.SEGMENT} {index}", *before, "destroy all", body]
+        title = session_.text.partition("\n")[0]
+        jobs[where] = (f"{title}\n{text}.control\n" + "\n".join(control) + "\n.endc\n.end\n", Path(folder) / where)
+    try:
+        results = run_decks(jobs)
+    except runner.RunError as error:
+        raise optimiser.EvaluationError(str(error)) from None
+    parts = []
+    for where, (corner, planned) in plans.items():
+        pieces = re.split(rf"(?m)^{session.SEGMENT} (\d+)$", results[where].log)
+        logs = {int(number): log for number, log in zip(pieces[1::2], pieces[2::2])}
+        if sorted(logs) != list(range(len(planned))):
+            raise optimiser.EvaluationError(f"ngspice in {folder}/{where} printed {len(logs)} of {len(planned)} runs")
+        for index, (run, served, _, _) in enumerate(planned):
+            result = runner.Result(Path(folder) / where, runner.values(logs[index], f"{folder}/{where}"), logs[index])
+            parts.append((corner, functools.partial(read, problem, corner, run, served, result)))
+    return gathered(parts)
+
+
+def gathered(parts):
+    """The readings and the operating points for the hand model of (corner, call) pairs, each call giving
+    (readings, operating point or None); a run error fails the candidate."""
+    readings, ops = {}, {}
+    for corner, call in parts:
+        try:
+            found, op = call()
+        except runner.RunError as error:
+            raise optimiser.EvaluationError(str(error)) from None
+        readings.update(found)
+        if op:
+            ops[corner.name] = op
+    return readings, ops
+
+
+def run_decks(jobs):
+    """{key: (whole deck, folder)} run as batch ngspice on all cores, as {key: Result}."""
+    with concurrent.futures.ThreadPoolExecutor(simulate.workers()) as pool:
+        futures = {key: pool.submit(runner.execute, deck, folder) for key, (deck, folder) in jobs.items()}
+        return {key: future.result() for key, future in futures.items()}
+
+
+def hand_readings(problem, values, ops):
+    """The statistic rows from the hand model: sigma(Vref) from the mismatch sum at each corner's operating point, and the
+    core's dvbe_vt sigma from the area draw of its units."""
+    found_sizes = candidate(problem.count.sizes, values)
+    readings = {}
+    core_sigma = hand.dvbe_vt_sigma(problem.count.t1_units, 2 * problem.count.t1_units)
+    for row in problem.rows:
+        if row.statistic != "sigma":
+            continue
+        for point in reducer.points(row, [corner.name for corner in problem.corners]):
+            if row.figure == "dc.vref_mv":
+                corner = next(one for one in problem.corners if one.name == point.corner)
+                if point.corner not in ops:
+                    raise SearchError(f"no operating point at {point.corner} for the hand model's sigma")
+                terms = hand.sigma_terms(hand.design(found_sizes, corner), ops[point.corner], found_sizes)
+                readings[reducer.key(row), point] = [1e3 * math.sqrt(sum(value ** 2 for value in terms.values()))]
+            elif row.figure == "core.dvbe_vt":
+                readings[reducer.key(row), point] = [core_sigma]
+            else:
+                raise SearchError(f"row {row.name}: the search has no hand value of {reducer.key(row)}")
+    return readings
+
+
+def area_readings(problem, values):
+    found = area(candidate(problem.count.sizes, values), problem.count.core_um2)
+    names = [corner.name for corner in problem.corners]
+    return {(row.figure, point): [found] for row in problem.rows if row.figure == "bandgap.area_um2" for point in reducer.points(row, names)}
+
+
+def candidate(found_sizes, values):
+    changed = copy.deepcopy(found_sizes)
+    for key, value in values.items():
+        section, name = key.split(".")
+        changed[section][name] = value
+    return changed
+
+
+def measure(problem, values, runs_of):
+    """Readings of every session in parallel, one thread a session; any failure fails the candidate."""
+    found = places(problem, runs_of)
+    with concurrent.futures.ThreadPoolExecutor(max(1, len(found))) as pool:
+        futures = [(corner, pool.submit(place_readings, problem, corner, key, values, runs)) for corner, key, runs in found]
+        return gathered((corner, future.result) for corner, future in futures)
+
+
+@dataclasses.dataclass
+class Evaluation:
+    values: dict
+    judgements: list
+    score: float
+    screened: bool  # the screened benches were not run, since the candidate could not become the best
+
+    @property
+    def met(self):
+        """Every gating row met. A screened candidate scores no more than one before it, so it is never the first
+        to meet every row, and counts as not met."""
+        return not self.screened and all(one.met for one in self.judgements if one.gates)
+
+
+def evaluate(problem, values, incumbent=None, bare=None):
+    """Every row at every corner for one candidate. The screened benches run only where the other rows leave the
+    candidate a score above the incumbent, since a score is the least margin and more rows can only lower it.
+    bare: a folder in which to run the same runs as batch decks instead of the sessions."""
+    def take(runs_of, part):
+        return bare_readings(problem, values, runs_of, Path(bare) / part) if bare else measure(problem, values, runs_of)
+
+    readings, ops = take(problem.runs, "benches")
+    readings.update(problem.core)
+    readings.update(hand_readings(problem, values, ops))
+    readings.update(area_readings(problem, values))
+    names = [corner.name for corner in problem.corners]
+    early = [row for row in problem.rows if row.figure.split(".")[0] not in SCREENED]
+    try:
+        judgements = reducer.judge(early, readings, names)
+        first = reducer.score(judgements)
+    except reducer.ReducerError as error:
+        raise optimiser.EvaluationError(str(error)) from None
+    if incumbent is not None and first <= incumbent:
+        return Evaluation(values, judgements, first, True)
+    late, _ = take(problem.screened, "screened")
+    readings.update(late)
+    try:
+        judgements = reducer.judge(problem.rows, readings, names)
+        return Evaluation(values, judgements, reducer.score(judgements), False)
+    except reducer.ReducerError as error:
+        raise optimiser.EvaluationError(str(error)) from None
+
+
+def attributes(evaluation):
+    """What a trial stores: the deciding value of each row and whether it met."""
+    rows = {one.row.name: [one.value, str(one.at), one.met, one.margin] for one in evaluation.judgements if one.worst is not None}
+    return {"met": evaluation.met, "screened": evaluation.screened, "rows": rows}
+
+
+def objective(problem, studies):
+    """The score of a candidate and what its trial stores, screened against the best of the given studies."""
+    def score(values):
+        tops = [optimiser.best(study) for study in studies]
+        known = [top.value for top in tops if top is not None]
+        evaluation = evaluate(problem, sized(problem.count.sizes, values), max(known) if known else None)
+        return evaluation.score, attributes(evaluation)
+    return score
+
+
+# SAMPLES
+def samples(rows, corners, count, found_sizes, folder):
+    """Readings of the rows with samples from their own benches with the kit's mismatch models, seeds 1 to the row's
+    samples: the statistic of a statistic row, and every sample of a row that every sample must meet."""
+    folder = Path(folder)
+    cells = simulate.Netlists(count.core, netlist.render("bandgap", found_sizes, "the search")).includes(folder / "cells")
+    by_name = {corner.name: corner for corner in corners}
+    wanted = [row for row in rows if row.samples]
+    jobs = {}
+    for row in wanted:
+        bench = row.figure.split(".")[0]
+        if bench not in (CORE, "dc"):
+            raise SearchError(f"row {row.name}: the search runs no samples of the {bench} bench")
+        for point in reducer.points(row, list(by_name)):
+            if point.at:
+                raise SearchError(f"row {row.name}: the search runs no samples at conditions ({point})")
+            for seed in range(1, row.samples + 1):
+                jobs.setdefault((bench, point.corner, seed), (simulate.bench_deck(bench, cells), by_name[point.corner],
+                                                              folder / f"{bench}_{point.corner}_{seed}", {"seed": seed, "mismatch": True}))
+    try:
+        results = simulate.run_many(jobs)
+    except simulate.SimulationError as error:
+        raise SearchError(str(error)) from None
+    readings = {}
+    for row in wanted:
+        bench, _, name = row.figure.partition(".")
+        for point in reducer.points(row, list(by_name)):
+            values = [value for seed in range(1, row.samples + 1) for value in results[bench, point.corner, seed].every(name)]
+            if row.statistic == "sigma":
+                readings[reducer.key(row), point] = [statistics.stdev(values)]
+            elif row.statistic:
+                raise SearchError(f"row {row.name}: the search reads no statistic {row.statistic}")
+            else:
+                readings[row.figure, point] = values
+    return readings
+
+
+# THE SEARCH
+@dataclasses.dataclass(frozen=True)
+class Budget:
+    trials: int = 40  # TPE trials for each count, the start first
+    local: int = 30   # Nelder-Mead evaluations, shared by the starts
+    starts: int = 2   # best trials that the refinement starts from
+
+    def __post_init__(self):
+        for name, least in (("trials", 1), ("local", 0), ("starts", 1)):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, int) or value < least:
+                raise SearchError(f"the budget's {name} = {value!r} must be a whole number of at least {least}")
+
+
+STARTS = ("hand", "sizes", "random")
+
+
+def start_sizes(rows, found_sizes, corners, start):
+    """The sizes that the search starts from: the hand model's first sizes on the counts of the sizes file, the sizes
+    file itself, or the sizes file for its counts only (random). The hand start takes the hand model's point of the
+    search space, its gain and the continuous sizes, and keeps the counts and the held sizes of the sizes file (the
+    segments, Rx, the units of Cc), which the search does not move and the benches copy."""
+    if start not in STARTS:
+        raise SearchError(f"start = {start!r} is none of {', '.join(STARTS)}")
+    if start != "hand":
+        return copy.deepcopy(found_sizes)
+    first, _ = hand.first_sizes(rows, found_sizes, corners)
+    point = space_values(candidate(found_sizes, {key: value for key, (value, _) in first.items()}))
+    return candidate(found_sizes, sized(found_sizes, point))
+
+
+def gain(found_sizes):
+    """(R1 + 2Rx)/(R2 + R5) of the sizes in lengths of rppd, contacts left out."""
+    length = lambda key: sizing.count(found_sizes, f"resistor.{key}_segments") * sizing.value(found_sizes, f"resistor.{key}_length")
+    return (length("r1") + 2 * length("rx")) / (2 * length("r2"))
+
+
+def sized(found_sizes, values):
+    """The sizes that a point of the search space gives, by the key of the sizes file: R1 from the gain and R2."""
+    found = {key: value for key, value in values.items() if key != GAIN}
+    changed = candidate(found_sizes, found)
+    rx = sizing.count(changed, "resistor.rx_segments") * sizing.value(changed, "resistor.rx_length")
+    r2 = sizing.count(changed, "resistor.r2_segments") * sizing.value(changed, "resistor.r2_length")
+    found["resistor.r1_length"] = (values[GAIN] * 2 * r2 - 2 * rx) / sizing.count(changed, "resistor.r1_segments")
+    if found["resistor.r1_length"] <= 0:
+        raise SearchError(f"a gain of {values[GAIN]:g} needs no R1")
+    return found
+
+
+def space_values(found_sizes):
+    """The point of the search space of a sizes file, which must lie inside it."""
+    values = {key: gain(found_sizes) if key == GAIN else sizing.value(found_sizes, key) for key in SPACE.keys()}
+    try:
+        SPACE.unit(values)
+    except optimiser.OptimiserError as error:
+        raise SearchError(f"the sizes lie outside the search space: {error}") from None
+    return values
+
+
+def sized_values(found_sizes):
+    return {key: sizing.value(found_sizes, key) for key in SIZED}
+
+
+def rounded(values):
+    return {key: round(round(value / GRID_UM) * GRID_UM, 6) for key, value in values.items()}
+
+
+@dataclasses.dataclass
+class Outcome:
+    before: Evaluation
+    after: Evaluation
+    count_before: int
+    count_after: int
+    sizes: dict                 # the written sizes
+    before_samples: dict        # readings of the rows with samples
+    after_samples: dict
+    evaluations: int            # every trial of the search, failed ones too
+    first_met: dict             # study name: evaluations up to the first that met every row
+
+
+class Progress:
+    def __init__(self, show, label):
+        self.show, self.label = show, label
+
+    def __call__(self, line):
+        if self.show:
+            self.show(f"{self.label}: {line}")
+
+
+def opened(path, name):
+    """A study of the search, whose stale trials are failed; one that another search space made fails."""
+    study = optimiser.open_study(path, name)
+    space = [[one.key, one.low, one.high, one.log] for one in SPACE.dimensions]
+    if study.user_attrs.get("space", space) != space:
+        raise SearchError(f"{path} holds {name} of another search space; remove it or give another --study")
+    study.set_user_attr("space", space)
+    optimiser.stale(study)
+    return study
+
+
+def size(config, sizes_path, folder, study_path, budget, seed, counts=COUNTS, start="hand", show=print, timeout=900,
+         cells=None, with_samples=True):
+    """Search the sizes at each drawable count and return the rows before and after. cells: the configuration whose
+    library draws and extracts the core, by default config."""
+    show = show or (lambda line: None)
+    folder, config = Path(folder), Path(config)
+    rows = spec.load(config)[1]
+    corners = list(runner.corners(config).values())
+    started = start_sizes(rows, sizing.load(sizes_path), corners, start)
+    own = sizing.count(started, "core.t1_units")
+    counts = list(counts) + ([own] if own not in counts else [])
+    label = f"{start}_seed_{seed}"
+
+    # COUNTS
+    prepared = {}
+    for units in counts:
+        try:
+            prepared[units] = prepare(started, units, folder / f"n1_{units}", cells or config)
+        except floorplan.DrawError as error:
+            show(f"N1 = {units} left out: {error}")
+    if own not in prepared:
+        raise SearchError(f"the count of the sizes file, N1 = {own}, can't be drawn")
+
+    # BEFORE
+    values = space_values(started)
+    first = problem(rows, corners, prepared[own], folder / f"n1_{own}", timeout)
+    try:
+        show(f"N1 = {own}: evaluating the {start} sizes")
+        before = evaluate(first, sized_values(started))
+    finally:
+        first.close()
+
+    # GLOBAL SEARCH
+    studies = {}
+    for units, count in prepared.items():
+        study = opened(study_path, f"{label}/{count.name}/tpe")
+        studies[units] = [study]
+        one = problem(rows, corners, count, folder / count.name, timeout)
+        try:
+            optimiser.search(study, SPACE, objective(one, [study]), budget.trials, seed,
+                             start=None if start == "random" else values, progress=Progress(show, f"N1 = {units}, search"))
+        finally:
+            one.close()
+
+    # LOCAL REFINEMENT
+    ranked = sorted(((trial.value, units, trial.number, trial) for units, (study,) in studies.items()
+                     for trial in study.get_trials(deepcopy=False) if trial.value is not None and trial.value > optimiser.FAILED
+                     and not trial.user_attrs.get("screened")), key=lambda one: (-one[0], one[1], one[2]))
+    tops = ranked[:budget.starts] if budget.local else []
+    for index, (_, units, _, trial) in enumerate(tops):
+        study = opened(study_path, f"{label}/{prepared[units].name}/local_{index}")
+        one = problem(rows, corners, prepared[units], folder / prepared[units].name, timeout)
+        try:
+            optimiser.refine(study, SPACE, objective(one, studies[units] + [study]), dict(trial.params),
+                             max(1, budget.local // len(tops)), progress=Progress(show, f"N1 = {units}, refinement {index + 1}"))
+        finally:
+            one.close()
+        studies[units].append(study)
+
+    # AFTER
+    every = [(trial.value, units, trial) for units, found in studies.items() for study in found for trial in study.get_trials(deepcopy=False)
+             if trial.value is not None and trial.value > optimiser.FAILED and not trial.user_attrs.get("screened")]
+    if not every:
+        raise SearchError("every candidate of the search failed")
+    _, units, chosen = max(every, key=lambda one: one[0])
+    values = rounded(sized(prepared[units].sizes, dict(chosen.params)))
+    last = problem(rows, corners, prepared[units], folder / prepared[units].name, timeout)
+    try:
+        show(f"N1 = {units}: evaluating the chosen sizes on the grid of {GRID_UM} um")
+        after = evaluate(last, values)
+    finally:
+        last.close()
+    written = candidate(prepared[units].sizes, values)
+    before_samples, after_samples = {}, {}
+    if with_samples:
+        show("running the rows with samples before and after")
+        before_samples = samples(rows, corners, prepared[own], started, folder / "samples_before")
+        after_samples = samples(rows, corners, prepared[units], written, folder / "samples_after")
+    met = {study.study_name: optimiser.first_met(study) for found in studies.values() for study in found[:1]}
+    total = sum(len(study.get_trials(deepcopy=False, states=(optimiser.TrialState.COMPLETE,))) for found in studies.values() for study in found)
+    return Outcome(before, after, own, units, written, before_samples, after_samples, total, met)
+
+
+# THE SIZES FILE
+def _leaves(found, prefix=""):
+    for key, value in found.items():
+        if isinstance(value, dict):
+            yield from _leaves(value, f"{prefix}{key}.")
+        else:
+            yield f"{prefix}{key}", value
+
+
+def _toml(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float, list)):
+        raise SearchError(f"{value!r} is no size that the sizes file holds")
+    if isinstance(value, list):
+        return "[" + ", ".join(_toml(one) for one in value) + "]"
+    return repr(float(value)) if isinstance(value, float) else str(value)
+
+
+def sizes_text(text, written, header):
+    """The text of a sizes file with every value that differs from it put in place, and header as its first comment lines."""
+    original = tomllib.loads(text)
+    old, new = dict(_leaves(original)), dict(_leaves(written))
+    if set(old) != set(new):
+        raise SearchError(f"the written sizes hold other keys than the sizes file: {sorted(set(old) ^ set(new))}")
+    changed = {key for key in new if new[key] != old[key] or type(new[key]) is not type(old[key])}
+    lines, section, done = text.split("\n"), None, set()
+    for index, line in enumerate(lines):
+        if found := re.match(r"^\[(\w+)\]\s*$", line):
+            section = found.group(1)
+        elif (found := re.match(r"^(\w+)\s*=", line)) and f"{section}.{found.group(1)}" in changed:
+            lines[index] = f"{found.group(1)} = {_toml(new[f'{section}.{found.group(1)}'])}"
+            done.add(f"{section}.{found.group(1)}")
+    if changed - done:
+        raise SearchError(f"the sizes file has no line of its own for {', '.join(sorted(changed - done))}")
+    first = next(index for index, line in enumerate(lines) if not line.startswith("#"))
+    result = "\n".join([f"# {line}" for line in header] + lines[first:])
+    if tomllib.loads(result) != written:
+        raise SearchError("the written sizes file does not read back as the sizes")
+    return result
+
+
+# REPORT
+def _shown(value):
+    return "not run" if value is None else f"{value:.5g}"
+
+
+def table(rows, before, after, before_samples, after_samples, corners):
+    """Lines of the rows before and after (before may be None): the deciding value and its point, and whether it met.
+    Statistic rows show the hand value of the search and, where samples were run, the statistic of the row's samples."""
+    names = [corner.name for corner in corners]
+    judged = {}
+    for label, evaluation, sampled in (("before", before, before_samples), ("after", after, after_samples)):
+        if evaluation is None:
+            continue
+        judged[label] = {one.row.name: one for one in evaluation.judgements}
+        with_samples = [row for row in rows if row.samples]
+        if with_samples and sampled:
+            for row, one in zip(with_samples, reducer.judge(with_samples, sampled, names)):
+                judged[label][row.name + " (samples)"] = one
+    width = 34
+    both = "before" in judged
+    columns = [("row", 28, "<"), ("limit", 22, ">")] + ([("before", 10, ">"), ("at", width, "<")] if both else []) + [("after" if both else "value", 10, ">"), ("at", width, "<"), ("met", 3, "<")]
+    lines = ["| " + " | ".join(f"{name:{align}{size}}" for name, size, align in columns) + " |",
+             "|" + "|".join("-" * (size + 2) for _, size, _ in columns) + "|"]
+    for name, other in judged["after"].items():
+        one = judged.get("before", {}).get(name)
+        row = other.row
+        limit = " ".join(part for part in (f"min {row.min:g}" if row.min is not None else "", f"max {row.max:g}" if row.max is not None else "") if part)
+        shown = name + (" (hand)" if row.statistic and "(samples)" not in name else "")
+        kind = "" if other.gates else (" stretch" if row.stretch else " out of reach")
+        met = "yes" if other.met else ("no" if other.met is False else "-")
+        cells = [f"{shown:28}", f"{limit:>22}"]
+        if both:
+            cells += [f"{_shown(one.value if one else None):>10}", f"{str(one.at) if one and one.at else '':{width}}"]
+        cells += [f"{_shown(other.value):>10}", f"{str(other.at) if other.at else '':{width}}", met + kind]
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines

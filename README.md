@@ -2,21 +2,26 @@
 
 lenta-sizer sizes analog blocks on IHP SG13G2. It turns a specification table into device sizes by hand equations, renders the netlists from a device table, draws the layouts with the kit's PCells and carries each block through extraction and sign-off. The first block is a low-power, high-PSRR bandgap reference with a self-biased active-load amplifier.
 
+The sizes come from a search over the corners: `make size` refines the hand sizes with batch ngspice under Optuna and SciPy against every row of `signoff/bandgap.toml`, with one ngspice session for each corner and bench, and writes `build/sizes/bandgap.toml` (`doc/optimiser.rst`). `make test` judges the committed `sizes/bandgap.toml` and never starts a search.
+
 So far the core of the bandgap is drawn and signed off as a cell: the npn13G2 pair T1 and T2 in a 3x3 common-centroid array with dummies and a substrate guard ring (cell `bandgap_core`), with its core bench and rows. The whole block (cell `bandgap`, amplifier variant 3 with the start-up) is a schematic without a layout, which sign-off holds to the specification's rows on the schematic with the dc, tempco, psrr, startup and loop benches. The hand model sizes it and checks itself against ngspice (`doc/hand_model.rst`). The open items are listed in `signoff/pending`.
 
 ## Commands
 
 | Command | Does |
 |---|---|
+| `make size` | installs the package, searches the sizes of the bandgap with the default budget, shows its progress, writes `build/sizes/bandgap.toml` and prints the rows before and after; about 2 h 40 min on eight cores, and a stopped run resumes from `build/size/study.db` |
+| `make adopt` | copies `build/sizes/bandgap.toml` over the shipped `sizes/bandgap.toml` and refreshes the committed netlists |
 | `make` | installs the package into `.venv` and builds the netlists and layouts into `build/` |
 | `make test` | runs the tests and `signoff run signoff/bandgap.toml` |
 | `make views` | copies the rendered netlists over the committed `cells/bandgap_core.spice` and `cells/bandgap.spice` after a change of sizes, table or template (sign-off checks that they are equal) |
+| `lenta-sizer rows` | every row at every corner for one sizes file, by the search's own evaluation, with the rows' mismatch samples (`--no-samples` for the hand values only, `--bare` for the same runs as batch decks) |
 | `lenta-sizer hand` | prints the first sizes from the specification rows, and the hand model against ngspice at a corner (`--corner`, `--samples`) |
 | `lenta-sizer study --out FILE` | the study of the collector leakage against the box TC, every attempt with its figures |
 | `make variants` | runs `lenta-sizer variants`, the gain study of the three amplifier variants at every corner, and writes `doc/variants.rst` |
 | `make dynamics` | extracts `bandgap_core` with `signoff extract` and runs `lenta-sizer dynamics`, the loop, the counts of Cc and the start-up at every corner, into `doc/dynamics.rst` |
 
-`lenta-sizer netlist` and `lenta-sizer layout` are the package's own commands that the Makefile calls. `lenta-sizer loop` is the loop bench, which sign-off runs as a command bench with the `SIGNOFF_*` variables that it sets.
+`lenta-sizer size` is the search that `make size` runs, with its budget, seed, counts and start as options (`lenta-sizer size --help`). `lenta-sizer netlist` and `lenta-sizer layout` are the package's own commands that the Makefile calls. Every command runs in the project's folder, which holds `benches/` and `signoff/`. `lenta-sizer loop` is the loop bench, which sign-off runs as a command bench with the `SIGNOFF_*` variables that it sets.
 
 ## Tools
 
@@ -31,17 +36,17 @@ So far the core of the bandgap is drawn and signed off as a cell: the npn13G2 pa
 
 `signoff run signoff/bandgap.toml` is the sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The Python packages are Jinja2, klayout and pytest. The plan's Optuna and SciPy come with the optimiser, which is not built yet.
+The Python packages are Jinja2, klayout, Optuna (with its SQLAlchemy), SciPy and pytest.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `lenta_sizer/` | what every block shares: spec reader, sizes reader, kit layers and PCells, the kit's model cards, the ngspice runner |
-| `lenta_sizer/blocks/bandgap/` | device table, floorplan, templates and netlists, layout generator, hand model, the tool's own simulations, the loop bench's command, the leakage study, the gain study of the amplifier variants and the loop and start-up study |
+| `lenta_sizer/` | what every block shares: spec reader, sizes reader, kit layers and PCells, the kit's model cards, the ngspice runner and its sessions, the worst-corner reducer and the optimiser |
+| `lenta_sizer/blocks/bandgap/` | device table, floorplan, templates and netlists, layout generator, hand model, the tool's own simulations, the search of the sizes, the loop bench's command, the leakage study, the gain study of the amplifier variants and the loop and start-up study |
 | `sizes/bandgap.toml` | the shipped sizes |
 | `cells/bandgap_core.spice`, `cells/bandgap.spice` | the rendered netlists, generated |
 | `benches/` | ngspice decks |
 | `signoff/` | `bandgap.toml`, the locked limits copy and `pending` |
 | `tests/` | pytest, with own inputs in `tests/cases/` and fault patches in `tests/faults/` |
-| `doc/` | notes on the block, the core, the hand model, the amplifier variants and the loop and start-up, the design review, and the records of attempts in `doc/attempts/` |
+| `doc/` | notes on the block, the core, the hand model, the optimiser, the amplifier variants and the loop and start-up, the design review, and the records of attempts in `doc/attempts/` |
