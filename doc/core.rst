@@ -46,7 +46,7 @@ Units in a row share their substrate rings, which gives a pitch of 5.80 µm for 
    * - Instances
      - 112 T1, 224 T2, 76 dummies
 
-The cell passes the kit's DRC, LVS matches 356 devices and 5 ports, and the extraction gives the netlist that the benches simulate (``signoff run`` of ``.ci/run`` on a clean clone of commit b93b158, two cores, 2026-12-25).
+The cell passes the kit's DRC, LVS matches 412 devices and 5 ports, and the extraction gives the netlist that the benches simulate (``signoff run`` of ``.ci/run`` on a clean clone of commit 80c4bf6, eight cores, 2026-12-25).
 
 Core bench
 ----------
@@ -79,13 +79,13 @@ Two rows of our own hold the core, with the same limits at every corner.
    * - core_dvbe_vt_hot
      - 2.0171 to 2.1418
      - ff_hot_high, ff_hot_low
-     - missed, 2.1565, out of reach
+     - missed, 2.1555, out of reach
    * - core_dvbe_vt_sigma
-     - at most 0.01625 (1.3 times 0.0125), 40 samples
+     - at most 0.01504 (1.3 times 0.01157), 40 samples
      - all six
-     - met, worst 0.01265 at ff_hot_high and ff_hot_low
+     - met, worst 0.01214 at ff_hot_high and ff_hot_low
 
-The figures are from the same ``signoff run``. The sigma of dvbe_vt reads 0.01226 at ss_cold_low, 0.01240 at the three 27 °C corners and 0.01265 at 125 °C. The hand value 0.1 sqrt(1/96 + 1/192) = 0.0125 counts one area draw of 10% for each instance. In the model each draw moves VBE by nf VT times its relative error, so the expected sigma is nf times the hand value (0.0127 at 27 °C and 0.0129 at 125 °C), and a 40-sample estimate scatters by about 11%.
+The figures are from a ``signoff run`` of the same sizes on the working tree (2026-12-25, eight cores). The sigma of dvbe_vt reads 0.01177 at ss_cold_low, 0.01190 at the three 27 °C corners and 0.01214 at 125 °C, and a fresh draw of 200 samples with seed 7 reads 0.0114 at tt and 0.0116 at ff_hot_high. The hand value 0.1 sqrt(1/112 + 1/224) = 0.01157 counts one area draw of 10% for each instance. In the model each draw moves VBE by nf VT times its relative error, so the expected sigma is nf times the hand value (0.01178 at 27 °C and 0.01195 at 125 °C), and a 40-sample estimate scatters by about 11%. The row's limit follows the count: it was 0.01625 at the first sizes' 96 units.
 
 The dvbe_vt row is out of reach at 125 °C. The kit's npn13G2 model has nf = 1.018 with tnf = 1.5e-4 per kelvin, so nf ln 8 is 2.117 at 27 °C and 2.148 at 125 °C, already above 2.1418. Its reverse Early voltage of 5.3 V adds 0.5% at 27 °C and about 0.8% at 125 °C, since VBE1 exceeds VBE2 by dvbe. Neither depends on the array or its sizes. Three attempts at 125 °C are recorded in ``doc/attempts``:
 

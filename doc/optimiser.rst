@@ -179,15 +179,15 @@ Rows before and after, each at its worst corner, as ``make size`` printed them. 
 
 The score, the least margin of the rows that gate, went from -0.397 (tc) to 0.0916 (tc). The search read the TC at 46.2 ppm/°C off the grid, and the chosen sizes on the 0.01 µm grid read 45.4. The sizes that shipped before this run were the hand sizes with R1 segments of 40.05 µm, chosen by hand for the TC (hand-model notes, Leakage and the TC), and they met every row but core_dvbe_vt_hot on the schematic with sigma(Vref) at about 4.85 mV, 3% inside its row. The optimiser's sizes keep at least 9% on every row that gates. The core_dvbe_vt_sigma row was then tightened with the count to 1.3 times the hand value at 112 units, 0.01504.
 
-``signoff run`` re-simulated the adopted sizes on the schematic with its own benches and samples (2026-12-25, eight cores, 5.5 min): iq 8.71 µA (ff_hot_high), tc 45.4 ppm/°C (ss_cold_low), psrr_100hz 90.7 dB (ff_hot_low), vref_sigma 4.14 mV (ff_hot_high, 40 samples), settle_1us 31.5 µs (ss_cold_low), settle_1ms 0, started 1 at every corner and load, vce_max 1.16 V, core_ua from 3.53 µA, pm 54.9° (sf_res_low, 10 pF, on the schematic core), core_dvbe_vt_sigma 0.0121 and the core area 29,897 µm². A fresh draw of 200 samples with seed 7 at ff_hot_high and tt (``signoff sim signoff/bandgap.toml dc core --corner ff_hot_high,tt --samples 200 --seed 7``) gave sigma(Vref) 4.69 mV at ff_hot_high and 3.47 mV at tt, and the sigma of dvbe_vt 0.0116. The row of 5 mV is met there by 6%, and the hand mismatch sum (4.46 mV) reads 5% under that draw. Sign-off reads the x, y and w nodesets at 27 °C values, where the run of ``make size`` carried them with the output (see Benches); iq, tc, psrr_100hz and vce_max agree to the printed digits and settle_1us to 0.2 µs, while pm reads 3.9° more on the schematic core than on the extracted one.
+``signoff run`` re-simulated the adopted sizes on the schematic with its own benches and samples (2026-12-25, eight cores, about 5 min): iq 8.71 µA (ff_hot_high), tc 45.4 ppm/°C (ss_cold_low), psrr_100hz 90.7 dB (ff_hot_low), vref_sigma 4.14 mV (ff_hot_high, 40 samples), settle_1us 31.5 µs (ss_cold_low), settle_1ms 0, started 1 at every corner and load, vce_max 1.16 V, core_ua from 3.53 µA, pm 54.9° (sf_res_low, 10 pF, on the schematic core), core_dvbe_vt_sigma 0.0121 and the core area 29,897 µm². A fresh draw of 200 samples with seed 7 at ff_hot_high and tt (``signoff sim signoff/bandgap.toml dc core --corner ff_hot_high,tt --samples 200 --seed 7``) gave sigma(Vref) 4.69 mV at ff_hot_high and 3.47 mV at tt, and the sigma of dvbe_vt 0.0116. The row of 5 mV is met there by 6%, and the hand mismatch sum (4.46 mV) reads 5% under that draw. Sign-off reads the x, y and w nodesets as plain values, where the run of ``make size`` carried them with the output (see Benches); iq, tc, psrr_100hz and vce_max agree to the printed digits and settle_1us to 0.2 µs, while pm reads 3.9° more on the schematic core than on the extracted one.
 
 What the search could not reach:
 
 - core_dvbe_vt_hot, out of reach with the npn13G2 emission coefficient at 125 °C (core notes, Core rows). No size of the search moves it: 2.1565 before and 2.1555 after, against at most 2.1418.
 - N1 = 128 never met every row: its best trial scored -0.022, with the planned area at 51,098 µm² over the 50,000 µm² row, and N1 = 96 reached at most 0.0586, held by the hand sigma of Vref (4.71 mV).
-- The TC binds at the optimum: at N1 = 112 the best trials trade the TC at ss_cold_low against the hand sigma of Vref and the area, and no trial read less than 45.4 ppm/°C at the worst corner while keeping the others.
+- The TC binds at the chosen sizes: 45.4 ppm/°C at ss_cold_low, 9% inside the row, against 40.8 ppm/°C at the sizes shipped before, whose sigma(Vref) was the tighter row. The score is the least margin, so the search gave up margin on the TC to raise that of sigma(Vref) (4.85 mV to 4.32 mV in its 40 samples).
 - The aim of the design review's DR-16 for sigma(Vref), an upper end of the worst corner's 500-sample 95% interval of at most 4.1 mV, is not reached: the search holds the hand sigma to the row's 5 mV, and the fresh draw of 200 samples reads 4.69 mV at ff_hot_high, where a 40-sample estimate exceeds 5 mV in roughly one draw of four. The array-size study, not built yet, weighs N1, j and R2 and R5 against the area row for it.
-- The reserve of phase margin for the top cell's wiring: the first sizes left about 11° over the 45° row at sf_res_low with 10 pF on the extracted core, and the chosen sizes leave 6° (51.0°), since the row gates only the core's extraction and the search spent the rest on the area and the TC. The wiring of the top cell on node b and the output is not in the search until the top cell is drawn.
+- The reserve of phase margin for the top cell's wiring: the first sizes left about 11° over the 45° row at sf_res_low with 10 pF on the extracted core, and the chosen sizes leave 6° (51.0°), since the search holds the row's 45° on the core's extraction alone. The wiring of the top cell on node b and the output is not in the search until the top cell is drawn.
 - The line rows (line_reg, vdd_min) have no bench yet and are not in the search.
 
 Two ratios
