@@ -200,25 +200,35 @@ def run(deck, corner, folder, *, expect=(), seed=1, mismatch=False, timeout=900,
     return execute(f"{title}\n{header(corner, mismatch, seed, kit)}{body}", folder, expect=expect, timeout=timeout, kit=kit)
 
 
+def spiceinit(kit=KIT):
+    """The text of a run folder's .spiceinit: the kit's, with ngspice held to one thread."""
+    path = _kit_folder(kit) / "libs.tech/ngspice/.spiceinit"
+    if not path.is_file():
+        raise RunError(f"{path}: no such file")
+    # ngspice built with OpenMP runs two threads unless told otherwise
+    return path.read_text() + "\nset num_threads=1\n"
+
+
+def environment(kit=KIT):
+    """The environment of an ngspice process: the kit, and one OpenMP thread."""
+    return os.environ | {"PDK": kit, "OMP_NUM_THREADS": "1"}
+
+
 def execute(text, folder, *, expect=(), timeout=900, kit=KIT):
     """Run a whole ngspice deck, models included, in a folder of its own and read back the values that it printed."""
     folder = Path(folder)
-    kit_folder = _kit_folder(kit)
-    spiceinit = kit_folder / "libs.tech/ngspice/.spiceinit"
-    if not spiceinit.is_file():
-        raise RunError(f"{spiceinit}: no such file")
+    init = spiceinit(kit)
     _clear(folder)
     path = folder / "run.sp"
     try:
-        # ngspice built with OpenMP runs two threads unless told otherwise
-        (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
+        (folder / ".spiceinit").write_text(init)
         path.write_text(text)
     except OSError as error:
         raise RunError(f"{folder}: can't be written ({error.strerror})") from None
 
     try:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout,
-                              env=os.environ | {"PDK": kit, "OMP_NUM_THREADS": "1"})
+                              env=environment(kit))
     except FileNotFoundError:
         raise RunError("ngspice is not found on PATH") from None
     except subprocess.TimeoutExpired:

@@ -75,21 +75,19 @@ class Session:
 
     # PROCESS
     def start(self):
-        spiceinit = runner._kit_folder(self.kit) / "libs.tech/ngspice/.spiceinit"
-        if not spiceinit.is_file():
-            raise SessionError(f"{spiceinit}: no such file")
+        init = runner.spiceinit(self.kit)
         if self.fresh:
             runner._clear(self.folder)
             self.fresh = False
         try:
-            (self.folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
+            (self.folder / ".spiceinit").write_text(init)
             (self.folder / "session.sp").write_text(self.text)
             self.log = open(self.folder / "session.log", "a")
         except OSError as error:
             raise SessionError(f"{self.folder}: can't be written ({error.strerror})") from None
         try:
             self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                            stderr=subprocess.STDOUT, env=os.environ | {"PDK": self.kit, "OMP_NUM_THREADS": "1"})
+                                            stderr=subprocess.STDOUT, env=runner.environment(self.kit))
         except FileNotFoundError:
             raise SessionError("ngspice is not found on PATH") from None
         self.command("source session.sp\nset numdgt=10", "loading the deck")

@@ -276,6 +276,11 @@ def sensitivities(one, op):
     return found
 
 
+def sigma_vref_mv(terms):
+    """sigma(Vref) in mV, the root of the sum of squares of the terms in V."""
+    return 1e3 * math.sqrt(sum(value ** 2 for value in terms.values()))
+
+
 def sigma_terms(one, op, found_sizes):
     """One-sigma contributions to Vref in V, by source."""
     mismatch = models.mismatch()
@@ -392,7 +397,7 @@ def predict(one, op, found_sizes, wiring=0.0, load=LOAD_F):
         "vce_t1_v": op["t1"]["vbe"] - current * one.r2,
         "vce_t2_v": op["t1"]["vbe"] - current * one.r2,
         **vce_pair(one.variant, op, vref),
-        "sigma_vref_mv": 1e3 * math.sqrt(sum(value ** 2 for value in terms.values())),
+        "sigma_vref_mv": sigma_vref_mv(terms),
         "pole_b_hz": pole,
         "crossover_hz": crossover,
         "pm_deg": margin,

@@ -458,7 +458,7 @@ def hand_readings(problem, values, ops):
     core's dvbe_vt sigma from the area draw of its units."""
     found_sizes = candidate(problem.count.sizes, values)
     readings = {}
-    core_sigma = hand.dvbe_vt_sigma(problem.count.t1_units, 2 * problem.count.t1_units)
+    core_sigma = hand.core(found_sizes)["dvbe_vt_sigma"]
     for row in problem.rows:
         if row.statistic != "sigma":
             continue
@@ -468,7 +468,7 @@ def hand_readings(problem, values, ops):
                 if point.corner not in ops:
                     raise SearchError(f"no operating point at {point.corner} for the hand model's sigma")
                 terms = hand.sigma_terms(hand.design(found_sizes, corner), ops[point.corner], found_sizes)
-                readings[reducer.key(row), point] = [1e3 * math.sqrt(sum(value ** 2 for value in terms.values()))]
+                readings[reducer.key(row), point] = [hand.sigma_vref_mv(terms)]
             elif row.figure == "core.dvbe_vt":
                 readings[reducer.key(row), point] = [core_sigma]
             else:
