@@ -1,7 +1,15 @@
 psrr bench: rejection of the supply at vref, at 1 Hz, 100 Hz and 10 kHz
+.param rx_segments = 2
+.param rx_length = 28.58u
+.param rx_width = 1u
 
 Vsupply vdd 0 dc {vdd} ac 1
 Xdut vdd 0 vref bandgap
+
+* core current, as in the dc bench
+Esense sense 0 vref xdut.n {1 / rx_segments}
+Vsense sense sense_r 0
+XRsense sense_r 0 0 rppd w={rx_width} l={rx_length}
 
 .param node_vref=1.03 node_n=0.96 node_a=0.57 node_b=0.57 node_c1=0.54 node_e2=0.03 node_out=2.0
 + node_z={vdd-0.7} node_s2={vdd} node_p=0 node_q={vdd}
@@ -20,7 +28,8 @@ set numdgt=10
 * The nodesets hold at 27 C. The operating point is carried from there to the corner's
 * temperature by a sweep, and its last point becomes the nodesets of the analyses below:
 * from the nodesets of 27 C alone, operating points at ff, 125 C and 2.7 V failed to converge
-* for some sizes.
+* for some sizes, and at -40 C some mismatch samples landed in the zero-current state, whose
+* rejection is that of an unbiased block.
 let corner = $temp
 let start = 27
 let step = (corner - 27) / 8
@@ -38,15 +47,28 @@ foreach node n a b c1 e2 out z s2 p q
 end
 reset
 op
+set op_plot = $curplot
 let vref_mv = v(vref) * 1e3
-print vref_mv
+let core_ua = i(vsense) * 1e6
+print vref_mv core_ua
+
+* window of the core current, as the core_ua row
+set core_low_ua = 2.5
+set core_high_ua = 12
+let running = (core_ua ge $core_low_ua) * (core_ua le $core_high_ua)
+
 ac dec 20 1 1e6
 meas ac vref_1hz_db find vdb(vref) at=1
 meas ac vref_100hz_db find vdb(vref) at=100
 meas ac vref_10khz_db find vdb(vref) at=10e3
-let psrr_1hz_db = -vref_1hz_db
-let psrr_100hz_db = -vref_100hz_db
-let psrr_10khz_db = -vref_10khz_db
-print psrr_1hz_db psrr_100hz_db psrr_10khz_db
+let running = {$op_plot}.running
+if running
+  let psrr_1hz_db = -vref_1hz_db
+  let psrr_100hz_db = -vref_100hz_db
+  let psrr_10khz_db = -vref_10khz_db
+  print psrr_1hz_db psrr_100hz_db psrr_10khz_db
+else
+  echo "psrr bench: the core current lies outside the core_ua window, so the rejection gives no figures"
+end
 .endc
 .end

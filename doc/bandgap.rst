@@ -27,7 +27,7 @@ The load on vref sits inside the loop, through the source resistance of M1 (at l
 Benches and load
 ----------------
 
-The benches run on the schematic of ``bandgap`` at every corner. The loop and startup benches run at 0 pF and at 10 pF on vref, and the phase-margin row of at least 45° and the start-up and settling rows hold at both.
+The benches run on the schematic of ``bandgap`` at every corner. The line and noise figures are stretch rows, line_reg and vdd_min of the specification and noise_10khz (at most 300 nV/√Hz) and noise_0p1hz_10hz (at most 5 µV rms) of our own. The loop and startup benches run at 0 pF and at 10 pF on vref, and the phase-margin row of at least 45° and the start-up and settling rows hold at both.
 
 .. list-table::
    :header-rows: 1
@@ -42,8 +42,14 @@ The benches run on the schematic of ``bandgap`` at every corner. The loop and st
      - dc sweep of temperature, 27 °C to 125 °C in 7 °C steps and 27 °C to -40 °C in 6.7 °C steps
      - tc_ppm by the box method, (Vmax - Vmin)/(Vref(27 °C) x 165 K), and the printed points
    * - psrr
-     - ac on the supply
-     - psrr_1hz_db, psrr_100hz_db, psrr_10khz_db
+     - ac on the supply, from an operating point carried from 27 °C
+     - psrr_1hz_db, psrr_100hz_db, psrr_10khz_db, and core_ua of its operating point
+   * - line
+     - dc sweeps of the supply from 3.3 V, up to 3.6 V and down to 1.8 V in 10 mV steps
+     - line_reg_mv_per_v (magnitude, 2.7 V to 3.6 V), vdd_min_v, and core_ua at 3.3 V
+   * - noise
+     - .noise on vref, from 10 Hz to 100 kHz and from 0.1 Hz to 10 Hz
+     - noise_100hz_nv and noise_10khz_nv (nV/√Hz), noise_10hz_100khz_uv and noise_0p1hz_10hz_uv (µV rms), and core_ua
    * - loop
      - two ac runs at M1's gate (Tian's method), at the load of the row's ``at``
      - pm_deg, ugf_hz, loop_1hz_db, and the vref_mv of its operating point
@@ -51,7 +57,100 @@ The benches run on the schematic of ``bandgap`` at every corner. The loop and st
      - four transients from a supply of 0 V, ramps of 1 µs and 1 ms at 0 pF and 10 pF
      - settle_1us_us, settle_1ms_us, started_1us, started_1ms, each once for each load
 
-Every bench sets nodesets on the core, amplifier and start-up nodes, whose values are parameters, except the load nodes x, y and w of M6 and M7, which the plain-mirror variant lacks: ngspice ignores a plain nodeset on a node that is missing but stops on one given by a parameter. The psrr, loop and startup benches carry the operating point from 27 °C to the corner's temperature by a dc sweep, as the dc bench does, and take its last point as the nodesets of their own operating point. From the nodesets of 27 °C alone, the loop bench found no operating point at ff_hot_low (125 °C, 2.7 V) for some sizes of the search, which the carried nodesets solved. The row core_ua of our own holds the current of Rx (both core branches) between 2.5 µA and 12 µA at every corner and in each of 40 mismatch samples, which fails a sample in the zero-current state. With the output held at 0 V, ngspice at the configuration's reltol of 1e-4 stops with 'timestep too small' in the carrying sweep rather than finding that state, which fails the run as well, so the tests of DR-9 find it at the default reltol.
+Every bench sets nodesets on the core, amplifier and start-up nodes, whose values are parameters, except the load nodes x, y and w of M6 and M7, which the plain-mirror variant lacks: ngspice ignores a plain nodeset on a node that is missing but stops on one given by a parameter. The psrr, line, noise, loop and startup benches carry the operating point from 27 °C to the corner's temperature by a dc sweep, as the dc bench does, and take its last point as the nodesets of their own operating point. From the nodesets of 27 °C alone, the loop bench found no operating point at ff_hot_low (125 °C, 2.7 V) for some sizes of the search, which the carried nodesets solved. The row core_ua of our own holds the current of Rx (both core branches) between 2.5 µA and 12 µA at every corner and in each of 40 mismatch samples, which fails a sample in the zero-current state. With the output held at 0 V, ngspice at the configuration's reltol of 1e-4 stops with 'timestep too small' in the carrying sweep rather than finding that state, which fails the run as well, so the tests of DR-9 find it at the default reltol.
+
+The psrr, line and noise benches print the core current of their own operating point through the same copy of an Rx segment as the dc bench, and print their figures only where it lies between 2.5 µA and 12 µA, the window of the core_ua row. Otherwise they say so in the log and print no figure, so sign-off finds the rows not measured and fails them (DR-20). A block in the zero-current state would otherwise show the flat Vref of a dead reference as an excellent line regulation, and the PSRR or noise of an unbiased block.
+
+Line and noise
+~~~~~~~~~~~~~~
+
+The line bench finds the running state at the corner's supply and temperature as the dc bench does, walks it to 3.3 V by a sweep of the supply, and takes an operating point there. From 3.3 V it sweeps the supply in two halves, up to 3.6 V and down to 1.8 V, each starting from the nodesets of that point. The figures do not depend on the corner's supply. line_reg_mv_per_v is |Vref(3.6 V) - Vref(2.7 V)| / 0.9 V. vdd_min_v is the first supply on the way down at which Vref leaves 1% of its 3.3 V value, interpolated between the two points around the crossing, and 1.8 V where Vref stays within 1% to the end of the sweep, which the log then says. A half that stops before its end or starts more than 1 mV away from the operating point gives no figures. Sign-off refuses a deck that never uses {vdd} on a row whose corners set it, so the bench starts at the corner's supply rather than at 3.3 V.
+
+The noise bench takes its operating point as the psrr bench does and runs two .noise analyses on vref with the supply as the input source, 20 points a decade. ngspice integrates the output noise over the range of each analysis, so each band has its own. The spot figures are read at 100 Hz and 10 kHz, which lie on the grid of the first band, and a grid without them gives no figures.
+
+Figures on the schematic from ``signoff sim signoff/bandgap.toml line --schematic`` and ``... noise --schematic`` (2026-12-25, the working tree of the line and noise issue), with the hand Vdd_min of eq. (2) and the hand white noise from ``lenta-sizer hand --corner X --samples 0`` on the same tree. The hand Vdd_min is taken at the corner's own supply, so ff_hot_high and ff_hot_low differ by hand and not in the bench. R2 and R5 give nearly equal terms, and the larger of the two is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - line_reg (mV/V)
+     - vdd_min (V)
+     - Vdd_min by hand (V)
+   * - tt
+     - 0.0136
+     - 2.014
+     - 2.011
+   * - ss_cold_low
+     - 0.0110
+     - 2.073
+     - 2.080
+   * - ff_hot_high
+     - 0.0203
+     - 1.957
+     - 1.930
+   * - ff_hot_low
+     - 0.0203
+     - 1.957
+     - 1.935
+   * - sf_res_low
+     - 0.0143
+     - 2.062
+     - 2.058
+   * - fs_res_high
+     - 0.0129
+     - 1.969
+     - 1.966
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - at 100 Hz (nV/√Hz)
+     - at 10 kHz (nV/√Hz)
+     - white by hand (nV/√Hz), largest term
+     - 10 Hz to 100 kHz (µV rms)
+     - 0.1 Hz to 10 Hz (µV rms)
+   * - tt
+     - 252
+     - 227
+     - 223, R2
+     - 71.9
+     - 2.92
+   * - ss_cold_low
+     - 227
+     - 208
+     - 205, R2
+     - 65.5
+     - 2.50
+   * - ff_hot_high
+     - 284
+     - 249
+     - 246, R5
+     - 79.4
+     - 3.53
+   * - ff_hot_low
+     - 284
+     - 249
+     - 246, R5
+     - 79.4
+     - 3.53
+   * - sf_res_low
+     - 241
+     - 216
+     - 212, R2
+     - 69.4
+     - 2.87
+   * - fs_res_high
+     - 262
+     - 237
+     - 234, R2
+     - 73.6
+     - 2.98
+
+The line regulation lies about 25 times under the 0.5 mV/V row at its worst corner and under the 0.07 mV/V measured in 'Design of Low Power, High PSRR Voltage Reference' (section 5, 300 µV from 2.5 V to 6.5 V) and the 0.33 mV/V of 'A Low-Power Bandgap Voltage Reference for LDO' (section 3, about 1 mV from 2.5 V to 5.5 V). Those are measured on silicon over wider ranges, and ours is a schematic figure. Vdd_min lies between 1.96 V and 2.07 V, under the 2.5 V row and within 27 mV of the hand value at every corner and under the papers' 2.3 V and 2.5 V, because our Vref is 1.03 V against their 1.2 V and M1 runs in weak inversion. The line regulation follows the PSRR at 1 Hz: at tt it reads -97.3 dB as a ratio against a PSRR of 98.9 dB, and the chord from 2.7 V to 3.6 V is steeper than the slope at 3.3 V.
+
+The noise at 100 Hz lies about 11% over the noise at 10 kHz, so flicker noise adds little in that band. The white part comes from the core: by hand, R2 and R5 give 120 nV/√Hz each at tt, T1 and T2 93 nV/√Hz and 84 nV/√Hz, R4 57 nV/√Hz, and the input pair 28 nV/√Hz for each of T3 and T4 (note 'Hand model', White noise). The sum at tt is 223 nV/√Hz by hand against 227 nV/√Hz at 10 kHz in ngspice.
 
 Loop
 ~~~~

@@ -141,4 +141,8 @@ Review of the next issues
      - medium
      - The tool opens the loop on a copy of its rendered netlist by moving only M1's gate terminal to a new net, which a deck reaches as xdut.g1.
      - Yes. The loop bench is a command bench with cell = "bandgap" (``lenta-sizer loop``), which finds M1 by its nets, moves its gate to g1 on a copy of the netlist and injects there. ``tests/test_loop_and_startup.py`` shows that the copy that the command writes differs in that one terminal only, that M1 is found in a netlist with renumbered devices and pieces of nets, that the command's operating point gives the dc bench's Vref, and that its margin lies within 5° of a closed-loop step. ``tests/test_block_benches.py`` shows that the netlist gives the dc bench's Vref closed and opened at DC. The gain study of the three amplifier variants opens each variant's netlist in the same way.
-
+   * - DR-20. Benches that start cold from the 27 °C nodesets print figures of a dead block.
+     - At -40 °C, 15 of 40 samples at ss_cold_low landed near 0.5 V with almost no core current when started from the 27 °C nodesets. A stuck line sweep reads a flat, excellent line regulation, and a stuck psrr run the PSRR of an unbiased block.
+     - medium
+     - The line, noise and psrr benches find their operating point as the dc bench does, print its core current, and fail their figures where it lies outside the core_ua window.
+     - Yes for the line, noise and psrr benches. Each carries its operating point from 27 °C, prints core_ua through the dc bench's copy of an Rx segment, and prints its figures only between 2.5 µA and 12 µA. ``tests/test_line_and_noise.py`` holds the shipped block with its output at 0 V in each of the three benches and sees no figure printed, and on a stand-in with a given core current sees the figures at 2.53 µA and 11.9 µA and none at 2.47 µA and 12.1 µA. A test holds the window of each bench equal to the core_ua row. The dc bench keeps printing its figures in that state, where the core_ua row fails the run. The crossings are not built yet (``lenta:crossings``).

@@ -89,6 +89,38 @@ The sigma of Vref sums, at the corner's temperature, the area draw of every HBT 
 
 The leakage shift at 125 °C takes the collector-to-substrate current of every T2 unit from node b (Lb) and of every T1 unit from node c1 (Lc1), from the card's ibcip and ibcnp (86 pA and 229 pA a unit at 125 °C). The loop forces I(R1) = I(R4) = I(T2) + Lb, so Vref rises by about (R1 + 2Rx) Lb, less a part from c1.
 
+White noise
+-----------
+
+The white noise of Vref sums, at the corner's temperature and operating point, the collector shot noise of the four HBT groups and the thermal noise of the resistors, each carried to Vref by the sensitivity of the mismatch sum:
+
+- The shot noise 2qI of a group that carries I in all acts as a noise of its VBE of nf VT sqrt(2q/I), since gm = I/(nf VT). It reaches Vref through the sensitivity of T1, of T2 or of the input offset (for T3 and for T4 each).
+- The thermal noise of a resistor R that carries I acts as a voltage sqrt(4kTR) in series with it, which moves Vref as a relative change of R by sqrt(4kTR)/(I R). It reaches Vref through the resistor's sensitivity, so the term is sqrt(4kTR) |S| / (I R). R1, R2 carry the current of T1, R4, R5 that of T2, and Rx both.
+
+The base shot noise, the thermal noise of the HBT terminal resistances, the MOS devices and all flicker noise are left out. ``lenta-sizer hand`` prints the sum beside the spot noise of the noise bench at 10 kHz, and the terms with the largest marked. At tt and the shipped sizes (``lenta-sizer hand --corner tt --samples 0``, 2026-12-25, the working tree of the line and noise issue) the terms are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - nV/√Hz
+   * - R2, R5
+     - 120.5, 120.0
+   * - T1
+     - 93.4
+   * - T2
+     - 83.8
+   * - R4
+     - 57.2
+   * - T3, T4
+     - 28.1 each
+   * - Rx
+     - 15.7
+   * - R1
+     - 7.0
+
+The sum is 223 nV/√Hz against 227 nV/√Hz at 10 kHz in the noise bench, and the hand value lies within 2% of the bench at every corner (note 'Bandgap reference', Line and noise). R2 and R5 lead because the gain (R1 + 2Rx)/(R2 + R5) carries their noise to Vref, and R1 is small because its sensitivity nearly cancels.
+
 First sizes
 -----------
 
@@ -182,7 +214,7 @@ The simulated A5(0) comes from the loop opened at M1's gate on a copy of the ren
 
 The terms of sigma(Vref) at tt are T1 2.68 mV, T2 1.70 mV, T3 and T4 1.07 mV, R2 and R5 0.71 mV each, R4 0.34 mV, Rx 0.19 mV, the PMOS mirror 0.17 mV and R1 0.04 mV. The core alone gives 3.17 mV, so the design sits near its 3.25 mV aim only through the core's N1 = 96, and a 40-sample estimate scatters by about 11%. At 125 °C the sum scales by 1.33 to about 4.7 mV.
 
-The tests in ``tests/test_hand_model.py`` hold each hand figure to the simulation at tt: Vref within 1%, Vdd_min within 50 mV, A5(0) and PSRR(0) within 3 dB, the PTAT current within 2%, sigma(Vref) within 20% of 40 samples, each sensitivity within 10% of a perturbed operating point (1 mV in series with the bases of T1, T2 or T4, or 1% on the length of one resistor), the node b pole within a factor of 1.5, the phase margin with 10 pF on vref within 5° of the loop bench and the leakage shift within 30%. The slope of ΔVBE from 17 °C to 37 °C is held within 1% of the hand slope (DR-14).
+The tests in ``tests/test_hand_model.py`` hold each hand figure to the simulation at tt: Vref within 1%, Vdd_min within 50 mV, A5(0) and PSRR(0) within 3 dB, the PTAT current within 2%, sigma(Vref) within 20% of 40 samples, each sensitivity within 10% of a perturbed operating point (1 mV in series with the bases of T1, T2 or T4, or 1% on the length of one resistor), the node b pole within a factor of 1.5, the phase margin with 10 pF on vref within 5° of the loop bench, the leakage shift within 30% and the white noise within 25% of the noise bench at 10 kHz (a factor of 2 in noise power is 41% in density). Vdd_min is read from the line bench. The slope of ΔVBE from 17 °C to 37 °C is held within 1% of the hand slope (DR-14).
 
 Listed miss: A1(0) is held within 10% and reads 21% low, because the divisor 1 + A5 j gmu Rb uses the hand A5 of eq. (12), which lies about 2 dB over the simulated A5. The test stays in as an expected failure.
 

@@ -19,6 +19,7 @@ QUANTITIES = (
     ("pole_b_hz", "node b pole", "kHz", 1e-3), ("crossover_hz", "loop crossover", "kHz", 1e-3),
     ("pm_deg", "phase margin, 10 pF on vref", "deg", 1),
     ("leak_shift_125c_mv", "Vref shift from leakage at 125 C", "mV", 1),
+    ("noise_white_nv", "white noise of Vref (noise bench at 10 kHz)", "nV", 1),
 )
 
 GAIN_EQUATIONS = {1: "(5)", 2: "(8)", 3: "(12)"}
@@ -190,9 +191,17 @@ def print_hand(found, args):
         print(f"| {words:42} | {unit:4} | {mine:10.5g} | {shown} | {ratio} |")
     print(f"| {'Iq':42} | {'uA':4} | {'':10} | {simulated['iq_ua']:10.5g} | {'':6} |")
     print(f"| {'PSRR at 100 Hz, psrr bench':42} | {'dB':4} | {'':10} | {simulated['psrr_100hz_db']:10.5g} | {'':6} |")
+    print(f"| {'line regulation, line bench':42} | {'mV/V':4} | {'':10} | {simulated['line_reg_mv_per_v']:10.5g} | {'':6} |")
+    print(f"| {'noise of Vref at 100 Hz, noise bench':42} | {'nV':4} | {'':10} | {simulated['noise_100hz_nv']:10.5g} | {'':6} |")
     print(f"\nTerms of sigma(Vref) at {corner.name}")
     for name, value in terms.items():
         print(f"| {name:14} | {value * 1e3:6.3f} mV |")
+    noise = hand.noise_terms(one, op)
+    largest = hand.largest(noise)
+    print(f"\nTerms of the white noise of Vref at {corner.name}, per root hertz (the noise bench reads "
+          f"{simulated['noise_white_nv']:.1f} nV at 10 kHz)")
+    for name, value in noise.items():
+        print(f"| {name:14} | {value * 1e9:6.1f} nV |{'  largest' if name == largest else ''}")
 
 
 def write(path, text):

@@ -1,7 +1,9 @@
 """IHP SG13G2 in klayout.db."""
 
+import contextlib
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -13,6 +15,8 @@ LAYERS = {
 }
 VIA = 190
 PROPERTY_DEVICE = 1  # GDS keeps integer property names only
+# printed by the PCell library on import, once for each module with an #ifdef
+PSUTIL_WARNING = "Warning: Python package 'psutil' not found!"
 
 
 class KitError(RuntimeError):
@@ -28,10 +32,33 @@ def load_pcells():
     if not root or not (folder / "sg13g2_pycell_lib").is_dir():
         raise KitError(f"the SG13_dev PCells are not found: PDK_ROOT={root!r} has no ihp-sg13g2/libs.tech/klayout/python")
     sys.path[:0] = [str(folder), str(folder / "pycell4klayout-api/source/python")]
-    # It warns that psutil is missing. psutil only resolves #ifdef KLAYOUT, which the npn13G2 code does not use.
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # Without psutil the library looks for its one #ifdef name, KLAYOUT, in the environment only and not in the
+    # names of the calling processes, which under make and python do not hold it. Its warning is held back.
+    with without_line(PSUTIL_WARNING):
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
     if not db.Library.library_by_name("SG13_dev"):
         raise KitError("importing sg13g2_pycell_lib registered no SG13_dev library")
+
+
+@contextlib.contextmanager
+def without_line(line, descriptor=1):
+    """Hold back one exact line that the code inside writes to a file descriptor, which KLayout's logger writes
+    to below Python, and pass every other line on."""
+    stream = sys.stdout if descriptor == 1 else sys.stderr
+    stream.flush()
+    saved = os.dup(descriptor)
+    with tempfile.TemporaryFile() as caught:
+        os.dup2(caught.fileno(), descriptor)
+        try:
+            yield
+        finally:
+            stream.flush()
+            os.dup2(saved, descriptor)
+            os.close(saved)
+            caught.seek(0)
+            text = caught.read().decode("utf-8", "replace")
+            stream.write("".join(one for one in text.splitlines(keepends=True) if one.rstrip("\r\n") != line))
+            stream.flush()
 
 
 def new_layout():

@@ -48,7 +48,7 @@ def test_core_ua_row_just_past_each_limit(core_ua_row, value, met):
     assert core_ua_row.within(value) is met
 
 
-@pytest.mark.parametrize("bench", ["dc", "startup"])
+@pytest.mark.parametrize("bench", ["dc", "startup", "psrr", "line", "noise"])
 def test_the_core_current_copy_of_rx_has_the_geometry_of_the_sizes(bench):
     found = sizes.load(ROOT / "sizes/bandgap.toml")["resistor"]
     text = (ROOT / f"benches/{bench}.sp").read_text()

@@ -13,14 +13,30 @@ def sizer(*words, env=None):
                           env=env or os.environ | {"PYTHONPATH": str(ROOT)})
 
 
-def test_hand_prints_first_sizes_and_the_hand_table(tmp_path):
-    done = sizer("hand", "--samples", "0", "--folder", str(tmp_path))
+def installed(*words, cwd=ROOT):
+    """The entry point that make installs, as a user runs it."""
+    return subprocess.run([str(ROOT / ".venv/bin/lenta-sizer"), *words], cwd=cwd, capture_output=True, text=True,
+                          env={key: value for key, value in os.environ.items() if key != "PYTHONPATH"})
+
+
+def test_the_installed_hand_command_prints_first_sizes_and_the_hand_table_in_the_project(tmp_path):
+    done = installed("hand", "--corner", "tt", "--samples", "0", "--folder", str(tmp_path))
     assert done.returncode == 0, done.stderr
     # the hand model and the shipped sizes side by side: at N1 = 112 the hand gain asks for 15 segments of R1
     assert "| resistor.r1_segments   |       15 |       14 |" in done.stdout
-    for words in ("Vref, eq. (1)", "A5(0), eq. (12)", "PSRR(0), eq. (3)", "node b pole", "Vref shift from leakage at 125 C"):
+    for words in ("Vref, eq. (1)", "A5(0), eq. (12)", "PSRR(0), eq. (3)", "node b pole", "Vref shift from leakage at 125 C",
+                  "white noise of Vref"):
         assert any(line.startswith(f"| {words}") and line.count("|") == 6 for line in done.stdout.split("\n")), words
     assert "| sigma(Vref)" in done.stdout and "not run" in done.stdout
+    noise = done.stdout.split("Terms of the white noise of Vref at tt")[1].strip().split("\n")
+    assert [line.split("|")[1].strip() for line in noise[1:]] == ["T1", "T2", "T3", "T4", "R1", "R4", "R2", "R5", "Rx"]
+    assert sum(line.endswith("largest") for line in noise) == 1
+
+
+def test_the_installed_layout_command_prints_no_psutil_warning(tmp_path):
+    done = installed("layout", "--out", str(tmp_path / "bandgap_core.gds"))
+    assert done.returncode == 0, done.stderr
+    assert "psutil" not in done.stdout + done.stderr and "412 units" in done.stdout
 
 
 def test_hand_refuses_a_corner_that_is_not_in_the_table(tmp_path):
@@ -38,13 +54,6 @@ def test_netlist_refuses_an_unknown_cell(tmp_path):
     assert done.returncode == 2 and "invalid choice: 'nocell'" in done.stderr
 
 
-# SEARCH COMMANDS
-def installed(*words, cwd=ROOT):
-    """The entry point that make installs, as a user runs it."""
-    return subprocess.run([str(ROOT / ".venv/bin/lenta-sizer"), *words], cwd=cwd, capture_output=True, text=True,
-                          env={key: value for key, value in os.environ.items() if key != "PYTHONPATH"})
-
-
 def test_the_installed_command_names_what_is_missing_outside_the_project(tmp_path):
     done = installed("hand", "--samples", "0", cwd=tmp_path)
     assert done.returncode == 1 and done.stderr == "lenta-sizer: sizes/bandgap.toml: no such sizes file\n"
@@ -55,6 +64,7 @@ def test_the_installed_command_names_what_is_missing_outside_the_project(tmp_pat
     assert "benches/dc.sp" in done.stderr and "runs in the project's folder" in done.stderr
 
 
+# SEARCH COMMANDS
 def test_the_installed_rows_command_fails_on_garbled_sizes():
     done = installed("rows", "--sizes", "tests/cases/garbled_sizes.toml")
     assert done.returncode == 1 and "not a TOML file" in done.stderr and "Traceback" not in done.stderr

@@ -74,6 +74,29 @@ def test_dr3_phase_margin_at_10_pf_within_5_degrees_of_the_loop_bench(at_tt):
     assert at_tt[2]["pm_deg"] == pytest.approx(at_tt[4]["pm_deg"], abs=5)
 
 
+def test_white_noise_against_the_noise_bench_at_10_khz_within_25_percent(at_tt):
+    # a factor of 2 in noise power is 41% in density
+    assert at_tt[2]["noise_white_nv"] == pytest.approx(at_tt[4]["noise_white_nv"], rel=0.25)
+
+
+def test_the_white_noise_is_the_sum_of_its_terms_and_r2_leads_at_tt(at_tt):
+    terms = hand.noise_terms(at_tt[0], at_tt[1])
+    assert set(terms) == {"T1", "T2", "T3", "T4", "R1", "R2", "R4", "R5", "Rx"}
+    assert math.sqrt(sum(value ** 2 for value in terms.values())) * 1e9 == pytest.approx(at_tt[2]["noise_white_nv"], rel=1e-12)
+    assert hand.largest(terms) in ("R2", "R5")
+
+
+@pytest.mark.parametrize("terms, largest", [({"T1": 2.0, "R2": 1.0}, "T1"), ({"R2": 1.0, "T1": 2.0}, "T1"),
+                                            ({"T1": 1.0, "R2": 2.0}, "R2"), ({"R2": 2.0, "T1": 1.0}, "R2")])
+def test_the_largest_term_in_both_orders(terms, largest):
+    assert hand.largest(terms) == largest
+
+
+def test_the_largest_of_no_terms_fails():
+    with pytest.raises(ValueError):
+        hand.largest({})
+
+
 def test_dr8_leakage_shift_at_125c_within_30_percent(at_tt):
     assert at_tt[4]["leak_shift_125c_mv"] > 1
     assert at_tt[2]["leak_shift_125c_mv"] == pytest.approx(at_tt[4]["leak_shift_125c_mv"], rel=0.3)

@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 
@@ -128,3 +129,20 @@ def test_the_guard_ring_follows_the_table(shipped):
     elsewhere = found | {"device": [device | {"nets": ["a"]} if device["type"] == "ptap_ring" else device for device in found["device"]]}
     with pytest.raises(core_layout.plans.DrawError, match="must tie to gnd"):
         core_layout.draw(shipped, "sizes/bandgap.toml", elsewhere)
+
+
+# KIT OUTPUT
+def test_only_the_exact_psutil_line_is_held_back(capfd):
+    with kit.without_line(kit.PSUTIL_WARNING):
+        os.write(1, f"before\n{kit.PSUTIL_WARNING}\n".encode())
+        os.write(1, f"{kit.PSUTIL_WARNING} and more\nafter\n".encode())
+    print("outside")
+    assert capfd.readouterr().out.split("\n") == ["before", f"{kit.PSUTIL_WARNING} and more", "after", "outside", ""]
+
+
+def test_lines_written_before_a_failure_inside_are_passed_on(capfd):
+    with pytest.raises(RuntimeError):
+        with kit.without_line(kit.PSUTIL_WARNING):
+            os.write(1, f"{kit.PSUTIL_WARNING}\nkept\n".encode())
+            raise RuntimeError("inside")
+    assert capfd.readouterr().out == "kept\n"

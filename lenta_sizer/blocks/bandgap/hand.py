@@ -8,6 +8,7 @@ from ... import sizes as sizing
 from . import netlist
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+CHARGE = 1.602176634e-19
 KELVIN = 273.15
 IQ_MARGIN = 0.10          # below the iq row at the hot corner with low-resistance passives
 PAIR_SHARE = 0.35         # largest input-pair term against the core terms of sigma(Vref)
@@ -304,6 +305,41 @@ def sigma_terms(one, op, found_sizes):
     }
 
 
+def noise_terms(one, op):
+    """White noise densities at Vref in V/sqrt(Hz), by source.
+
+    The collector shot noise 2qI of each HBT group acts as a noise of its VBE, of density VT sqrt(2q/I), and
+    the thermal noise 4kTR of each resistor as a voltage in series with it, which moves Vref as a change of
+    the resistor by that voltage over its current. Both are carried by the sensitivities of the mismatch sum."""
+    slopes = sensitivities(one, op)
+    vt = emission(one.hbt, one.temp) * thermal(one.temp)
+    four_kt = 4 * CHARGE * thermal(one.temp)
+    currents = {"t1": op["t1"]["ic"] * one.t1, "t2": op["t2"]["ic"] * one.t2, "t3": op["t3"]["ic"] * one.j, "t4": op["t4"]["ic"] * one.j}
+
+    def shot(current):
+        return vt * math.sqrt(2 * CHARGE / current)
+
+    def series(resistance, current, slope):
+        return math.sqrt(four_kt * resistance) * abs(slope) / (current * resistance)
+
+    return {
+        "T1": abs(slopes["t1"]) * shot(currents["t1"]),
+        "T2": abs(slopes["t2"]) * shot(currents["t2"]),
+        "T3": abs(slopes["pair"]) * shot(currents["t3"]),
+        "T4": abs(slopes["pair"]) * shot(currents["t4"]),
+        "R1": series(one.r1, currents["t1"], slopes["r1"]),
+        "R4": series(one.r1, currents["t2"], slopes["r4"]),
+        "R2": series(one.r2, currents["t1"], slopes["r2"]),
+        "R5": series(one.r2, currents["t2"], slopes["r5"]),
+        "Rx": series(one.rx, currents["t1"] + currents["t2"], slopes["rx"]),
+    }
+
+
+def largest(terms):
+    """The name of the greatest term."""
+    return max(terms, key=terms.get)
+
+
 def leakage_shift(one, op, temp=125.0):
     """Shift of Vref from the collector leakage of nodes b and c1 at temp."""
     branch = op["t2"]["ic"] * one.t2
@@ -402,4 +438,5 @@ def predict(one, op, found_sizes, wiring=0.0, load=LOAD_F):
         "crossover_hz": crossover,
         "pm_deg": margin,
         "leak_shift_125c_mv": shift * 1e3,
+        "noise_white_nv": 1e9 * math.sqrt(sum(value ** 2 for value in noise_terms(one, op).values())),
     }, terms

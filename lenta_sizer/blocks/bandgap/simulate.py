@@ -221,13 +221,6 @@ def loop_figures(result):
     return {name: result.value(name) for name in LOOP_FIGURES}
 
 
-def supply_deck(cells):
-    """Lowest supply at which Vref lies within 1% of its value at 3.3 V."""
-    return (f"bandgap lowest supply\n{cells.lines}Vsupply vdd 0 3.3\nXdut vdd 0 vref bandgap\n{cells.nodeset()}\n"
-            ".control\nset numdgt=10\nop\nlet nominal = v(vref)\ndc vsupply 3.3 1.5 -0.005\n"
-            "let error = abs(v(vref) / op1.nominal - 1)\nmeas dc vdd_min_v find v(vdd) when error=0.01 rise=1\n.endc\n.end\n")
-
-
 def bench_deck(name, cells):
     """A bench of benches/ with the rendered cells included after its title, and its nodesets on the nets that they hold."""
     title, _, body = bench(name).partition("\n")
@@ -268,8 +261,9 @@ def figures(netlists, corner, folder, t2_units, samples=0):
         "supply": (open_loop_deck(opened_cells, supply=True), corner, {}),
         "pole": (pole_deck(opened_cells), corner, {}),
         "tian": (loop_deck(opened_cells.lines, LOAD), corner, {}),
-        "vdd_min": (supply_deck(cells), corner, {}),
+        "line": (bench_deck("line", cells), corner, {}),
         "psrr": (bench_deck("psrr", cells), corner, {}),
+        "noise": (bench_deck("noise", cells), corner, {}),
         "hot": (op_deck(cells), hot, {}),
         "hot_bare": (op_deck(bare), hot, {}),
     }
@@ -282,7 +276,8 @@ def figures(netlists, corner, folder, t2_units, samples=0):
         "vref_v": op["vref"],
         "i_ptat_ua": op["t2"]["ic"] * t2_units * 1e6,
         "iq_ua": results["op"].value("iq_ua"),
-        "vdd_min_v": results["vdd_min"].value("vdd_min_v"),
+        "vdd_min_v": results["line"].value("vdd_min_v"),
+        "line_reg_mv_per_v": results["line"].value("line_reg_mv_per_v"),
         "a5_db": results["loop"].value("a5_db"),
         "a1": 10 ** (results["supply"].value("a1_db") / 20),
         "psrr0_db": results["psrr"].value("psrr_1hz_db"),
@@ -291,6 +286,8 @@ def figures(netlists, corner, folder, t2_units, samples=0):
         "crossover_hz": results["loop"].value("crossover_hz"),
         "pm_deg": loop_figures(results["tian"])["pm_deg"],
         "leak_shift_125c_mv": (results["hot"].value("v(vref)") - results["hot_bare"].value("v(vref)")) * 1e3,
+        "noise_white_nv": results["noise"].value("noise_10khz_nv"),
+        "noise_100hz_nv": results["noise"].value("noise_100hz_nv"),
     }
     found["i_ptat_literal_ua"] = found["i_ptat_ua"]
     found["a1_paper"] = found["a1"]

@@ -4,7 +4,7 @@ lenta-sizer sizes analog blocks on IHP SG13G2. It turns a specification table in
 
 The sizes come from a search over the corners: `make size` refines the hand sizes with batch ngspice under Optuna and SciPy against every row of `signoff/bandgap.toml`, with one ngspice session for each corner and bench, and writes `build/sizes/bandgap.toml` (`doc/optimiser.rst`). `make test` judges the committed `sizes/bandgap.toml` and never starts a search.
 
-So far the core of the bandgap is drawn and signed off as a cell: the npn13G2 pair T1 and T2 in a 3x3 common-centroid array with dummies and a substrate guard ring (cell `bandgap_core`), with its core bench and rows. The whole block (cell `bandgap`, amplifier variant 3 with the start-up) is a schematic without a layout, which sign-off holds to the specification's rows on the schematic with the dc, tempco, psrr, startup and loop benches. The hand model sizes it and checks itself against ngspice (`doc/hand_model.rst`). The open items are listed in `signoff/pending`.
+So far the core of the bandgap is drawn and signed off as a cell: the npn13G2 pair T1 and T2 in a 3x3 common-centroid array with dummies and a substrate guard ring (cell `bandgap_core`), with its core bench and rows. The whole block (cell `bandgap`, amplifier variant 3 with the start-up) is a schematic without a layout, which sign-off holds to the specification's rows on the schematic with the dc, tempco, psrr, line, noise, startup and loop benches. The hand model sizes it and checks itself against ngspice (`doc/hand_model.rst`). The open items are listed in `signoff/pending`.
 
 ## Commands
 
@@ -16,7 +16,7 @@ So far the core of the bandgap is drawn and signed off as a cell: the npn13G2 pa
 | `make test` | runs the tests and `signoff run signoff/bandgap.toml` |
 | `make views` | copies the rendered netlists over the committed `cells/bandgap_core.spice` and `cells/bandgap.spice` after a change of sizes, table or template (sign-off checks that they are equal) |
 | `lenta-sizer rows` | every row at every corner for one sizes file, by the search's own evaluation, with the rows' mismatch samples (`--no-samples` for the hand values only, `--bare` for the same runs as batch decks) |
-| `lenta-sizer hand` | prints the first sizes from the specification rows, and the hand model against ngspice at a corner (`--corner`, `--samples`) |
+| `lenta-sizer hand` | prints the first sizes from the specification rows, and the hand model against ngspice at a corner (`--corner`, `--samples`), with the terms of sigma(Vref) and of the white noise of Vref |
 | `lenta-sizer study --out FILE` | the study of the collector leakage against the box TC, every attempt with its figures |
 | `make variants` | runs `lenta-sizer variants`, the gain study of the three amplifier variants at every corner, and writes `doc/variants.rst` |
 | `make dynamics` | extracts `bandgap_core` with `signoff extract` and runs `lenta-sizer dynamics`, the loop, the counts of Cc and the start-up at every corner, into `doc/dynamics.rst` |
@@ -31,7 +31,7 @@ So far the core of the bandgap is drawn and signed off as a cell: the npn13G2 pa
 | KLayout (the Python module `klayout`) | drawing the layouts with the kit's SG13_dev PCells, and the kit's DRC |
 | Magic and netgen | extraction and LVS, under `signoff` |
 | `signoff` | the sign-off of the project |
-| the IHP SG13G2 kit in `$PDK_ROOT` | models, PCells and rule decks |
+| the IHP SG13G2 kit in `$PDK_ROOT` | models, PCells and rule decks. Its PCell library asks for the Python package psutil, which we do not install, and prints a warning without it. Without psutil it reads its one `#ifdef` name from the environment only, so `lenta-sizer` holds that one line back |
 | Python 3.11 or newer, make, patch | the package, its build and the fault patches |
 
 `signoff run signoff/bandgap.toml` is the sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
