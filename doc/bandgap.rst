@@ -68,7 +68,7 @@ The line bench finds the running state at the corner's supply and temperature as
 
 The noise bench takes its operating point as the psrr bench does and runs two .noise analyses on vref with the supply as the input source, 20 points a decade. ngspice integrates the output noise over the range of each analysis, so each band has its own. The spot figures are read at 100 Hz and 10 kHz, which lie on the grid of the first band, and a grid without them gives no figures.
 
-Figures on the schematic from ``signoff sim signoff/bandgap.toml line --schematic`` and ``... noise --schematic`` (2026-12-25, the working tree of the line and noise issue), with the hand Vdd_min of eq. (2) and the hand white noise from ``lenta-sizer hand --corner X --samples 0`` on the same tree. The hand Vdd_min is taken at the corner's own supply, so ff_hot_high and ff_hot_low differ by hand and not in the bench. R2 and R5 give nearly equal terms, and the larger of the two is named.
+Figures on the schematic from ``signoff sim signoff/bandgap.toml line --schematic`` and ``... noise --schematic`` (2026-12-25, the benches and code of commit ec776b3), with the hand Vdd_min of eq. (2) and the hand white noise from ``lenta-sizer hand --corner X --samples 0`` on the same tree. The hand Vdd_min is taken at the corner's own supply, so ff_hot_high and ff_hot_low differ by hand and not in the bench. R2 and R5 give nearly equal terms, and the larger of the two is named.
 
 .. list-table::
    :header-rows: 1

@@ -97,7 +97,7 @@ The white noise of Vref sums, at the corner's temperature and operating point, t
 - The shot noise 2qI of a group that carries I in all acts as a noise of its VBE of nf VT sqrt(2q/I), since gm = I/(nf VT). It reaches Vref through the sensitivity of T1, of T2 or of the input offset (for T3 and for T4 each).
 - The thermal noise of a resistor R that carries I acts as a voltage sqrt(4kTR) in series with it, which moves Vref as a relative change of R by sqrt(4kTR)/(I R). It reaches Vref through the resistor's sensitivity, so the term is sqrt(4kTR) |S| / (I R). R1, R2 carry the current of T1, R4, R5 that of T2, and Rx both.
 
-The base shot noise, the thermal noise of the HBT terminal resistances, the MOS devices and all flicker noise are left out. ``lenta-sizer hand`` prints the sum beside the spot noise of the noise bench at 10 kHz, and the terms with the largest marked. At tt and the shipped sizes (``lenta-sizer hand --corner tt --samples 0``, 2026-12-25, the working tree of the line and noise issue) the terms are:
+The base shot noise, the thermal noise of the HBT terminal resistances, the MOS devices and all flicker noise are left out. ``lenta-sizer hand`` prints the sum beside the spot noise of the noise bench at 10 kHz, and the terms with the largest marked. At tt and the shipped sizes (``lenta-sizer hand --corner tt --samples 0``, 2026-12-25, the benches and code of commit ec776b3) the terms are:
 
 .. list-table::
    :header-rows: 1
