@@ -47,7 +47,6 @@ foreach node n a b c1 e2 out z s2 p q
 end
 reset
 op
-set op_plot = $curplot
 let core_ua = i(vsense) * 1e6
 print core_ua
 
@@ -56,37 +55,33 @@ set core_low_ua = 2.5
 set core_high_ua = 12
 let running = (core_ua ge $core_low_ua) * (core_ua le $core_high_ua)
 
-* ngspice integrates the noise over the range of each analysis, so each band has its own. The
-* spot figures are read at points of the first band's grid, which holds 100 Hz and 10 kHz.
-noise v(vref) vsupply dec 20 10 100k
-set band_plot = $curplot
-let band_uv = onoise_total * 1e6
-setplot previous
-set spot_plot = $curplot
-let count = length(frequency)
-let at_100 = vecmax((abs(frequency / 100 - 1) lt 1e-6) * vector(count))
-let at_10k = vecmax((abs(frequency / 10e3 - 1) lt 1e-6) * vector(count))
-let on_grid = (abs(frequency[at_100] / 100 - 1) lt 1e-6) * (abs(frequency[at_10k] / 10e3 - 1) lt 1e-6)
-let spot_100_nv = onoise_spectrum[at_100] * 1e9
-let spot_10k_nv = onoise_spectrum[at_10k] * 1e9
-noise v(vref) vsupply dec 20 0.1 10
-let low_uv = onoise_total * 1e6
-set low_plot = $curplot
-
-setplot $op_plot
-let on_grid = {$spot_plot}.on_grid
-if running * on_grid
-  let noise_100hz_nv = {$spot_plot}.spot_100_nv
-  let noise_10khz_nv = {$spot_plot}.spot_10k_nv
-  let noise_10hz_100khz_uv = {$band_plot}.band_uv
-  let noise_0p1hz_10hz_uv = {$low_plot}.low_uv
-  print noise_100hz_nv noise_10khz_nv noise_10hz_100khz_uv noise_0p1hz_10hz_uv
-else
-  if running
-    echo "noise bench: the grid of the first band misses 100 Hz or 10 kHz, so it gives no figures"
+if running
+  * ngspice integrates the noise over the range of each analysis, so each band has its own. The
+  * spot figures are read at points of the first band's grid, which holds 100 Hz and 10 kHz.
+  noise v(vref) vsupply dec 20 10 100k
+  set band_plot = $curplot
+  let band_uv = onoise_total * 1e6
+  setplot previous
+  set spot_plot = $curplot
+  let count = length(frequency)
+  let at_100 = vecmax((abs(frequency / 100 - 1) lt 1e-6) * vector(count))
+  let at_10k = vecmax((abs(frequency / 10e3 - 1) lt 1e-6) * vector(count))
+  let on_grid = (abs(frequency[at_100] / 100 - 1) lt 1e-6) * (abs(frequency[at_10k] / 10e3 - 1) lt 1e-6)
+  let spot_100_nv = onoise_spectrum[at_100] * 1e9
+  let spot_10k_nv = onoise_spectrum[at_10k] * 1e9
+  noise v(vref) vsupply dec 20 0.1 10
+  let on_grid = {$spot_plot}.on_grid
+  if on_grid
+    let noise_100hz_nv = {$spot_plot}.spot_100_nv
+    let noise_10khz_nv = {$spot_plot}.spot_10k_nv
+    let noise_10hz_100khz_uv = {$band_plot}.band_uv
+    let noise_0p1hz_10hz_uv = onoise_total * 1e6
+    print noise_100hz_nv noise_10khz_nv noise_10hz_100khz_uv noise_0p1hz_10hz_uv
   else
-    echo "noise bench: the core current lies outside the core_ua window, so the noise gives no figures"
+    echo "noise bench: the grid of the first band misses 100 Hz or 10 kHz, so it gives no figures"
   end
+else
+  echo "noise bench: the core current lies outside the core_ua window, so the noise gives no figures"
 end
 .endc
 .end

@@ -47,7 +47,6 @@ foreach node n a b c1 e2 out z s2 p q
 end
 reset
 op
-set op_plot = $curplot
 let vref_mv = v(vref) * 1e3
 let core_ua = i(vsense) * 1e6
 print vref_mv core_ua
@@ -57,12 +56,11 @@ set core_low_ua = 2.5
 set core_high_ua = 12
 let running = (core_ua ge $core_low_ua) * (core_ua le $core_high_ua)
 
-ac dec 20 1 1e6
-meas ac vref_1hz_db find vdb(vref) at=1
-meas ac vref_100hz_db find vdb(vref) at=100
-meas ac vref_10khz_db find vdb(vref) at=10e3
-let running = {$op_plot}.running
 if running
+  ac dec 20 1 1e6
+  meas ac vref_1hz_db find vdb(vref) at=1
+  meas ac vref_100hz_db find vdb(vref) at=100
+  meas ac vref_10khz_db find vdb(vref) at=10e3
   let psrr_1hz_db = -vref_1hz_db
   let psrr_100hz_db = -vref_100hz_db
   let psrr_10khz_db = -vref_10khz_db

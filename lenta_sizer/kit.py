@@ -41,24 +41,23 @@ def load_pcells():
 
 
 @contextlib.contextmanager
-def without_line(line, descriptor=1):
-    """Hold back one exact line that the code inside writes to a file descriptor, which KLayout's logger writes
+def without_line(line):
+    """Hold back one exact line that the code inside writes to standard output, which KLayout's logger writes
     to below Python, and pass every other line on."""
-    stream = sys.stdout if descriptor == 1 else sys.stderr
-    stream.flush()
-    saved = os.dup(descriptor)
+    sys.stdout.flush()
+    saved = os.dup(1)
     with tempfile.TemporaryFile() as caught:
-        os.dup2(caught.fileno(), descriptor)
+        os.dup2(caught.fileno(), 1)
         try:
             yield
         finally:
-            stream.flush()
-            os.dup2(saved, descriptor)
+            sys.stdout.flush()
+            os.dup2(saved, 1)
             os.close(saved)
             caught.seek(0)
             text = caught.read().decode("utf-8", "replace")
-            stream.write("".join(one for one in text.splitlines(keepends=True) if one.rstrip("\r\n") != line))
-            stream.flush()
+            sys.stdout.write("".join(one for one in text.splitlines(keepends=True) if one.rstrip("\r\n") != line))
+            sys.stdout.flush()
 
 
 def new_layout():

@@ -146,7 +146,7 @@ def test_line_regulation_within_2_db_of_the_rejection_at_1_hz(shipped_runs):
     assert line == pytest.approx(-shipped_runs["psrr"].value("psrr_1hz_db"), abs=2)
 
 
-def test_both_halves_of_the_line_sweep_start_in_the_running_state(shipped_runs):
+def test_the_line_bench_reads_the_core_current_of_the_psrr_bench_at_tt(shipped_runs):
     row = spec.named(spec.load(CONFIG)[1], "core_ua")
     assert row.within(shipped_runs["line"].value("core_ua"))
     assert shipped_runs["line"].value("core_ua") == pytest.approx(shipped_runs["psrr"].value("core_ua"), rel=1e-6)

@@ -277,9 +277,13 @@ def sensitivities(one, op):
     return found
 
 
+def root_sum_square(terms):
+    return math.sqrt(sum(value ** 2 for value in terms.values()))
+
+
 def sigma_vref_mv(terms):
     """sigma(Vref) in mV, the root of the sum of squares of the terms in V."""
-    return 1e3 * math.sqrt(sum(value ** 2 for value in terms.values()))
+    return 1e3 * root_sum_square(terms)
 
 
 def sigma_terms(one, op, found_sizes):
@@ -438,5 +442,5 @@ def predict(one, op, found_sizes, wiring=0.0, load=LOAD_F):
         "crossover_hz": crossover,
         "pm_deg": margin,
         "leak_shift_125c_mv": shift * 1e3,
-        "noise_white_nv": 1e9 * math.sqrt(sum(value ** 2 for value in noise_terms(one, op).values())),
+        "noise_white_nv": 1e9 * root_sum_square(noise_terms(one, op)),
     }, terms
