@@ -3,7 +3,7 @@ PYTHON = $(VENV)/bin/python
 SIZER = PYTHONPATH=$(CURDIR) $(PYTHON) -m lenta_sizer.cli
 SIZES = sizes/bandgap.toml
 
-.PHONY: all install size adopt netlist layout views variants dynamics test clean
+.PHONY: all install size adopt netlist layout views variants dynamics mc test clean arrays
 
 all: install netlist layout
 
@@ -15,9 +15,15 @@ $(VENV)/.installed: pyproject.toml $(shell find lenta_sizer -name '*.py' -o -nam
 	touch $@
 
 # The search of the sizes over the corners against every row, with its default budget. It writes
-# build/sizes/bandgap.toml and resumes from build/size/study.db after a stop.
+# build/sizes/bandgap.toml and resumes from build/size/study.db after a stop. SEARCH passes more options,
+# such as the sizes file to start from, the counts and the budget.
 size: install
-	$(SIZER) size --out build/sizes/bandgap.toml
+	$(SIZER) size --out build/sizes/bandgap.toml $(SEARCH)
+
+# The array-size study at the worst corner, about two hours on four cores (one of them for the T2 of
+# one-emitter units). A study that stopped reads the runs that ended under build/arrays again.
+arrays: install
+	$(SIZER) arrays --out doc/array_study.toml
 
 # Ship the sizes that make size wrote, with their netlists
 adopt:
@@ -46,6 +52,10 @@ variants: install
 dynamics: all
 	signoff extract signoff/bandgap.toml bandgap_core --to build/extracted
 	$(SIZER) dynamics --sizes $(SIZES) --core build/extracted/bandgap_core.spice --out doc/dynamics.rst
+
+# The Monte Carlo of Vref at every corner, one corner after another on every core
+mc: install netlist
+	$(SIZER) mc --out doc/monte_carlo.rst
 
 test: all
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q

@@ -59,6 +59,8 @@ The benches run on the schematic of ``bandgap`` at every corner. The line and no
 
 Every bench sets nodesets on the core, amplifier and start-up nodes, whose values are parameters, except the load nodes x, y and w of M6 and M7, which the plain-mirror variant lacks: ngspice ignores a plain nodeset on a node that is missing but stops on one given by a parameter. The psrr, line, noise, loop and startup benches carry the operating point from 27 °C to the corner's temperature by a dc sweep, as the dc bench does, and take its last point as the nodesets of their own operating point. From the nodesets of 27 °C alone, the loop bench found no operating point at ff_hot_low (125 °C, 2.7 V) for some sizes of the search, which the carried nodesets solved. The row core_ua of our own holds the current of Rx (both core branches) between 2.5 µA and 12 µA at every corner and in each of 40 mismatch samples, which fails a sample in the zero-current state. With the output held at 0 V, ngspice at the configuration's reltol of 1e-4 stops with 'timestep too small' in the carrying sweep rather than finding that state, which fails the run as well, so the tests of DR-9 find it at the default reltol.
 
+The first Newton step at 27 °C puts the self-heating of the shorted one-emitter dummies of the core at NaN ('The temperature limiting function received NaN' in every log), and each operating point of the dc bench then goes through dynamic gmin stepping. In sample 494 of seed 25122026 at ff_hot_high at the shipped sizes, dynamic and true gmin stepping, source stepping and the transient operating point all failed at the default limit of 100 Newton steps, and the log named T1 units and the emitters of dummies. With the self-heating of the one-emitter dummies switched off in a copy of the netlist (selft = 0, the same draw) the NaN is gone and dynamic gmin stepping finishes, which places the cause. An earlier draw lost sample 51 of the same seed at ss_cold_low at the sizes before the optimiser. Run again here at those sizes, with the same command, that draw found every operating point, so that sample is not kept as a case. The dc bench raises the limit to 500 (``.option itl1=500``), which lets true gmin stepping finish in that sample without any change of tolerance. ``tests/test_lost_sample.py`` keeps that sample on the netlists of the time as a fixed case, and holds 40 samples at ss_cold_low to the figures of the bench before the change within 1 µV. The same start is in the psrr, line, noise, tempco and startup benches, which run no mismatch samples, and the limit is not raised there.
+
 The psrr, line and noise benches print the core current of their own operating point through the same copy of an Rx segment as the dc bench, and print their figures only where it lies between 2.5 µA and 12 µA, the window of the core_ua row. Otherwise they say so in the log and print no figure, so sign-off finds the rows not measured and fails them (DR-20). A block in the zero-current state would otherwise show the flat Vref of a dead reference as an excellent line regulation, and the PSRR or noise of an unbiased block.
 
 Line and noise

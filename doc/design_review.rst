@@ -34,7 +34,7 @@ Findings of the design review
      - With 49 one-emitter units in T1, 392 in T2, j = 16 and a 10 pF Cc, the block comes to 53,000 µm² to 57,000 µm² with routing, over the 50,000 µm² row. The sum in the plan had also left out the T3 and T4 array.
      - high
      - T2 is built of 2 N1 four-emitter units against N1 one-emitter units in T1, which needs about 35% less array area for the same sigma. Cc is placed over the HBT array where DRC allows, and the budget counts all parts.
-     - Partly. The core array is drawn with 112 one-emitter T1 units and 224 four-emitter T2 units, and sign-off measures its area (``bandgap_core.area_um2``, 29,897 µm²). The optimiser holds the area row with a planning area of the whole block (44,893 µm² at the shipped sizes, note 'Optimiser'), and it left out N1 = 128, whose planning area came to at least 51,098 µm². The area row of the whole block is not built yet (``bandgap:spec:area*``). The comparison of two or three array sizes belongs to the array-size study, not built yet.
+     - Partly. The core array is drawn with 112 one-emitter T1 units and 224 four-emitter T2 units, and sign-off measures its area (``bandgap_core.area_um2``, 29,897 µm²). The optimiser holds the area row with a planning area of the whole block (44,893 µm² at the shipped sizes, note 'Optimiser'), and it left out N1 = 128, whose planning area came to at least 51,098 µm². The area row of the whole block is not built yet (``bandgap:spec:area*``). The array-size study compares the shipped array with 140 units in T1, with a T2 of one-emitter units and with a larger input pair and wider R2 and R5 at ff_hot_high (DR-16).
    * - DR-5. The circuit faults did not reach the netlist that sign-off simulates.
      - The plain-mirror fault patched the template, but the layout generator still drew variant 3. Sign-off read about 90 dB of PSRR on the extracted netlist, and LVS failed instead of the named row. The other circuit faults failed in the same way.
      - high
@@ -141,6 +141,11 @@ Review of the next issues
      - medium
      - The tool opens the loop on a copy of its rendered netlist by moving only M1's gate terminal to a new net, which a deck reaches as xdut.g1.
      - Yes. The loop bench is a command bench with cell = "bandgap" (``lenta-sizer loop``), which finds M1 by its nets, moves its gate to g1 on a copy of the netlist and injects there. ``tests/test_loop_and_startup.py`` shows that the copy that the command writes differs in that one terminal only, that M1 is found in a netlist with renumbered devices and pieces of nets, that the command's operating point gives the dc bench's Vref, and that its margin lies within 5° of a closed-loop step. ``tests/test_block_benches.py`` shows that the netlist gives the dc bench's Vref closed and opened at DC. The gain study of the three amplifier variants opens each variant's netlist in the same way.
+   * - DR-16. The 40-sample sigma row would pass or fail by chance after extraction.
+     - The kit draws each npn13G2 area once per instance in netlist order, so moving devices into cells and the renumbering of an extraction give a new draw of the row's 40 samples. At the 300-sample figure of 4.84 mV, a 40-sample estimate exceeds 5 mV in about 36% of draws.
+     - high
+     - The array-size study aims at an upper end of the worst corner's 500-sample 95% interval of at most 4.1 mV, where a 40-sample estimate exceeds 5 mV in about one draw of forty, and weighs N1, j and the R2 and R5 segments against the area row.
+     - Partly. ``make mc`` runs 500 samples of seed 25122026 at every corner beside the sign-off's 40 (note 'Monte Carlo of Vref'), and ``make arrays`` measures each candidate of the study at ff_hot_high with 500 samples, its hand sigma, planned area, TC, phase margin and Iq. At the shipped sizes (N1 = 112) the interval at ff_hot_high is 4.07 mV to 4.61 mV around 4.32 mV, so the aim is not met, and a 40-sample estimate exceeds 5 mV in about 8% of draws at that sigma. Only 140 units in T1 reach the aim within the area (3.83 mV, interval to 4.09 mV, 48,652 µm² planned), and with the gain and R2 re-centred by the hand model their TC reads 58.2 ppm/°C against the 50 ppm/°C row. A search at that count found no sizes that met every row in its ten trials (note 'Optimiser', Outcome). An input pair of 32 units and R2 and R5 twice as wide end at 4.57 mV and 4.58 mV, and a T2 of one-emitter units at 4.24 mV with 63,083 µm² planned, over the area row. The aim stands open on the pending list (``lenta:vref_sigma_aim``). ``tests/test_montecarlo.py`` holds the chi-square chance within 2 points of a count over 2,000 seeded draws of 40 from a normal generator, and ``tests/test_arrays.py`` holds each candidate's hand sigma within 20% of its 500-sample sigma.
    * - DR-20. Benches that start cold from the 27 °C nodesets print figures of a dead block.
      - At -40 °C, 15 of 40 samples at ss_cold_low landed near 0.5 V with almost no core current when started from the 27 °C nodesets. A stuck line sweep reads a flat, excellent line regulation, and a stuck psrr run the PSRR of an unbiased block.
      - medium

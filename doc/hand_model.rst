@@ -212,7 +212,7 @@ Hand table
 
 The simulated A5(0) comes from the loop opened at M1's gate on a copy of the rendered netlist, in which only M1's gate terminal moves to a new net (DR-15). The loop is closed at DC through a large inductor and driven at AC through a large capacitor, so the operating point is that of the closed block. A1(0) is read the same way with the supply driven and vref held at AC ground. The node b pole is read with the amplifier output held at AC ground, as the -3 dB point of v(b)/v(n). The phase margin is that of the loop bench (Tian's method) with 10 pF on vref. The leakage shift is the difference of Vref at 125 °C between the netlist and a study copy whose T1 and T2 substrate terminals sit on their collectors. Iq is 6.22 µA at tt.
 
-The terms of sigma(Vref) at tt are T1 2.68 mV, T2 1.70 mV, T3 and T4 1.07 mV, R2 and R5 0.71 mV each, R4 0.34 mV, Rx 0.19 mV, the PMOS mirror 0.17 mV and R1 0.04 mV. The core alone gives 3.17 mV, so the design sits near its 3.25 mV aim only through the core's N1 = 96, and a 40-sample estimate scatters by about 11%. At 125 °C the sum scales by 1.33 to about 4.7 mV.
+The terms of sigma(Vref) at tt are T1 2.68 mV, T2 1.70 mV, T3 and T4 1.07 mV, R2 and R5 0.71 mV each, R4 0.34 mV, Rx 0.19 mV, the PMOS mirror 0.17 mV and R1 0.04 mV. The core alone gives 3.17 mV, so the design sits near its 3.25 mV aim only through the core's N1 = 96, and a 40-sample estimate scatters by about 11%. At 125 °C the sum scales by 1.33 to about 4.7 mV. At the optimiser's sizes (N1 = 112) the sum reads 4.46 mV at ff_hot_high against 4.32 mV from 500 samples of seed 25122026, and in the array-size study it lies from 0.3% under to 8% over 500 samples for each of its candidates (note 'Monte Carlo of Vref').
 
 The tests in ``tests/test_hand_model.py`` hold each hand figure to the simulation at tt: Vref within 1%, Vdd_min within 50 mV, A5(0) and PSRR(0) within 3 dB, the PTAT current within 2%, sigma(Vref) within 20% of 40 samples, each sensitivity within 10% of a perturbed operating point (1 mV in series with the bases of T1, T2 or T4, or 1% on the length of one resistor), the node b pole within a factor of 1.5, the phase margin with 10 pF on vref within 5° of the loop bench, the leakage shift within 30% and the white noise within 25% of the noise bench at 10 kHz (a factor of 2 in noise power is 41% in density). Vdd_min is read from the line bench. The slope of ΔVBE from 17 °C to 37 °C is held within 1% of the hand slope (DR-14).
 

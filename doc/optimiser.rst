@@ -19,7 +19,7 @@ The search space is a box around the hand sizes:
      - Range
      - Scale
      - Hand value
-   * - PTAT gain (R1 + 2Rx)/(R2 + R5), in lengths of rppd
+   * - PTAT gain (R1 + 2Rx)/(R2 + R5), in squares of rppd
      - 8.2 to 9.0
      - linear
      - 8.695
@@ -186,7 +186,7 @@ What the search could not reach:
 - core_dvbe_vt_hot, out of reach with the npn13G2 emission coefficient at 125 °C (core notes, Core rows). No size of the search moves it: 2.1565 before and 2.1555 after, against at most 2.1418.
 - N1 = 128 never met every row: its best trial scored -0.022, with the planned area at 51,098 µm² over the 50,000 µm² row, and N1 = 96 reached at most 0.0586, held by the hand sigma of Vref (4.71 mV).
 - The TC binds at the chosen sizes: 45.4 ppm/°C at ss_cold_low, 9% inside the row, against 40.8 ppm/°C at the sizes shipped before, whose sigma(Vref) was the tighter row. The score is the least margin, so the search gave up margin on the TC to raise that of sigma(Vref) (4.85 mV to 4.32 mV in its 40 samples).
-- The aim of the design review's DR-16 for sigma(Vref), an upper end of the worst corner's 500-sample 95% interval of at most 4.1 mV, is not reached: the search holds the hand sigma to the row's 5 mV, and the fresh draw of 200 samples reads 4.69 mV at ff_hot_high, where a 40-sample estimate exceeds 5 mV in roughly one draw of four. The array-size study, not built yet, weighs N1, j and R2 and R5 against the area row for it.
+- The aim of the design review's DR-16 for sigma(Vref), an upper end of the worst corner's 500-sample 95% interval of at most 4.1 mV, is not reached: the search holds the hand sigma to the row's 5 mV, and the fresh draw of 200 samples reads 4.69 mV at ff_hot_high, where a 40-sample estimate exceeds 5 mV in roughly one draw of four. The array-size study weighs N1, j and R2 and R5 against the area row for it (note 'Monte Carlo of Vref'). Of its candidates only 140 units in T1 reach the aim within the area, and at those sizes the TC binds. ``make size SEARCH="--sizes build/arrays/n1_140/sizes.toml --counts 140 --trials 20 --local 16"`` on 2026-12-26 searched that count from the hand sizes on four cores. It was restarted with 14 trials and 10 refinement steps after four trials, and was stopped after ten trials, none of which had come within 8 ppm/°C of the row. Seven trials gave figures, two failed in the loop bench (no operating point at sf_res_low, and the 900 s limit at fs_res_high) and one was lost to the restart, and none met every row. The best read 58.3 ppm/°C at ss_cold_low with an Iq of 8.57 µA, and the other six 59.4 ppm/°C to 104.0 ppm/°C. The sizes were therefore not changed.
 - The reserve of phase margin for the top cell's wiring: the first sizes left about 11° over the 45° row at sf_res_low with 10 pF on the extracted core, and the chosen sizes leave 6° (51.0°), since the search holds the row's 45° on the core's extraction alone. The wiring of the top cell on node b and the output is not in the search until the top cell is drawn.
 - The line rows (line_reg, vdd_min) have no bench yet and are not in the search.
 

@@ -1,6 +1,7 @@
 """lenta-sizer: sizes, netlists and layouts of analog blocks on IHP SG13G2."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -48,6 +49,24 @@ def main(argv=None):
             command.add_argument("--corner", default="tt")
             command.add_argument("--samples", type=int, default=40, help="mismatch samples for sigma(Vref), 0 for none")
     commands.add_parser("loop", help="the loop bench under sign-off, from its SIGNOFF_* variables")
+    command = commands.add_parser("mc", help="Monte Carlo of Vref at every corner under signoff sim, into a note and a histogram")
+    command.add_argument("--config", default="signoff/bandgap.toml", type=Path)
+    command.add_argument("--samples", type=int, default=500)
+    command.add_argument("--seed", type=int, default=25122026)
+    command.add_argument("--cores", type=int, default=len(os.sched_getaffinity(0)))
+    command.add_argument("--folder", default="build/mc", type=Path, help="run folders")
+    command.add_argument("--out", default="doc/monte_carlo.rst", type=Path)
+    command.add_argument("--picture", default="doc/monte_carlo_vref.png", type=Path)
+    command.add_argument("--study", type=Path, help="TOML of the array-size study (default: doc/array_study.toml, where it exists)")
+    command.add_argument("--corners", help="corners with commas between them (default: every corner of the configuration)")
+    command.add_argument("--again", action="store_true", help="read the runs that ended under --folder again rather than run them")
+    command = commands.add_parser("arrays", help="the array-size study: sigma(Vref) at the worst corner and the area of each candidate")
+    command.add_argument("--sizes", default="sizes/bandgap.toml", type=Path)
+    command.add_argument("--config", default="signoff/bandgap.toml", type=Path)
+    command.add_argument("--cores", type=int, default=len(os.sched_getaffinity(0)))
+    command.add_argument("--folder", default="build/arrays", type=Path, help="run folders, which a study that stopped reads again")
+    command.add_argument("--out", default="doc/array_study.toml", type=Path)
+    command.add_argument("--candidates", help="names with commas between them (default: every candidate)")
     for name, words in (("size", "search the sizes over the corners against every row, and write them"),
                         ("rows", "every row at every corner for one sizes file, by the search's own evaluation")):
         command = commands.add_parser(name, help=words)
@@ -77,6 +96,10 @@ def main(argv=None):
             return 0
         if args.command in ("size", "rows"):
             return sizing(args)
+        if args.command == "mc":
+            return monte_carlo(args)
+        if args.command == "arrays":
+            return array_study(args)
         found = sizes.load(args.sizes)
         if args.command == "netlist":
             write(args.out, netlists.render(args.cell, found, args.sizes))
@@ -157,6 +180,42 @@ def sizing(args):
     for name, count in outcome.first_met.items():
         print(f"{name}: {'no trial met every row' if count is None else f'every row met first at evaluation {count}'}")
     return 0
+
+
+def array_study(args):
+    import datetime
+
+    from .blocks.bandgap import arrays
+
+    known = {one.name: one for one in arrays.CANDIDATES}
+    names = list(known) if args.candidates is None else args.candidates.split(",")
+    if unknown := [name for name in names if name not in known]:
+        raise arrays.StudyError(f"no candidate {', '.join(unknown)}; the candidates are {', '.join(known)}")
+    if args.cores < 1:
+        raise arrays.StudyError("--cores takes 1 or more")
+    command = "lenta-sizer arrays" + (f" --candidates {args.candidates}" if args.candidates is not None else "") + f" --out {args.out}"
+    text = arrays.study(sizes.load(args.sizes), args.sizes.read_text(), args.config, args.folder, args.cores, command,
+                        datetime.date.today().isoformat(), [known[name] for name in names])
+    write(args.out, text)
+    return 0
+
+
+def monte_carlo(args):
+    from . import montecarlo
+
+    known = [entry["name"] for entry in spec.load(args.config)[0]]
+    corners = known if args.corners is None else args.corners.split(",")
+    if unknown := [name for name in corners if name not in known]:
+        raise montecarlo.MonteCarloError(f"{args.config} has no corner {', '.join(unknown)}; its corners are {', '.join(known)}")
+    if args.samples < 2 or args.cores < 1:
+        raise montecarlo.MonteCarloError("--samples takes 2 or more and --cores 1 or more")
+    command = f"lenta-sizer mc --samples {args.samples} --seed {args.seed}"
+    command += f" --corners {args.corners}" if args.corners is not None else ""
+    command += " --again" if args.again else ""
+    command += f" --out {args.out}"
+    study = args.study or Path("doc/array_study.toml")
+    return montecarlo.survey(args.config, corners, args.samples, args.seed, args.cores, args.folder, args.out, args.picture,
+                             study, args.study is not None, command, again=args.again)
 
 
 def print_hand(found, args):

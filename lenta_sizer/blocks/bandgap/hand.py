@@ -110,8 +110,9 @@ def design(found_sizes, corner=None, temp=None):
     temp = corner.temp if temp is None else temp
     hbt = getattr(corner, "hbt", "typ")
     res = models.rppd(getattr(corner, "res", "typ"))
-    width = sizing.value(found_sizes, "resistor.width")
-    segments = {key: (sizing.count(found_sizes, f"resistor.{key}_segments"), sizing.value(found_sizes, f"resistor.{key}_length"), width)
+    widths = {"r1": sizing.value(found_sizes, "resistor.width"), "r2": sizing.value(found_sizes, "resistor.r2_width"),
+              "rx": sizing.value(found_sizes, "resistor.width")}
+    segments = {key: (sizing.count(found_sizes, f"resistor.{key}_segments"), sizing.value(found_sizes, f"resistor.{key}_length"), widths[key])
                 for key in ("r1", "r2", "rx")}
     t2_emitters = sizing.count(found_sizes, "core.t2_emitters", most=10)
     side = sizing.value(found_sizes, "amplifier.cc_side")
@@ -120,9 +121,9 @@ def design(found_sizes, corner=None, temp=None):
         t1_emitters=sizing.count(found_sizes, "core.t1_emitters", most=10), t2_emitters=t2_emitters,
         j=sizing.count(found_sizes, "amplifier.j"), n=sizing.count(found_sizes, "amplifier.n", least=2),
         variant=netlist.variant(found_sizes),
-        r1=resistance(segments["r1"][1], width, res, temp, segments["r1"][0]),
-        r2=resistance(segments["r2"][1], width, res, temp, segments["r2"][0]),
-        rx=resistance(segments["rx"][1], width, res, temp, segments["rx"][0]),
+        r1=resistance(segments["r1"][1], widths["r1"], res, temp, segments["r1"][0]),
+        r2=resistance(segments["r2"][1], widths["r2"], res, temp, segments["r2"][0]),
+        rx=resistance(segments["rx"][1], widths["rx"], res, temp, segments["rx"][0]),
         r1_segment=segments["r1"], r2_segment=segments["r2"], rx_segment=segments["rx"],
         cc=sizing.count(found_sizes, "amplifier.cc_units") * side * side * models.cmim(getattr(corner, "cap", "typ")),
         temp=temp, hbt=models.npn13g2(1, hbt), hbt_t2=models.npn13g2(t2_emitters, hbt))
@@ -177,8 +178,8 @@ def chain(total, width, resistor, temp=27.0):
     return segments, round((total / segments - contacts) / per_um, 2)
 
 
-def first_sizes(rows, found_sizes, corners):
-    """First sizes from the specification rows, at the counts and widths of the sizes.
+def first_sizes(rows, found_sizes, corners, hold_j=False):
+    """First sizes from the specification rows, at the counts and widths of the sizes, and at their j where hold_j.
 
     Returns {key of the sizes: (value, reason)} and the figures that led to them."""
     one = design(found_sizes, temp=27.0, corner=None)
@@ -211,6 +212,8 @@ def first_sizes(rows, found_sizes, corners):
         sense = 1 / (emission(one.hbt, 27.0) * math.log(one.ratio))
         core_mv = 1e3 * math.hypot(unit * (1 + gain + sense) / math.sqrt(one.t1), unit * (gain + sense) / math.sqrt(one.t2))
         pair_gain = (vt / branch + r1 + rx) / r1
+        if hold_j:
+            continue
         j = 4
         while pair_gain * unit * math.sqrt(2 / j) * 1e3 > PAIR_SHARE * core_mv:
             j += 4
@@ -229,7 +232,7 @@ def first_sizes(rows, found_sizes, corners):
     cc = gm4 * core_gain / (2 * math.pi * CROSSOVER_SHARE * pole)
     unit_cc = CC_UNIT_UM ** 2 * models.cmim("typ")
 
-    r1_chain, r2_chain, rx_chain = chain(r1, width, resistor), chain(r2, width, resistor), chain(rx, width, resistor)
+    r1_chain, r2_chain, rx_chain = chain(r1, width, resistor), chain(r2, one.r2_segment[2], resistor), chain(rx, width, resistor)
     sizes = {
         "resistor.r2_segments": (r2_chain[0], f"R2 = R5 = {r2 / 1e3:.2f} kOhm give {branch * 1e6:.3f} uA a core branch"),
         "resistor.r2_length": (r2_chain[1], "segment of R2 and R5, um"),

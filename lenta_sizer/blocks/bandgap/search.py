@@ -18,7 +18,7 @@ from ... import sizes as sizing
 from . import core_layout, floorplan, hand, netlist, simulate
 
 # SEARCH SPACE
-# A box around the hand sizes, which the search refines. The PTAT gain (R1 + 2Rx)/(R2 + R5), in lengths of rppd,
+# A box around the hand sizes, which the search refines. The PTAT gain (R1 + 2Rx)/(R2 + R5), in squares of rppd,
 # sets the TC and R2 the current, so the search moves the gain and R2 rather than R1 and R2, whose good values lie
 # along a narrow diagonal. The MOS sizes go from two thirds to one and a half times the hand sizes: in a first box
 # of up to four times, two of the first three candidates found no operating point at 2.7 V or at 125 C.
@@ -72,15 +72,16 @@ def shapes(units):
     return [[rows, units // rows] for rows in range(1, units + 1) if units % rows == 0]
 
 
-def with_count(found_sizes, t1_units):
-    """The sizes with t1_units in T1, 2 t1_units four-emitter units in T2 and the cluster shapes of least area that the
-    floorplan draws; a count that no shape draws fails."""
-    if t1_units % 4:
+def with_count(found_sizes, t1_units, t2_emitters=4):
+    """The sizes with t1_units in T1, T2 of twice as many four-emitter units (or eight times as many one-emitter
+    units) and the cluster shapes of least area that the floorplan draws; a count that no shape draws fails."""
+    per_cluster = {4: t1_units // 4, 1: t1_units}[t2_emitters]
+    if t2_emitters == 4 and t1_units % 4:
         raise floorplan.DrawError(f"core.t1_units = {t1_units} can't be drawn, since each of the eight T2 clusters needs a whole count")
     best = None
-    for centre, side, end in itertools.product(shapes(t1_units), shapes(t1_units // 4), shapes(t1_units // 4)):
+    for centre, side, end in itertools.product(shapes(t1_units), shapes(per_cluster), shapes(per_cluster)):
         changed = copy.deepcopy(found_sizes)
-        changed["core"].update(t1_units=t1_units, t1_emitters=1, t2_units=2 * t1_units, t2_emitters=4,
+        changed["core"].update(t1_units=t1_units, t1_emitters=1, t2_units=8 * t1_units // t2_emitters, t2_emitters=t2_emitters,
                                t1_cluster=centre, side_cluster=side, end_cluster=end)
         try:
             plan = floorplan.core(changed)
@@ -155,9 +156,9 @@ def area(found_sizes, core_um2):
     rows = math.ceil(2 * j / PAIR_ROW)
     pair = ((PAIR_ROW + 2) * floorplan.pitch(1) + floorplan.RING) * ((rows + 2) * floorplan.ROW_PITCH + floorplan.RING) / 1e6
     pair = (math.sqrt(pair) + 2 * GUARD_UM) ** 2
-    width = sizing.value(found_sizes, "resistor.width")
     resistors = 0.0
     for key, chains in (("r1", 2), ("r2", 2), ("rx", 1)):
+        width = sizing.value(found_sizes, "resistor.r2_width" if key == "r2" else "resistor.width")
         segments = chains * sizing.count(found_sizes, f"resistor.{key}_segments") + DUMMY_SEGMENTS
         resistors += segments * (sizing.value(found_sizes, f"resistor.{key}_length") + 2 * RESISTOR_HEAD_UM) * (width + RESISTOR_GAP_UM)
     mos = 0.0
@@ -625,19 +626,23 @@ def start_sizes(rows, found_sizes, corners, start):
     return candidate(found_sizes, sized(found_sizes, point))
 
 
+def squares(found_sizes, key):
+    """Squares of rppd in the chain of a resistor, contacts left out."""
+    width = sizing.value(found_sizes, "resistor.r2_width" if key == "r2" else "resistor.width")
+    return sizing.count(found_sizes, f"resistor.{key}_segments") * sizing.value(found_sizes, f"resistor.{key}_length") / width
+
+
 def gain(found_sizes):
-    """(R1 + 2Rx)/(R2 + R5) of the sizes in lengths of rppd, contacts left out."""
-    length = lambda key: sizing.count(found_sizes, f"resistor.{key}_segments") * sizing.value(found_sizes, f"resistor.{key}_length")
-    return (length("r1") + 2 * length("rx")) / (2 * length("r2"))
+    """(R1 + 2Rx)/(R2 + R5) of the sizes in squares of rppd, contacts left out."""
+    return (squares(found_sizes, "r1") + 2 * squares(found_sizes, "rx")) / (2 * squares(found_sizes, "r2"))
 
 
 def sized(found_sizes, values):
     """The sizes that a point of the search space gives, by the key of the sizes file: R1 from the gain and R2."""
     found = {key: value for key, value in values.items() if key != GAIN}
     changed = candidate(found_sizes, found)
-    rx = sizing.count(changed, "resistor.rx_segments") * sizing.value(changed, "resistor.rx_length")
-    r2 = sizing.count(changed, "resistor.r2_segments") * sizing.value(changed, "resistor.r2_length")
-    found["resistor.r1_length"] = (values[GAIN] * 2 * r2 - 2 * rx) / sizing.count(changed, "resistor.r1_segments")
+    found["resistor.r1_length"] = ((values[GAIN] * 2 * squares(changed, "r2") - 2 * squares(changed, "rx"))
+                                   * sizing.value(changed, "resistor.width") / sizing.count(changed, "resistor.r1_segments"))
     if found["resistor.r1_length"] <= 0:
         raise SearchError(f"a gain of {values[GAIN]:g} needs no R1")
     return found

@@ -10,7 +10,7 @@ So far the core of the bandgap is drawn and signed off as a cell: the npn13G2 pa
 
 | Command | Does |
 |---|---|
-| `make size` | installs the package, searches the sizes of the bandgap with the default budget, shows its progress, writes `build/sizes/bandgap.toml` and prints the rows before and after; about 2 h 40 min on eight cores, and a stopped run resumes from `build/size/study.db` |
+| `make size` | installs the package, searches the sizes of the bandgap with the default budget, shows its progress, writes `build/sizes/bandgap.toml` and prints the rows before and after; about 2 h 40 min on eight cores, and a stopped run resumes from `build/size/study.db`. `SEARCH` passes more options of `lenta-sizer size`, such as `make size SEARCH="--sizes build/arrays/n1_140/sizes.toml --counts 140 --trials 20 --local 16"` |
 | `make adopt` | copies `build/sizes/bandgap.toml` over the shipped `sizes/bandgap.toml` and refreshes the committed netlists |
 | `make` | installs the package into `.venv` and builds the netlists and layouts into `build/` |
 | `make test` | runs the tests and `signoff run signoff/bandgap.toml` |
@@ -20,6 +20,10 @@ So far the core of the bandgap is drawn and signed off as a cell: the npn13G2 pa
 | `lenta-sizer study --out FILE` | the study of the collector leakage against the box TC, every attempt with its figures |
 | `make variants` | runs `lenta-sizer variants`, the gain study of the three amplifier variants at every corner, and writes `doc/variants.rst` |
 | `make dynamics` | extracts `bandgap_core` with `signoff extract` and runs `lenta-sizer dynamics`, the loop, the counts of Cc and the start-up at every corner, into `doc/dynamics.rst` |
+| `make arrays` | runs `lenta-sizer arrays`, the array-size study, into `doc/array_study.toml`, which `make mc` renders; each candidate's sizes file lies under `build/arrays`, and a study that stopped reads the runs that ended again; about two hours on four cores |
+| `make mc` | runs `lenta-sizer mc`, the Monte Carlo of Vref at every corner, into `doc/monte_carlo.rst` and `doc/monte_carlo_vref.png`; about 49 min on four cores |
+
+`make mc` runs `signoff sim` of the dc bench on the schematic at each corner in turn, with 500 mismatch samples of seed 25122026 and then with the 40 samples of the sign-off, on every core and in the run folders under `build/mc`. The note gives the mean, sigma and its 95% interval of Vref at each corner beside the sign-off's sigma, the samples whose core current is outside the window of row `core_ua`, and the chance that a 40-sample sigma exceeds the limit at the worst corner. Each sigma must equal signoff's own figure in `values.csv`. A lost sample, whose deck found no operating point, is listed by its seed, and the command then fails after writing the note. The note carries the array-size study of `doc/array_study.toml` where that file exists. `lenta-sizer mc --again` writes the note again from the runs that ended under `build/mc`, without running them, after the study has changed.
 
 `lenta-sizer size` is the search that `make size` runs, with its budget, seed, counts and start as options (`lenta-sizer size --help`). `lenta-sizer netlist` and `lenta-sizer layout` are the package's own commands that the Makefile calls. Every command runs in the project's folder, which holds `benches/` and `signoff/`. `lenta-sizer loop` is the loop bench, which sign-off runs as a command bench with the `SIGNOFF_*` variables that it sets.
 
@@ -36,7 +40,7 @@ So far the core of the bandgap is drawn and signed off as a cell: the npn13G2 pa
 
 `signoff run signoff/bandgap.toml` is the sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The Python packages are Jinja2, klayout, Optuna (with its SQLAlchemy), SciPy and pytest.
+The Python packages are Jinja2, klayout, Matplotlib, Optuna (with its SQLAlchemy), SciPy and pytest.
 
 ## Layout of the repository
 
