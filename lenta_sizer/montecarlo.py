@@ -20,7 +20,7 @@ WINDOW_ROW = "core_ua"
 VALUE_LINE = re.compile(r"^\s*(vref_mv|core_ua)\s*=(.*)$")
 TAIL_CHARACTERS = 2000
 CONFIDENCE = 0.95
-# signoff sim exits 1 when a run failed or a row is unmet, and ends its printout with this line
+# the last line of every printout of signoff sim
 CLOSING = "Not a sign-off."
 
 
@@ -182,22 +182,27 @@ def rows(config):
 
 
 # RUNS
-def run(config, corner, samples, seed, cores, out, build=None, bench="dc"):
-    """`signoff sim` of a bench at a corner with mismatch samples into out. A run that signoff ended with a failed
-    sample or an unmet row is returned as well, since the samples are judged here."""
-    command = ["signoff", "sim", str(config), bench, "--schematic", "--corner", corner, "--samples", str(samples),
-               "-j", str(cores), "--out", str(out)]
-    command += ["--seed", str(seed)] if seed is not None else []
-    command += ["-D", f"build={build}"] if build is not None else []
+def simulated(command):
+    """The printout of a `signoff sim` command. A run that signoff ended with a failed sample or an unmet row exits
+    with 1 after every run and is returned as well, since its figures are judged by the caller."""
     try:
         done = subprocess.run(command, capture_output=True, text=True)
     except FileNotFoundError:
         raise MonteCarloError("signoff is not found on PATH") from None
     lines = done.stdout.strip().splitlines()
-    finished = done.returncode == 1 and lines and lines[-1].startswith(CLOSING)
-    if done.returncode != 0 and not finished:
+    if done.returncode not in (0, 1) or not lines or not lines[-1].startswith(CLOSING):
         raise MonteCarloError(f"{' '.join(command)} exited with {done.returncode}:\n"
                               f"{done.stdout[-TAIL_CHARACTERS:]}{done.stderr[-TAIL_CHARACTERS:]}")
+    return done.stdout
+
+
+def run(config, corner, samples, seed, cores, out, build=None, bench="dc"):
+    """`signoff sim` of a bench at a corner with mismatch samples into out."""
+    command = ["signoff", "sim", str(config), bench, "--schematic", "--corner", corner, "--samples", str(samples),
+               "-j", str(cores), "--out", str(out)]
+    command += ["--seed", str(seed)] if seed is not None else []
+    command += ["-D", f"build={build}"] if build is not None else []
+    simulated(command)
     return Path(out)
 
 

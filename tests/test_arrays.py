@@ -4,8 +4,8 @@ import tomllib
 
 import pytest
 
-from lenta_sizer import montecarlo, runner, spec
-from lenta_sizer.blocks.bandgap import arrays, hand, search
+from lenta_sizer import models, montecarlo, runner, spec
+from lenta_sizer.blocks.bandgap import arrays, floorplan, hand, search
 
 from conftest import CONFIG, ROOT
 
@@ -23,7 +23,7 @@ def by_name(name):
 
 def r2_ohms(found):
     resistor = found["resistor"]
-    return hand.resistance(resistor["r2_length"], resistor["r2_width"], hand.models.rppd("typ"), 27.0, resistor["r2_segments"])
+    return hand.resistance(resistor["r2_length"], resistor["r2_width"], models.rppd("typ"), 27.0, resistor["r2_segments"])
 
 
 # RE-CENTRING
@@ -61,8 +61,8 @@ def test_a_t2_of_one_emitter_units_keeps_the_emitter_ratio(shipped, table):
 
 
 def test_an_emitter_count_not_studied_fails(shipped):
-    with pytest.raises(arrays.StudyError, match="2-emitter"):
-        arrays.arranged(shipped, 112, 2)
+    with pytest.raises(floorplan.DrawError, match="core.t2_emitters = 2"):
+        search.with_count(shipped, 112, 2)
 
 
 # R2 AND R5 OF THEIR OWN WIDTH
@@ -124,14 +124,14 @@ def test_the_closest_ends_lowest_within_the_area(order):
 # SIGNOFF SIM PRINTOUT
 def test_the_worst_value_of_a_row_is_read():
     printed = "row tc, met on the schematic: 45.421997 ppm/C (at most 50) at ss_cold_low; 6 values from 21 to 45.42\n"
-    assert arrays.worst(printed, "tc") == (45.421997, "ss_cold_low")
+    assert arrays.row_figure(printed, "tc") == (45.421997, "ss_cold_low")
 
 
 @pytest.mark.parametrize("printed", ["row pm, met on the schematic: 54.9 deg (at least 45) at sf_res_low\n",
                                      "row tc, not measured: 1 of 6 runs gave no value\n", ""])
 def test_a_missing_or_garbled_row_fails(printed):
     with pytest.raises(arrays.StudyError, match="no figure of row tc"):
-        arrays.worst(printed, "tc")
+        arrays.row_figure(printed, "tc")
 
 
 # THE STUDY'S FIGURES
@@ -182,7 +182,7 @@ def test_a_run_that_ended_is_read_again_until_its_netlists_change(tmp_path, buil
     monkeypatch.setenv("PATH", stand_in(tmp_path, 1, "Not a sign-off. Schematic of bandgap"))
     first = arrays.signoff_sim(CONFIG, ["dc"], build, tmp_path / "out", 2, "--samples", "0")
     assert arrays.signoff_sim(CONFIG, ["dc"], build, tmp_path / "out", 4, "--samples", "0") == first
-    assert runs(tmp_path) == 1 and arrays.worst(first, "iq") == (8.7, "tt")
+    assert runs(tmp_path) == 1 and arrays.row_figure(first, "iq") == (8.7, "tt")
     arrays.signoff_sim(CONFIG, ["dc"], build, tmp_path / "out", 2, "--samples", "40")
     assert runs(tmp_path) == 2
     (build / "cells/bandgap.spice").write_text("* other cells\n")
@@ -195,7 +195,7 @@ def test_a_run_that_ended_is_read_again_until_its_netlists_change(tmp_path, buil
 def test_a_run_that_did_not_finish_fails_and_is_not_kept(tmp_path, build, monkeypatch, status, last):
     monkeypatch.setenv("PATH", stand_in(tmp_path, status, last))
     for _ in range(2):
-        with pytest.raises(arrays.StudyError, match="failed"):
+        with pytest.raises(montecarlo.MonteCarloError, match=f"exited with {status}"):
             arrays.signoff_sim(CONFIG, ["dc"], build, tmp_path / "out", 2)
     assert runs(tmp_path) == 2
 

@@ -4,10 +4,9 @@ T1 and T2, in the input pair or in R2 and R5."""
 import dataclasses
 import hashlib
 import math
-import subprocess
 from pathlib import Path
 
-from ... import montecarlo, runner, spec
+from ... import models, montecarlo, runner, spec
 from ... import sizes as sizing
 from . import core_layout, hand, netlist, search, simulate
 
@@ -44,25 +43,17 @@ class StudyError(RuntimeError):
 
 
 # SIZES
-def arranged(found_sizes, t1_units, t2_emitters):
-    """The sizes with t1_units in T1 and T2 of four-emitter units (twice as many) or of one-emitter units (eight times
-    as many), in the cluster shapes of least area that the floorplan draws."""
-    if t2_emitters not in (1, 4):
-        raise StudyError(f"T2 of {t2_emitters}-emitter units is not studied")
-    return search.with_count(found_sizes, t1_units, t2_emitters)
-
-
 def recentred(found_sizes, candidate, rows, corners):
     """The candidate's sizes with R2 and R5 set for the hand model's branch current at its counts, the gain
     (R1 + 2Rx)/(R2 + R5) moved by the change of the hand model's zero-TC gain and Cc by the change of its node b
     pole, so that the offsets of the shipped sizes from the hand model are kept. Rx and the MOS sizes stay."""
-    changed = arranged(found_sizes, candidate.t1_units, candidate.t2_emitters)
+    changed = search.with_count(found_sizes, candidate.t1_units, candidate.t2_emitters)
     changed["amplifier"]["j"] = candidate.j
     changed["resistor"].update(r2_width=candidate.r2_width, r2_segments=candidate.r2_segments)
 
     _, before = hand.first_sizes(rows, found_sizes, corners, hold_j=True)
     _, after = hand.first_sizes(rows, changed, corners, hold_j=True)
-    card = hand.models.rppd("typ")
+    card = models.rppd("typ")
     shipped_r2 = hand.resistance(sizing.value(found_sizes, "resistor.r2_length"), sizing.value(found_sizes, "resistor.r2_width"),
                                  card, 27.0, sizing.count(found_sizes, "resistor.r2_segments"))
     wanted = shipped_r2 * before["branch_ua"] / after["branch_ua"] / candidate.r2_segments
@@ -87,17 +78,14 @@ def signoff_sim(config, benches, build, out, cores, *options):
     kept, printed = Path(out, "study.key"), Path(out, "study.stdout")
     if kept.is_file() and printed.is_file() and kept.read_text() == key:
         return printed.read_text()
-    done = subprocess.run(command[:3] + ["-j", str(cores)] + command[3:], capture_output=True, text=True)
-    # a row that misses exits with 1 after every run, which the study reports rather than stops on
-    if done.returncode not in (0, 1) or not done.stdout.rstrip().split("\n")[-1].startswith(montecarlo.CLOSING):
-        raise StudyError(f"{' '.join(command)} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    stdout = montecarlo.simulated(command[:3] + ["-j", str(cores)] + command[3:])
     kept.parent.mkdir(parents=True, exist_ok=True)
-    printed.write_text(done.stdout)
+    printed.write_text(stdout)
     kept.write_text(key)
-    return done.stdout
+    return stdout
 
 
-def worst(stdout, row):
+def row_figure(stdout, row):
     """The worst value of a row that signoff sim printed, as 'row NAME, ...: VALUE UNIT (...) at CORNER'."""
     for line in stdout.splitlines():
         if line.startswith(f"row {row}, "):
@@ -136,15 +124,15 @@ def measure(found_sizes, sizes_text, candidate, config, folder, cores, samples=S
 
     mismatch = folder / "mismatch"
     printed = signoff_sim(config, ["dc"], folder, mismatch, cores, "--corner", CORNER, "--samples", str(samples), "--seed", str(seed))
-    iq, _ = worst(printed, "iq")
+    iq, _ = row_figure(printed, "iq")
     drawn = montecarlo.read_samples(mismatch, CORNER)
     kept = [one.vref_mv for one in drawn if one.vref_mv is not None]
     summary = montecarlo.summarise(kept)
     show(f"{candidate.name}: sigma {summary.sigma:.3f} mV ({summary.sigma_low:.3f} to {summary.sigma_high:.3f}) from {len(kept)} samples")
 
     others = signoff_sim(config, ["tempco", "loop"], folder, folder / "rows", cores, "--samples", "0")
-    tc, tc_at = worst(others, "tc")
-    pm, pm_at = worst(others, "pm")
+    tc, tc_at = row_figure(others, "tc")
+    pm, pm_at = row_figure(others, "pm")
     sigma_hand = hand_sigma(changed, corners[CORNER], folder / "hand")
     show(f"{candidate.name}: hand sigma {sigma_hand:.3f} mV, tc {tc:g} ppm/C at {tc_at}, pm {pm:g} deg at {pm_at}")
     return {

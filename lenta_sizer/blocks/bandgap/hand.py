@@ -106,12 +106,16 @@ class Design:
         return (self.r1 + 2 * self.rx) / (2 * self.r2)
 
 
+def width(found_sizes, key):
+    """The segment width in um of resistor key (r1 for R1 and R4, r2 for R2 and R5, rx): R2 and R5 have their own."""
+    return sizing.value(found_sizes, "resistor.r2_width" if key == "r2" else "resistor.width")
+
+
 def design(found_sizes, corner=None, temp=None):
     temp = corner.temp if temp is None else temp
     hbt = getattr(corner, "hbt", "typ")
     res = models.rppd(getattr(corner, "res", "typ"))
-    widths = {"r1": sizing.value(found_sizes, "resistor.width"), "r2": sizing.value(found_sizes, "resistor.r2_width"),
-              "rx": sizing.value(found_sizes, "resistor.width")}
+    widths = {key: width(found_sizes, key) for key in ("r1", "r2", "rx")}
     segments = {key: (sizing.count(found_sizes, f"resistor.{key}_segments"), sizing.value(found_sizes, f"resistor.{key}_length"), widths[key])
                 for key in ("r1", "r2", "rx")}
     t2_emitters = sizing.count(found_sizes, "core.t2_emitters", most=10)

@@ -75,7 +75,9 @@ def shapes(units):
 def with_count(found_sizes, t1_units, t2_emitters=4):
     """The sizes with t1_units in T1, T2 of twice as many four-emitter units (or eight times as many one-emitter
     units) and the cluster shapes of least area that the floorplan draws; a count that no shape draws fails."""
-    per_cluster = {4: t1_units // 4, 1: t1_units}[t2_emitters]
+    if t2_emitters not in (1, 4):
+        raise floorplan.DrawError(f"core.t2_emitters = {t2_emitters}: T2 is built of four-emitter or of one-emitter units")
+    per_cluster = t1_units // 4 if t2_emitters == 4 else t1_units
     if t2_emitters == 4 and t1_units % 4:
         raise floorplan.DrawError(f"core.t1_units = {t1_units} can't be drawn, since each of the eight T2 clusters needs a whole count")
     best = None
@@ -158,7 +160,7 @@ def area(found_sizes, core_um2):
     pair = (math.sqrt(pair) + 2 * GUARD_UM) ** 2
     resistors = 0.0
     for key, chains in (("r1", 2), ("r2", 2), ("rx", 1)):
-        width = sizing.value(found_sizes, "resistor.r2_width" if key == "r2" else "resistor.width")
+        width = hand.width(found_sizes, key)
         segments = chains * sizing.count(found_sizes, f"resistor.{key}_segments") + DUMMY_SEGMENTS
         resistors += segments * (sizing.value(found_sizes, f"resistor.{key}_length") + 2 * RESISTOR_HEAD_UM) * (width + RESISTOR_GAP_UM)
     mos = 0.0
@@ -628,8 +630,7 @@ def start_sizes(rows, found_sizes, corners, start):
 
 def squares(found_sizes, key):
     """Squares of rppd in the chain of a resistor, contacts left out."""
-    width = sizing.value(found_sizes, "resistor.r2_width" if key == "r2" else "resistor.width")
-    return sizing.count(found_sizes, f"resistor.{key}_segments") * sizing.value(found_sizes, f"resistor.{key}_length") / width
+    return sizing.count(found_sizes, f"resistor.{key}_segments") * sizing.value(found_sizes, f"resistor.{key}_length") / hand.width(found_sizes, key)
 
 
 def gain(found_sizes):
