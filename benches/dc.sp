@@ -26,10 +26,10 @@ XRsense sense_r 0 0 rppd w={rx_width} l={rx_length}
 * the loop bench found no operating point at tt with three units of Cc and reltol = 1e-4
 .nodeset v(xdut.x)=1.1 v(xdut.y)=1.1 v(xdut.w)=2.0
 
-* Each shorted one-emitter dummy of the core starts its self-heating at NaN in the first Newton
-* step, and one sample in some hundreds then failed dynamic gmin stepping and every later method
-* at 27 C. 500 Newton steps in place of 100 let true gmin stepping finish there.
-.option itl1=500
+* Dynamic gmin stepping lost sample 494 of seed 25122026 at ff_hot_high at the limits of the
+* configuration. With itl2 = 20 it takes a step as slow after 15 iterations rather than 37 and
+* shortens the next one, and it finds that sample.
+.option itl2=20
 
 .control
 set numdgt=10

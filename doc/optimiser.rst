@@ -8,7 +8,7 @@ Search
 
 Unit counts change the number of instances, which alterparam cannot do, so the search enumerates a short list of counts of T1 units outside the search and searches the continuous sizes at each (DR-6). For each count the core takes the cluster shapes of least area that the floorplan draws, the layout generator draws it (its refusal decides what is drawable), and ``signoff extract`` extracts it, so the wiring and the collector capacitance on node b count (DR-13). T2 always has twice as many four-emitter units as T1. j and n stay at the values of the sizes file until the input pair and the MOS devices have generators of their own to refuse a count. The counts are 96, 112 and 128.
 
-At each count Optuna's TPE sampler (multivariate, with constant liar for several workers) runs a budget of trials. The first trial is the start, by default the hand model's first sizes (``lenta-sizer hand``) on the counts of the sizes file: its gain (R1 + 2Rx)/(R2 + R5) and R2, with the R1 segment that gives that gain at the file's counts of segments and its Rx, which the search holds. At N1 = 112 the hand model asks for 15 segments of R1, Rx of 29.15 µm and seven units of Cc, which the start leaves at the file's 14, 28.58 µm and six. The next nine trials are random. Each trial asks a sampler seeded from the seed and the numbers of finished and running trials, so a stopped run that resumes asks what an unbroken run would have asked. SciPy's Nelder-Mead, bounded to the box and started with a simplex of 0.05 of the box along each axis, then refines from the best trials of all counts. The chosen sizes are put on a 0.01 µm grid, evaluated again and written.
+At each count Optuna's TPE sampler (multivariate, with constant liar for several workers) runs a budget of trials. The first trial is the start, by default the hand model's first sizes (``lenta-sizer hand``) on the counts of the sizes file: its gain (R1 + 2Rx)/(R2 + R5) and R2, with the R1 segment that gives that gain at the file's counts of segments and its Rx, which the search holds. At N1 = 112 the hand model asks for 15 segments of R1, Rx of 29.15 µm and seven units of Cc, which the start leaves at the file's 14, 28.58 µm and six. The next nine trials are random. Each trial asks a sampler seeded from the seed and the numbers of finished and running trials, so a stopped run that resumes asks what an unbroken run would have asked. SciPy's Nelder-Mead, bounded to the box and started with a simplex of 0.05 of the box along each axis, then refines from the best trials of all counts. The best trial is put on a 0.01 µm grid, evaluated again with the samples of the rows that have them, and written. Where it fails there, the next best is taken, up to the best five (Failures).
 
 The search space is a box around the hand sizes:
 
@@ -66,9 +66,18 @@ The runs follow from the rows. At every corner the dc bench runs at the corner, 
 
 The startup bench is screened: it runs only for a candidate whose other rows leave it a score above the best of its study. A score is a least margin, so more rows can only lower it, and a candidate that the screen passes by can never be the best. The candidates that the screen passes by are recorded as screened, and their score leaves out the start-up rows.
 
-A candidate fails on an ngspice error, a failed measure, a missing or garbled figure, a read-back that did not move, a loop gain with other than one crossing, or a time-out, and never reads one as zero. Its trial stores the score -10, below every real score, and the message.
+Failures
+--------
 
-The study of each count and phase is kept in the SQLite file ``build/size/study.db``, with the search space, so a stopped run resumes: the search counts the finished trials of the study, fails a trial left running by the stop, and the refinement answers the points that it has already evaluated from the study. A study of another search space is refused.
+A candidate fails on an operating point that ngspice does not find within the limits of the configuration, an ngspice error, a failed measure, a missing or garbled figure, a read-back that did not move, or a loop gain with other than one crossing, and never reads one as zero. The limits are a count of Newton iterations and steps (``signoff/spice.toml``, and the notes on the bandgap, Benches and load), so a failed operating point takes the same iterations on any machine, and strict error handling ends the session's ngspice at the first one, which the next candidate starts again. The message names the bench and the corner, such as 'loop bench at tt: ngspice in build/size/n1_112/tt_loop while running loop: ngspice found no operating point within the iteration and stepping limits', followed by ngspice's own lines. Its trial stores the score -10, below every real score, and the message, and the search goes on. Its progress line reads 'failed' with the first line of the message in place of the score.
+
+The session's time-out of 900 s stays only as a guard against an ngspice that stops answering. Reaching it is a failure of the tool, not of the candidate: the trial is left unscored, the run stops with a message that names the study, and the same command resumes there and evaluates that trial again.
+
+The last stage takes the best trials in turn, at most five. Each is put on the grid and evaluated with its samples, and one that fails there is kept as failed with its message, shown, and listed under the table, and the next is taken. The run fails only where none of the five evaluates, and keeps the study. The start is evaluated before the search, and where it fails the table shows the rows after alone and lists the start under it.
+
+The study of each count and phase is kept in the SQLite file ``build/size/study.db``, with the search space, so a stopped run resumes: the search counts the finished trials of the study, fails a trial left running by the stop, and the refinement answers the points that it has already evaluated from the study. The stages outside the trials keep their evaluations and samples, and those that failed, in a study of records beside them (``hand_seed_1/records``, for example), each with the sizes that it was made for, so a resumed run evaluates neither the start nor a trial on the grid again. A study of another search space is refused.
+
+Each stage shows its progress: the count being drawn and extracted, the bench and corner of each session that ends with the count of sessions (for example 'loop bench at tt done (12 of 31 sessions)'), each trial with its count against the budget and the best score, each step of the refinement against its budget, each trial on the grid, and the runs of the samples by tenths.
 
 Benches
 -------
@@ -105,7 +114,7 @@ Outcome
      - 7 min
      -
 
-A full run thus takes about 2 h 40 min on eight cores. One candidate of the first refinement found no operating point in the loop bench at ss_cold_low (-40 °C) and ran until the session's time-out of 900 s, after which it failed with the score -10.
+A full run thus takes about 2 h 40 min on eight cores. One candidate of the first refinement found no operating point in the loop bench at ss_cold_low (-40 °C) and ran until the session's time-out of 900 s, after which it failed with the score -10. That run had ngspice's default stepping, before the limits by count (Failures).
 
 Rows before and after, each at its worst corner, as ``make size`` printed them. Before is the hand model's first sizes at N1 = 96 (R1 segments of 40.95 µm, the start of the search), after is N1 = 112 with the sizes of ``sizes/bandgap.toml``. Both are evaluated with the extracted core of their count, and the statistic rows with (hand) from the hand model. The 40-sample runs of this table were run without the configuration's ngspice options (reltol = 1e-4), which the sessions had and which the runner now adds to every deck:
 
@@ -201,6 +210,7 @@ Tests
 -----
 
 - ``tests/test_reducer.py``: each kind of row with unequal values in both orders, values just past and at each limit, rows with ``at``, corners, statistics, stretch and out of reach, pass/fail rows, and missing, empty or garbled readings, which fail. The fault ``reducer_swapped`` exchanges min and max in the reducer, and the faults check of ``signoff run`` runs these tests on the faulted copy, which must fail.
-- ``tests/test_session.py``: a session runs a bench as its batch deck does, reads back a changed parameter from its device, fails a candidate whose parameter reaches no device (tests/cases/session/divider.sp), and fails on an ngspice error, a failed measure, a missing or garbled figure, a time-out and a process that stops, after which the next candidate starts a new process.
+- ``tests/test_session.py``: a session runs a bench as its batch deck does, reads back a changed parameter from its device, fails a candidate whose parameter reaches no device (tests/cases/session/divider.sp), and fails on an ngspice error, a failed measure, a missing or garbled figure, a failed operating point, a time-out (as a failure of the tool) and a process that stops, after which the next candidate starts a new process.
+- ``tests/test_limits.py``: a first try of 100 Newton iterations passes and one of 101 fails (tests/cases/limits/cubic.sp), a limit under 100 acts as 100, a node with no operating point fails after dynamic gmin stepping and the source steps within seconds, and every configuration of ours takes the same [spice] section.
 - ``tests/test_optimiser.py``: a run stopped after a fixed number of trials and resumed loses at most one trial and asks what an unbroken run asks, the same seed and budget give the same best trial, two worker processes on one SQLite study run distinct trials and lose none, a failed candidate scores -10 and is never the best, and the refinement stays in its box, keeps to its budget and replays from the study.
-- ``tests/test_search.py``: the runs at the conditions of each row, the session of each corner, temperature and bench, the read-back of every size, the figures of the sessions against the same runs as batch decks and against the dc bench's own deck, the screen of the startup bench, the planned area against a hand calculation, the counts that draw and those that do not, the sizes file that the search writes, and a search of two trials and two refinement steps on a table of one corner that resumes without evaluating again.
+- ``tests/test_search.py``: the runs at the conditions of each row, the session of each corner, temperature and bench, the read-back of every size, the figures of the sessions against the same runs as batch decks and against the dc bench's own deck, the screen of the startup bench, the planned area against a hand calculation, the counts that draw and those that do not, the sizes file that the search writes, and a search of two trials and two refinement steps on a table of one corner that resumes without evaluating again. The loop bench of the sizes on which ``make size`` hung (tests/cases/search/loop_at_tt_hung.toml) fails at tt with its message within a minute. On a stand-in for the drawing, the sessions and the evaluation, a candidate that fails in the search and the best trial that fails on the grid leave the sizes of the next best, a run in which none of the best few evaluates fails and a run again tries none of them twice, a start that fails is listed, and a run stopped on the grid and resumed writes the sizes of a run that never stopped without evaluating the start or a trial again. The records of an evaluation and of readings read back as they were written.

@@ -167,18 +167,23 @@ def sizing(args):
         counts = list(search.COUNTS) if args.counts is None else [int(one) for one in args.counts.split(",")]
     except ValueError:
         raise search.SearchError(f"--counts {args.counts!r} is not a list of whole numbers") from None
-    outcome = search.size(args.config, args.sizes, args.folder, args.study, budget, args.seed, counts, args.start)
+    try:
+        outcome = search.size(args.config, args.sizes, args.folder, args.study, budget, args.seed, counts, args.start)
+    except runner.ToolError as error:
+        raise runner.ToolError(f"{error}; {args.study} keeps every finished trial, and the same command resumes from it") from None
     header = [f"Sizes of the bandgap reference, written by `lenta-sizer size` on {datetime.date.today()} from {args.sizes}",
               f"and the rows of {args.config}: seed {args.seed}, start {args.start}, {budget.trials} TPE trials at each of",
               f"N1 = {', '.join(map(str, counts))}, {budget.local} Nelder-Mead evaluations from the best {budget.starts}. "
               "`make adopt` ships them."]
     write(args.out, search.sizes_text(args.sizes.read_text(), outcome.sizes, header))
-    print(f"\nRows before (N1 = {outcome.count_before}, {args.start} sizes) and after (N1 = {outcome.count_after}), "
-          f"{outcome.evaluations} evaluations")
+    shown = f"N1 = {outcome.count_before}, {args.start} sizes" + (", failed" if outcome.before is None else "")
+    print(f"\nRows before ({shown}) and after (N1 = {outcome.count_after}), {outcome.evaluations} evaluations")
     for line in search.table(rows, outcome.before, outcome.after, outcome.before_samples, outcome.after_samples, corners):
         print(line)
     for name, count in outcome.first_met.items():
         print(f"{name}: {'no trial met every row' if count is None else f'every row met first at evaluation {count}'}")
+    for what, message in outcome.failures:
+        print(f"Failed: {what}: {message}")
     return 0
 
 

@@ -205,25 +205,27 @@ def _outcome(returned):
 
 
 def _evaluate(study, trial, objective):
-    """Run the objective on an asked trial and tell the study, returning the score."""
+    """Run the objective on an asked trial and tell the study, returning (score, the failure's message or None). A
+    failed candidate is told with the failure score and its message; any other error ends the trial unscored and
+    is raised, so that a resumed search asks for it again."""
     try:
         score, attributes = _outcome(objective(dict(trial.params)))
     except EvaluationError as error:
         trial.set_user_attr("failure", str(error))
         study.tell(trial, FAILED)
-        return FAILED
+        return FAILED, str(error)
     except BaseException:
         study.tell(trial, state=TrialState.FAIL)
         raise
     for key, value in attributes.items():
         trial.set_user_attr(key, value)
     study.tell(trial, score)
-    return score
+    return score, None
 
 
-def _line(number, score, top):
-    shown = "failed" if score <= FAILED else f"{score:.6g}"
-    return f"trial {number}: score {shown}, best {'none' if top is None else f'{top:.6g}'}"
+def _line(label, score, top, failure=None):
+    shown = f"failed ({failure.splitlines()[0]})" if score <= FAILED else f"score {score:.6g}"
+    return f"{label}: {shown}, best {'none' if top is None else f'{top:.6g}'}"
 
 
 # SEARCH
@@ -253,10 +255,11 @@ def search(study, space, objective, trials, seed, start=None, progress=None):
                                                        seed=_seed(seed, complete, running))
             trial = study.ask(distributions)
 
-        score = _evaluate(study, trial, objective)
+        score, failure = _evaluate(study, trial, objective)
         if progress is not None:
             top = best(study)
-            progress(_line(trial.number, score, None if top is None else top.value))
+            done = len(study.get_trials(deepcopy=False, states=(TrialState.COMPLETE,)))
+            progress(_line(f"trial {trial.number}, {done} of {trials}", score, None if top is None else top.value, failure))
 
 
 # REFINEMENT
@@ -298,17 +301,19 @@ def refine(study, space, objective, start, evaluations, progress=None):
         values = space.values(unit)
         point = numpy.array([values[key] for key in keys])
         matches = numpy.flatnonzero(_same(points, point))
+        failure = None
         if len(matches):
             number, values, score = outcomes[matches[0]]
         else:
             trial = _ask_for(study, distributions, values)
-            number, score = trial.number, _evaluate(study, trial, objective)
+            score, failure = _evaluate(study, trial, objective)
+            number = trial.number
             points = numpy.vstack([points, point])
             outcomes.append((number, values, score))
         found.append((values, score))
         if progress is not None:
             real = [one for _, one in found if one > FAILED]
-            progress(_line(number, score, max(real) if real else None))
+            progress(_line(f"trial {number}, step {len(found)} of {evaluations}", score, max(real) if real else None, failure))
         return -score
 
     scipy.optimize.minimize(cost, origin, method="Nelder-Mead", bounds=[(0.0, 1.0)] * len(origin),

@@ -17,12 +17,24 @@ LIBRARIES = (("cornerMOShv.lib", "mos", "process"), ("cornerHBT.lib", "hbt", "hb
              ("cornerRES.lib", "res", "res"), ("cornerCAP.lib", "cap", "cap"))
 # A deck line or model parameter that ngspice drops is only a warning ending in "ignored", so it fails the run too.
 FAILURES = re.compile(r"\bError\b|\bERROR\b|aborted|is not available|Timestep too small|could not be simulated|ignored")
+# ngspice's verdict on an operating point that the configuration's iteration and stepping limits could not find, and
+# the lines of its steps that are quoted with it
+NO_OPERATING_POINT = re.compile(r"operating point could not be simulated")
+STEPPING = re.compile(r"stepping failed|step failed")
 VALUE_LINE = re.compile(r"^\s*([^\s=]+)\s*=(.*)$")
 QUOTED_LINES = 20
 
 
 class RunError(RuntimeError):
     pass
+
+
+class NoOperatingPoint(RunError):
+    """ngspice found no operating point within the limits by count of the configuration's options."""
+
+
+class ToolError(RuntimeError):
+    """ngspice did not answer within the wall-clock guard: a failure of the tool, never a figure of the circuit."""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -35,6 +47,7 @@ class Corner:
     cap: str = "typ"
     hbt: str = "typ"
     options: str = ""  # the configuration's [spice] options, which sign-off applies to every simulation
+    init: tuple = ()   # the configuration's [spice] init lines, which sign-off adds to every .spiceinit
 
 
 # CORNERS
@@ -64,11 +77,11 @@ def corners(config):
     """The corners of a sign-off configuration by name, in file order."""
     found = {}
     try:
-        options = spec.options(config)
+        options, init = spec.options(config), spec.init(config)
     except spec.SpecError as error:
         raise RunError(str(error)) from None
     for entry in spec.load(config)[0]:
-        one = dataclasses.replace(_corner(entry, str(config)), options=options)
+        one = dataclasses.replace(_corner(entry, str(config)), options=options, init=init)
         if one.name in found:
             raise RunError(f"{config}: two corners are named {one.name}")
         found[one.name] = one
@@ -197,16 +210,17 @@ def values(stdout, path):
 def run(deck, corner, folder, *, expect=(), seed=1, mismatch=False, timeout=900, kit=KIT):
     """Run an ngspice deck at a corner in a folder of its own and read back the values that it printed."""
     title, _, body = deck.partition("\n")
-    return execute(f"{title}\n{header(corner, mismatch, seed, kit)}{body}", folder, expect=expect, timeout=timeout, kit=kit)
+    return execute(f"{title}\n{header(corner, mismatch, seed, kit)}{body}", folder, expect=expect, timeout=timeout, kit=kit,
+                   init=corner.init)
 
 
-def spiceinit(kit=KIT):
-    """The text of a run folder's .spiceinit: the kit's, with ngspice held to one thread."""
+def spiceinit(kit=KIT, init=()):
+    """The text of a run folder's .spiceinit: the kit's, with ngspice held to one thread, and the configuration's init lines."""
     path = _kit_folder(kit) / "libs.tech/ngspice/.spiceinit"
     if not path.is_file():
         raise RunError(f"{path}: no such file")
     # ngspice built with OpenMP runs two threads unless told otherwise
-    return path.read_text() + "\nset num_threads=1\n"
+    return path.read_text() + "\nset num_threads=1\n" + "".join(f"{line}\n" for line in init)
 
 
 def environment(kit=KIT):
@@ -214,14 +228,30 @@ def environment(kit=KIT):
     return os.environ | {"PDK": kit, "OMP_NUM_THREADS": "1"}
 
 
-def execute(text, folder, *, expect=(), timeout=900, kit=KIT):
-    """Run a whole ngspice deck, models included, in a folder of its own and read back the values that it printed."""
+def failure(where, returncode, log):
+    """The error of a run whose log reports a failure or which exited with a code other than 0, or None; a failed
+    operating point is named as such."""
+    lines = log.splitlines()
+    offending = [line for line in lines if FAILURES.search(line)]
+    if any(NO_OPERATING_POINT.search(line) for line in lines):
+        offending = [line for line in lines if FAILURES.search(line) or STEPPING.search(line)]
+        return NoOperatingPoint(f"{where}: ngspice found no operating point within the iteration and stepping limits:\n{_quote(offending)}")
+    if returncode:
+        return RunError(f"{where}: ngspice exited with {returncode}:\n{_quote(offending or lines[-QUOTED_LINES:])}")
+    if offending:
+        return RunError(f"{where}: ngspice reported:\n{_quote(offending)}")
+    return None
+
+
+def execute(text, folder, *, expect=(), timeout=900, kit=KIT, init=()):
+    """Run a whole ngspice deck, models included, in a folder of its own and read back the values that it printed.
+    timeout is a guard against a process that stops answering, and reaching it is a ToolError."""
     folder = Path(folder)
-    init = spiceinit(kit)
+    startup = spiceinit(kit, init)
     _clear(folder)
     path = folder / "run.sp"
     try:
-        (folder / ".spiceinit").write_text(init)
+        (folder / ".spiceinit").write_text(startup)
         path.write_text(text)
     except OSError as error:
         raise RunError(f"{folder}: can't be written ({error.strerror})") from None
@@ -232,16 +262,12 @@ def execute(text, folder, *, expect=(), timeout=900, kit=KIT):
     except FileNotFoundError:
         raise RunError("ngspice is not found on PATH") from None
     except subprocess.TimeoutExpired:
-        raise RunError(f"ngspice in {folder} did not finish in {timeout} s") from None
+        raise ToolError(f"ngspice in {folder} did not finish in the {timeout} s guard, a failure of the tool and not of the circuit") from None
     log = done.stdout + done.stderr
 
     # FAILURES
-    offending = [line for line in log.splitlines() if FAILURES.search(line)]
-    if done.returncode != 0:
-        shown = offending or log.splitlines()[-QUOTED_LINES:]
-        raise RunError(f"{path}: ngspice exited with {done.returncode}:\n{_quote(shown)}")
-    if offending:
-        raise RunError(f"{path}: ngspice reported:\n{_quote(offending)}")
+    if error := failure(path, done.returncode, log):
+        raise error
 
     # VALUES
     result = Result(folder=folder, values=values(done.stdout, path), log=log)

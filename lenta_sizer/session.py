@@ -55,7 +55,7 @@ class Session:
 
     def __init__(self, deck, corner, folder, *, params=None, probes=None, seed=1, timeout=900, kit=runner.KIT):
         """params: the values that the deck gives the parameters that candidates change; probes: for each, one
-        device value that it reaches."""
+        device value that it reaches. timeout guards each command against a process that stops answering."""
         title, _, body = deck.partition("\n")
         self.text = f"{title}\n{runner.header(corner, False, seed, kit)}{body}"
         self.corner = corner
@@ -75,7 +75,7 @@ class Session:
 
     # PROCESS
     def start(self):
-        init = runner.spiceinit(self.kit)
+        init = runner.spiceinit(self.kit, self.corner.init)
         if self.fresh:
             runner._clear(self.folder)
             self.fresh = False
@@ -132,11 +132,12 @@ class Session:
             if ready:
                 chunk = os.read(stream.fileno(), 65536)
                 if not chunk:
-                    raise EOFError("\n".join(lines[-runner.QUOTED_LINES:]))
+                    raise EOFError("\n".join(lines))
                 buffer += chunk
 
     def command(self, text, what):
-        """Send lines and return the output that they print; an error line, a crash or a time-out fails."""
+        """Send lines and return the output that they print. An error line or a crash fails as a RunError, a failed
+        operating point as a runner.NoOperatingPoint, and the time-out as a runner.ToolError."""
         if not self.process or self.process.poll() is not None:
             raise SessionError(f"ngspice in {self.folder} is not running")
         self.count += 1
@@ -147,16 +148,25 @@ class Session:
             lines = self._read(marker, time.monotonic() + self.timeout)
         except TimeoutError:
             self.kill()
-            raise SessionError(f"ngspice in {self.folder} did not finish {what} in {self.timeout} s") from None
+            raise runner.ToolError(f"ngspice in {self.folder} did not finish {what} in the {self.timeout} s guard, "
+                                   "a failure of the tool and not of the circuit") from None
         except (EOFError, BrokenPipeError) as error:
+            # the configuration's strict error handling ends ngspice at a failed operating point
             self.kill()
-            raise SessionError(f"ngspice in {self.folder} stopped while {what}:\n{runner._quote(str(error).splitlines())}") from None
+            found = runner.failure(f"ngspice in {self.folder} while {what}", 1, str(error))
+            if isinstance(found, runner.NoOperatingPoint):
+                raise found from None
+            raise SessionError(f"ngspice in {self.folder} stopped while {what}:\n"
+                               f"{runner._quote(str(error).splitlines()[-runner.QUOTED_LINES:])}") from None
         finally:
             self.log.flush()
-        offending = [line for line in lines if not PROMPT.match(line) and runner.FAILURES.search(line)]
-        if offending:
-            raise SessionError(f"ngspice in {self.folder} reported while {what}:\n{runner._quote(offending)}")
-        return [line for line in lines if not PROMPT.match(line)]
+        printed = [line for line in lines if not PROMPT.match(line)]
+        found = runner.failure(f"ngspice in {self.folder} while {what}", 0, "\n".join(printed))
+        if isinstance(found, runner.NoOperatingPoint):
+            raise found
+        if found:
+            raise SessionError(f"ngspice in {self.folder} reported while {what}:\n{runner._quote([line for line in printed if runner.FAILURES.search(line)])}")
+        return printed
 
     def kill(self):
         if self.process and self.process.poll() is None:

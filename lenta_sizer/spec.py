@@ -103,3 +103,15 @@ def options(path):
     if any(not isinstance(one, str) for one in found):
         raise SpecError(f"{path}: [spice] options is not a string")
     return " ".join(one for one in found if one)
+
+
+def init(path):
+    """The [spice] init lines of a configuration and the files that it includes, which sign-off adds to the
+    .spiceinit of every simulation."""
+    found = []
+    for part in _read(path, set()):
+        lines = part.get("spice", {}).get("init", [])
+        if not isinstance(lines, list) or not all(isinstance(one, str) and one.strip() and "\n" not in one for one in lines):
+            raise SpecError(f"{path}: [spice] init is not a list of single lines")
+        found += lines
+    return tuple(found)

@@ -34,11 +34,11 @@ def test_dr9_core_ua_passes_at_the_shipped_sizes(netlists, typical, tmp_path, co
 
 def test_dr9_core_ua_fails_in_the_zero_current_state(netlists, typical, tmp_path, core_ua_row):
     # the amplifier output is held at 0 V, which leaves M1 and the core without current. ngspice finds that dead
-    # state without nodesets at its default reltol: with nodesets of 0 V, or with the configuration's
+    # state without nodesets at its default stepping and reltol: with nodesets of 0 V, or with the configuration's
     # reltol = 1e-4, it stops with 'timestep too small' at the first point of the dc bench's sweep
     deck = simulate.bench_deck("dc", netlists.includes(tmp_path / "cells"))
     deck = re.sub(r"(?ms)^\.nodeset.*?(?=^\.control)", "Vheld xdut.out 0 0\n", deck)
-    result = simulate.run(deck, dataclasses.replace(typical, options=""), tmp_path / "run")
+    result = simulate.run(deck, dataclasses.replace(typical, options="", init=()), tmp_path / "run")
     assert result.value("core_ua") < 0.01
     assert not core_ua_row.within(result.value("core_ua"))
 

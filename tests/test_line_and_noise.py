@@ -90,10 +90,10 @@ def test_dr20_figures_only_inside_the_core_ua_window(window_runs, bench, core_ua
 
 @pytest.mark.parametrize("bench", GUARDED)
 def test_dr20_a_block_held_in_the_zero_current_state_fails_its_figures(netlists, typical, tmp_path, bench):
-    # the amplifier output is held at 0 V, as in the dc bench's test of DR-9, at ngspice's default reltol
+    # the amplifier output is held at 0 V, as in the dc bench's test of DR-9, at ngspice's default stepping and reltol
     deck = simulate.bench_deck(bench, netlists.includes(tmp_path / "cells"))
     deck = re.sub(r"(?ms)^\.nodeset.*?(?=^\.control)", "Vheld xdut.out 0 0\n", deck)
-    result = simulate.run(deck, dataclasses.replace(typical, options=""), tmp_path / "run")
+    result = simulate.run(deck, dataclasses.replace(typical, options="", init=()), tmp_path / "run")
     assert result.value("core_ua") < 0.01
     assert printed(result, bench) == [] and "outside the core_ua window" in result.log
 

@@ -178,11 +178,11 @@ def test_settling_against_the_crossing_of_the_waveform_within_one_output_step(st
 def test_dr9_a_stuck_state_gives_started_0(netlists, typical, tmp_path):
     # The amplifier output is held at 0 V, so the operating point and the transients both stay in the
     # zero-current state. ngspice finds that state from a nodeset of 0.1 V on vref alone and at its default
-    # reltol: with nodesets of 0 V, with none, or with the configuration's reltol = 1e-4, the carrying sweep
-    # stops with 'timestep too small'.
+    # stepping and reltol: with nodesets of 0 V, with none, or with the configuration's reltol = 1e-4, the
+    # carrying sweep stops with 'timestep too small'.
     deck = simulate.bench_deck("startup", netlists.includes(tmp_path / "cells"))
     deck = re.sub(r"(?ms)^\.nodeset.*?(?=^\.options)", "Vheld xdut.out 0 0\n.nodeset v(vref)=0.1\n\n", deck)
-    result = simulate.run(deck, dataclasses.replace(typical, options=""), tmp_path / "run")
+    result = simulate.run(deck, dataclasses.replace(typical, options="", init=()), tmp_path / "run")
     assert result.value("vref_op") < 0.1
     assert result.every("started_1us") == [0, 0] and result.every("started_1ms") == [0, 0]
     assert all(value < 0.01 for value in result.every("vref_end"))

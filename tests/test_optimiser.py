@@ -249,7 +249,7 @@ def test_a_failed_candidate_is_recorded_with_its_message_and_is_never_best():
     failed = study.get_trials()[0]
     assert (failed.state, failed.value, failed.user_attrs) == (TrialState.COMPLETE, FAILED, {"failure": "no convergence at a = -1.800"})
     assert optimiser.best(study).number != 0
-    assert lines[0] == "trial 0: score failed, best none"
+    assert lines[0] == "trial 0, 1 of 3: failed (no convergence at a = -1.800), best none"
 
 
 def test_progress_gives_one_line_a_trial_with_the_best_so_far():
@@ -258,7 +258,7 @@ def test_progress_gives_one_line_a_trial_with_the_best_so_far():
     optimiser.search(study, SPACE, Bowl(), 5, seed=2, start=HAND, progress=lines.append)
     score = optimiser_worker.bowl(HAND)[0]
     assert len(lines) == 5
-    assert lines[0] == f"trial 0: score {score:.6g}, best {score:.6g}"
+    assert lines[0] == f"trial 0, 1 of 5: score {score:.6g}, best {score:.6g}"
     assert lines[-1].endswith(f"best {optimiser.best(study).value:.6g}")
 
 
@@ -367,6 +367,15 @@ def test_refine_improves_from_a_bound_stays_inside_and_replays_from_the_study():
     assert optimiser.refine(study, SPACE, again, start, 40) == (values, score)
     assert again.calls == 0
     assert len(study.get_trials()) == objective.calls
+
+
+def test_each_step_of_the_refinement_is_shown_against_its_budget():
+    study = fresh()
+    lines = []
+    optimiser.refine(study, SPACE, Bowl(), {"stage.a": 2.0, "stage.b": 0.02}, 4, progress=lines.append)
+    first = study.get_trials()[0]
+    assert lines[0] == f"trial 0, step 1 of 4: score {first.value:.6g}, best {first.value:.6g}"
+    assert [line.split(":")[0] for line in lines] == [f"trial {index}, step {index + 1} of 4" for index in range(len(lines))]
 
 
 def test_a_refinement_from_a_trial_of_the_search_answers_its_first_point_from_the_study():

@@ -9,6 +9,8 @@ from conftest import CASES, ROOT
 
 CONFIG = ROOT / "signoff/bandgap.toml"
 DECKS = CASES / "runner"
+OPTIONS = "reltol=1e-4 itl1=100 itl2=50 gminsteps=1 srcsteps=10"
+INIT = ("optran 1 1 10 0 1u 0", "set dyngmin", "set strict_errorhandling")
 
 
 def deck(name):
@@ -29,7 +31,7 @@ def hot():
 def test_corners_come_in_file_order_and_default_to_typ():
     found = runner.corners(CONFIG)
     assert list(found) == ["tt", "ss_cold_low", "ff_hot_high", "ff_hot_low", "sf_res_low", "fs_res_high"]
-    assert found["tt"] == runner.Corner(name="tt", process="tt", vdd=3.3, temp=27.0, options="reltol=1e-4")
+    assert found["tt"] == runner.Corner(name="tt", process="tt", vdd=3.3, temp=27.0, options=OPTIONS, init=INIT)
     assert (found["sf_res_low"].res, found["sf_res_low"].cap, found["sf_res_low"].hbt) == ("bcs", "bcs", "wcs")
 
 
@@ -58,20 +60,28 @@ def test_a_section_that_is_not_in_its_file_fails():
 
 def test_header_of_ff_hot_high(hot):
     lines = runner.header(hot, seed=7).splitlines()
-    assert lines[-4:] == [".temp 125", ".param vdd=3.6", ".option seed=7", ".option reltol=1e-4"]
+    assert lines[-4:] == [".temp 125", ".param vdd=3.6", ".option seed=7", f".option {OPTIONS}"]
     assert lines[0].startswith(".lib /") and lines[0].endswith("/cornerMOShv.lib mos_ff")
 
 
-def test_the_header_carries_the_options_that_sign_off_applies(tt):
+def test_the_header_and_the_spiceinit_carry_what_sign_off_applies(tt, tmp_path):
     # the startup transient of the shipped sizes stops with 'Timestep too small' at tt without reltol = 1e-4
-    assert runner.header(tt).splitlines()[-1] == ".option reltol=1e-4"
+    assert runner.header(tt).splitlines()[-1] == f".option {OPTIONS}"
     assert ".option reltol" not in runner.header(runner.Corner(name="tt", process="tt", vdd=3.3, temp=27))
+    runner.run(deck("divider"), tt, tmp_path)
+    assert (tmp_path / ".spiceinit").read_text().splitlines()[-4:] == ["set num_threads=1", *INIT]
 
 
-def test_garbled_options_fail(tmp_path):
+@pytest.mark.parametrize("spice, message", [('options = 1e-4', "options is not a string"),
+                                            ('init = "set strict_errorhandling"', "init is not a list of single lines"),
+                                            ('init = ["optran 1 55 10 0 1u 0\\nset x"]', "init is not a list of single lines"),
+                                            ('init = [""]', "init is not a list of single lines")],
+                         ids=["options", "init_text", "init_two_lines", "init_empty"])
+def test_a_garbled_spice_section_fails(tmp_path, spice, message):
+    (tmp_path / "spice.toml").write_text(f"[spice]\n{spice}\n")
     config = tmp_path / "bandgap.toml"
-    config.write_text(CONFIG.read_text().replace('options = "reltol=1e-4"', "options = 1e-4"))
-    with pytest.raises(runner.RunError, match="options is not a string"):
+    config.write_text(CONFIG.read_text().replace('"signoff/spice.toml"', f'"{tmp_path / "spice.toml"}"'))
+    with pytest.raises(runner.RunError, match=message):
         runner.corners(config)
 
 
@@ -184,9 +194,10 @@ def test_an_ngspice_error_fails(tt, tmp_path, name, message):
         runner.run(deck(name), tt, tmp_path)
 
 
-def test_a_time_out_fails(tt, tmp_path):
-    with pytest.raises(runner.RunError, match=re.escape(f"ngspice in {tmp_path / 'slow'} did not finish in 1 s")):
+def test_a_time_out_is_a_failure_of_the_tool(tt, tmp_path):
+    with pytest.raises(runner.ToolError, match=re.escape(f"ngspice in {tmp_path / 'slow'} did not finish in the 1 s guard")) as raised:
         runner.run(deck("long_transient"), tt, tmp_path / "slow", timeout=1)
+    assert not isinstance(raised.value, runner.RunError)
 
 
 # FOLDERS

@@ -1,6 +1,10 @@
 import dataclasses
 import itertools
+import json
 import math
+import time
+import types
+from pathlib import Path
 
 import pytest
 
@@ -11,6 +15,7 @@ from conftest import CASES, CONFIG, ROOT
 
 SMALL = CASES / "search/two_corners.toml"
 ONE = CASES / "search/one_corner.toml"
+HUNG = CASES / "search/loop_at_tt_hung.toml"
 
 
 @pytest.fixture(scope="module")
@@ -272,6 +277,134 @@ def test_a_short_search_writes_sizes_and_resumes_without_new_evaluations(small, 
     assert again.sizes == first.sizes and again.after.score == pytest.approx(first.after.score)
     assert first.before.met and first.after.score >= first.before.score - 1e-3
     assert first.first_met == {"sizes_seed_3/n1_112/tpe": 1}
+
+
+def test_each_session_that_ends_is_told_with_its_bench_and_corner(small):
+    one, found, _ = small
+    lines = []
+    search.measure(one, search.sized_values(found), {"tt": one.runs["tt"], "ss_cold_low": {}}, lines.append)
+    sessions = len({key for key in one.sessions if key[0] == "tt" and key[2] != "startup"})
+    assert len(lines) == sessions and lines[-1].endswith(f"({sessions} of {sessions} sessions)")
+    assert any(line.startswith("loop bench at tt done (") for line in lines)
+    assert any(line.startswith("dc bench at tt, 125 C done (") for line in lines)
+
+
+# THE CASE OF A SEARCH THAT HUNG
+def test_the_loop_bench_of_the_hung_sizes_at_tt_ends_by_count_within_a_minute(small):
+    one, _, _ = small
+    values = search.sized_values(sizes.load(HUNG))
+    loop = {"tt": {run: served for run, served in one.runs["tt"].items() if run.bench == "loop"}, "ss_cold_low": {}}
+    start = time.monotonic()
+    with pytest.raises(optimiser.EvaluationError, match=r"^loop bench at tt: ngspice in .*tt_loop while running loop: "
+                                                        r"ngspice found no operating point within the iteration and stepping limits"):
+        search.measure(one, values, loop)
+    assert time.monotonic() - start < 60
+
+
+# A SEARCH WITH FAILED CANDIDATES
+class StandIn:
+    """The search's drawing, sessions and evaluation stood in for: a bowl around the start, which fails the
+    evaluations given by their order as candidates (failing) or as the tool (stopping)."""
+
+    def __init__(self, failing=(), stopping=()):
+        self.failing, self.stopping, self.calls = set(failing), set(stopping), []
+
+    def prepare(self, found_sizes, units, folder, config):
+        return search.Count(units, search.with_count(found_sizes, units), Path(folder), "", 1.0, "xdut.xcore.xt2_1")
+
+    def problem(self, rows, corners, count, folder, timeout=900):
+        return types.SimpleNamespace(count=count, close=lambda: None)
+
+    def evaluate(self, problem, values, incumbent=None, bare=None, progress=None):
+        index = len(self.calls)
+        self.calls.append(dict(values))
+        if index in self.stopping:
+            raise runner.ToolError(f"stand-in: evaluation {index} did not answer")
+        if index in self.failing:
+            raise optimiser.EvaluationError(f"stand-in: evaluation {index} found no operating point")
+        start = search.sized_values(problem.count.sizes)
+        score = -sum((value / start[key] - 1) ** 2 for key, value in values.items())
+        return search.Evaluation(dict(values), [], score, False)
+
+
+def stand_in_search(monkeypatch, tmp_path, stand_in, study="study.db", show=None, few=search.FEW):
+    for name in ("prepare", "problem", "evaluate"):
+        monkeypatch.setattr(search, name, getattr(stand_in, name))
+    return search.size(ONE, ROOT / "sizes/bandgap.toml", tmp_path / "run", tmp_path / study, search.Budget(trials=3, local=0), seed=5,
+                       counts=[112], start="sizes", show=show, with_samples=False, few=few)
+
+
+def trials(path):
+    return optimiser.open_study(path, "sizes_seed_5/n1_112/tpe").get_trials()
+
+
+def test_a_candidate_that_fails_in_the_search_and_on_the_grid_leaves_the_sizes_of_the_next_best(monkeypatch, tmp_path):
+    # evaluation 0 is the start, 1 to 3 the trials, 4 the best trial on the grid and 5 the next best
+    lines = []
+    stand_in = StandIn(failing=(2, 4))
+    outcome = stand_in_search(monkeypatch, tmp_path, stand_in, show=lines.append)
+    found = trials(tmp_path / "study.db")
+    assert (found[1].value, found[1].user_attrs) == (optimiser.FAILED, {"failure": "stand-in: evaluation 2 found no operating point"})
+    ranked = sorted((trial for trial in found if trial.value > optimiser.FAILED), key=lambda trial: -trial.value)
+    assert len(stand_in.calls) == 6
+    assert stand_in.calls[4] == search.rounded(search.sized(outcome.sizes, ranked[0].params))
+    assert stand_in.calls[5] == search.rounded(search.sized(outcome.sizes, ranked[1].params)) == search.sized_values(outcome.sizes)
+    assert outcome.failures == [(f"trial {ranked[0].number} of sizes_seed_5/n1_112/tpe on the grid", "stand-in: evaluation 4 found no operating point")]
+    assert "N1 = 112, search: trial 1, 2 of 3: failed (stand-in: evaluation 2 found no operating point), best " in "\n".join(lines)
+    assert any(line.endswith("1 of the best 2): failed on the grid: stand-in: evaluation 4 found no operating point") for line in lines)
+
+
+def test_a_run_that_none_of_the_best_few_ends_fails_and_a_run_again_tries_none_of_them_twice(monkeypatch, tmp_path):
+    with pytest.raises(search.SearchError, match=r"none of the best 2 trials evaluates on the grid .*study.db keeps every trial"):
+        stand_in_search(monkeypatch, tmp_path, StandIn(failing=(4, 5, 6)), few=2)
+    again = StandIn()
+    with pytest.raises(search.SearchError, match="none of the best 2 trials"):
+        stand_in_search(monkeypatch, tmp_path, again, few=2)
+    assert again.calls == []
+
+
+def test_the_start_that_fails_is_shown_as_failed_and_the_search_goes_on(monkeypatch, tmp_path):
+    outcome = stand_in_search(monkeypatch, tmp_path, StandIn(failing=(0,)))
+    assert outcome.before is None and outcome.failures == [("the sizes start", "stand-in: evaluation 0 found no operating point")]
+    assert outcome.after.score > optimiser.FAILED
+
+
+def test_a_run_resumed_after_a_stop_on_the_grid_writes_the_sizes_of_one_that_never_stopped(monkeypatch, tmp_path):
+    unbroken = stand_in_search(monkeypatch, tmp_path, StandIn(), study="unbroken.db")
+    with pytest.raises(runner.ToolError, match="stand-in: evaluation 4 did not answer"):
+        stand_in_search(monkeypatch, tmp_path, StandIn(stopping=(4,)), study="stopped.db")
+    assert [trial.state for trial in trials(tmp_path / "stopped.db")] == [optimiser.TrialState.COMPLETE] * 3
+    resumed = StandIn()
+    again = stand_in_search(monkeypatch, tmp_path, resumed, study="stopped.db")
+    assert again.sizes == unbroken.sizes and again.after.score == unbroken.after.score
+    # the start and the three trials are taken from the study, and only the grid is evaluated
+    assert resumed.calls == [search.sized_values(again.sizes)]
+
+
+# RECORDS
+def test_an_evaluation_and_readings_read_back_from_their_records(rows):
+    names = ["tt", "ss_cold_low"]
+    chosen = [row for row in rows if row.name in ("iq", "vce_max", "pm")]
+    readings = {("dc.iq_ua", reducer.Point(name, (("vdd", 3.3),))): [value] for name, value in zip(names, (9.5, 4.0))}
+    readings |= {("dc.vce_max_v", reducer.Point(name, (("temp", 125), ("vdd", 3.6)))): [value] for name, value in zip(names, (1.2, 1.3))}
+    readings |= {("loop.pm_deg", reducer.Point(name, (("cload", load),))): [value]
+                 for name in names for load, value in (("0p", 60.0), ("10p", 50.0))}
+    judgements = reducer.judge(chosen, readings, names)
+    evaluation = search.Evaluation({"resistor.r2_length": 20.58}, judgements, reducer.score(judgements), False)
+    record = json_round_trip(search.evaluation_record(evaluation))
+    assert search.evaluation_from(record, rows) == evaluation
+    assert search.readings_from(json_round_trip(search.readings_record({"a.b": 1.0}, readings))) == readings
+
+
+def test_a_record_of_a_row_that_the_table_lacks_fails(rows):
+    record = {"values": {}, "score": 0.1, "screened": False, "judgements": [{"row": "nothere", "worst": None, "margin": None,
+                                                                            "met": None, "gates": True}]}
+    with pytest.raises(search.SearchError, match="judges the row nothere"):
+        search.evaluation_from(record, rows)
+
+
+def json_round_trip(found):
+    return json.loads(json.dumps(found))
 
 
 # REPORT

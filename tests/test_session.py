@@ -112,11 +112,20 @@ def test_a_garbled_figure_fails(tt, tmp_path, printed):
 
 def test_a_time_out_fails_and_the_next_candidate_starts_a_new_process(tt, tmp_path):
     with divider(tt, tmp_path, timeout=1) as one:
-        with pytest.raises(session.SessionError, match="did not finish running slow in 1 s"):
+        with pytest.raises(runner.ToolError, match="did not finish running slow in the 1 s guard"):
             one.run("slow", "tran 1p 10m")
         assert one.process is None
         assert one.change({"rtop": "4k"}) == {"rtop": 4000, "unused": 1000}
         assert one.run("op", "op\nprint v(b)").value("v(b)") == pytest.approx(3.3 / 5)
+
+
+def test_a_failed_operating_point_ends_the_process_and_the_next_candidate_starts_a_new_one(tt, tmp_path):
+    with session.Session(deck("cubic"), tt, tmp_path, params={"start": "5e16"}, probes={"start": "@rstart[resistance]"}) as one:
+        with pytest.raises(runner.NoOperatingPoint, match="while running op: ngspice found no operating point"):
+            one.run("op", "op\nprint v(a)")
+        assert one.process is None
+        assert one.change({"start": "1e6"}) == {"start": 1e6}
+        assert one.run("op", "op\nprint v(a)").value("v(a)") == pytest.approx(1, rel=1e-4)
 
 
 def test_a_process_that_stops_fails(tt, tmp_path):
@@ -153,7 +162,7 @@ def test_a_garbled_parameter_value_fails(text):
 
 def test_a_restart_keeps_the_log_of_the_process_before(tt, tmp_path):
     with divider(tt, tmp_path, timeout=1) as one:
-        with pytest.raises(session.SessionError, match="did not finish"):
+        with pytest.raises(runner.ToolError, match="did not finish"):
             one.run("slow", "tran 1p 10m")
         one.change({"rtop": "4k"})
     log = (tmp_path / "session.log").read_text()

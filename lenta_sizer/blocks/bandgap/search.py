@@ -381,7 +381,7 @@ def read(problem, corner, run, served, result):
         try:
             simulate.loop_figures(result)
         except simulate.SimulationError as error:
-            raise session.SessionError(f"{corner.name}: {error}") from None
+            raise session.SessionError(str(error)) from None
     op = None
     if run.bench == "psrr" and at_corner(run, corner):
         op = {"t2": {"ic": result.value(HAND_PROBES[0].format(t2=problem.count.t2_unit))},
@@ -389,16 +389,25 @@ def read(problem, corner, run, served, result):
     return {(figure, point): result.every(figure.split(".", 1)[1]) for figure, point in served}, op
 
 
+def place(corner, key):
+    """The words for one session: its bench and corner, and its temperature where the corner has another."""
+    _, temp, bench = key
+    return f"{bench} bench at {corner.name}" + ("" if temp == corner.temp else f", {_number(temp)} C")
+
+
 def place_readings(problem, corner, key, values, runs):
     """Set a candidate in one session and run its runs there: ({(figure, Point): values}, operating point for the
-    hand model or None)."""
+    hand model or None). A failure names the bench and the corner."""
     one = problem.sessions[key]
-    one.change({netlist.symbol(size): f"{value:.12g}u" for size, value in values.items()})
     readings, op = {}, None
-    for run, served, before, body in steps(problem, corner, runs):
-        found, at = read(problem, corner, run, served, one.run(run.bench, body, before))
-        readings.update(found)
-        op = at or op
+    try:
+        one.change({netlist.symbol(size): f"{value:.12g}u" for size, value in values.items()})
+        for run, served, before, body in steps(problem, corner, runs):
+            found, at = read(problem, corner, run, served, one.run(run.bench, body, before))
+            readings.update(found)
+            op = at or op
+    except runner.RunError as error:
+        raise type(error)(f"{place(corner, key)}: {error}") from None
     return readings, op
 
 
@@ -493,11 +502,16 @@ def candidate(found_sizes, values):
     return changed
 
 
-def measure(problem, values, runs_of):
-    """Readings of every session in parallel, one thread a session; any failure fails the candidate."""
+def measure(problem, values, runs_of, progress=None):
+    """Readings of every session in parallel, one thread a session; any failure fails the candidate. progress is
+    told the bench and corner of each session that ends."""
     found = places(problem, runs_of)
     with concurrent.futures.ThreadPoolExecutor(max(1, len(found))) as pool:
         futures = [(corner, pool.submit(place_readings, problem, corner, key, values, runs)) for corner, key, runs in found]
+        if progress is not None:
+            words = {future: place(corner, key) for (corner, future), (_, key, _) in zip(futures, found)}
+            for done, future in enumerate(concurrent.futures.as_completed(words), start=1):
+                progress(f"{words[future]} {'failed' if future.exception() else 'done'} ({done} of {len(words)} sessions)")
         return gathered((corner, future.result) for corner, future in futures)
 
 
@@ -515,12 +529,13 @@ class Evaluation:
         return not self.screened and all(one.met for one in self.judgements if one.gates)
 
 
-def evaluate(problem, values, incumbent=None, bare=None):
+def evaluate(problem, values, incumbent=None, bare=None, progress=None):
     """Every row at every corner for one candidate. The screened benches run only where the other rows leave the
     candidate a score above the incumbent, since a score is the least margin and more rows can only lower it.
-    bare: a folder in which to run the same runs as batch decks instead of the sessions."""
+    bare: a folder in which to run the same runs as batch decks instead of the sessions. progress is told of each
+    session that ends."""
     def take(runs_of, part):
-        return bare_readings(problem, values, runs_of, Path(bare) / part) if bare else measure(problem, values, runs_of)
+        return bare_readings(problem, values, runs_of, Path(bare) / part) if bare else measure(problem, values, runs_of, progress)
 
     readings, ops = take(problem.runs, "benches")
     readings.update(problem.core)
@@ -550,20 +565,21 @@ def attributes(evaluation):
     return {"met": evaluation.met, "screened": evaluation.screened, "rows": rows}
 
 
-def objective(problem, studies):
+def objective(problem, studies, progress=None):
     """The score of a candidate and what its trial stores, screened against the best of the given studies."""
     def score(values):
         tops = [optimiser.best(study) for study in studies]
         known = [top.value for top in tops if top is not None]
-        evaluation = evaluate(problem, sized(problem.count.sizes, values), max(known) if known else None)
+        evaluation = evaluate(problem, sized(problem.count.sizes, values), max(known) if known else None, progress=progress)
         return evaluation.score, attributes(evaluation)
     return score
 
 
 # SAMPLES
-def samples(rows, corners, count, found_sizes, folder):
+def samples(rows, corners, count, found_sizes, folder, progress=None):
     """Readings of the rows with samples from their own benches with the kit's mismatch models, seeds 1 to the row's
-    samples: the statistic of a statistic row, and every sample of a row that every sample must meet."""
+    samples: the statistic of a statistic row, and every sample of a row that every sample must meet. A sample that
+    fails fails the candidate (optimiser.EvaluationError)."""
     folder = Path(folder)
     cells = simulate.Netlists(count.core, netlist.render("bandgap", found_sizes, "the search")).includes(folder / "cells")
     by_name = {corner.name: corner for corner in corners}
@@ -580,14 +596,17 @@ def samples(rows, corners, count, found_sizes, folder):
                 jobs.setdefault((bench, point.corner, seed), (simulate.bench_deck(bench, cells), by_name[point.corner],
                                                               folder / f"{bench}_{point.corner}_{seed}", {"seed": seed, "mismatch": True}))
     try:
-        results = simulate.run_many(jobs)
+        results = simulate.run_many(jobs, progress)
     except simulate.SimulationError as error:
-        raise SearchError(str(error)) from None
+        raise optimiser.EvaluationError(str(error)) from None
     readings = {}
     for row in wanted:
         bench, _, name = row.figure.partition(".")
         for point in reducer.points(row, list(by_name)):
-            values = [value for seed in range(1, row.samples + 1) for value in results[bench, point.corner, seed].every(name)]
+            try:
+                values = [value for seed in range(1, row.samples + 1) for value in results[bench, point.corner, seed].every(name)]
+            except runner.RunError as error:
+                raise optimiser.EvaluationError(str(error)) from None
             if row.statistic == "sigma":
                 readings[reducer.key(row), point] = [statistics.stdev(values)]
             elif row.statistic:
@@ -669,7 +688,7 @@ def rounded(values):
 
 @dataclasses.dataclass
 class Outcome:
-    before: Evaluation
+    before: Evaluation | None   # None where the start sizes failed
     after: Evaluation
     count_before: int
     count_after: int
@@ -678,6 +697,7 @@ class Outcome:
     after_samples: dict
     evaluations: int            # every trial of the search, failed ones too
     first_met: dict             # study name: evaluations up to the first that met every row
+    failures: list              # (what, message) of the start sizes and of each trial that failed on the grid
 
 
 class Progress:
@@ -700,10 +720,67 @@ def opened(path, name):
     return study
 
 
+# RECORDS
+# The stages outside the trials keep what they found in a study of records, each with the sizes that it was found
+# for, so that a resumed run takes them up: the evaluation of the start and each one on the grid, and their samples.
+def _point(point):
+    return [point.corner, [list(pair) for pair in point.at]]
+
+
+def _unpoint(found):
+    return reducer.Point(found[0], tuple(tuple(pair) for pair in found[1]))
+
+
+def evaluation_record(evaluation):
+    judgements = []
+    for one in evaluation.judgements:
+        worst = None if one.worst is None else [one.worst.least, _point(one.worst.least_at), one.worst.greatest, _point(one.worst.greatest_at)]
+        judgements.append({"row": one.row.name, "worst": worst, "margin": one.margin, "met": one.met, "gates": one.gates})
+    return {"values": evaluation.values, "score": evaluation.score, "screened": evaluation.screened, "judgements": judgements}
+
+
+def evaluation_from(record, rows):
+    by_name = {row.name: row for row in rows}
+    judgements = []
+    for one in record["judgements"]:
+        if one["row"] not in by_name:
+            raise SearchError(f"a record of the study judges the row {one['row']}, which the table does not hold")
+        worst = one["worst"] and reducer.Worst(one["worst"][0], _unpoint(one["worst"][1]), one["worst"][2], _unpoint(one["worst"][3]))
+        judgements.append(reducer.Judgement(by_name[one["row"]], worst, one["margin"], one["met"], one["gates"]))
+    return Evaluation(record["values"], judgements, record["score"], record["screened"])
+
+
+def readings_record(values, readings):
+    return {"values": values, "readings": [[figure, *_point(point), found] for (figure, point), found in readings.items()]}
+
+
+def readings_from(record):
+    return {(figure, _unpoint([corner, at])): found for figure, corner, at, found in record["readings"]}
+
+
+def recorded(records, key, values, make, record, restore):
+    """What the records hold under key for values, or else what make() returns, kept there by record(). Returns
+    (restore(record), None), or (None, the message) of a candidate that failed (optimiser.EvaluationError)."""
+    found = records.user_attrs.get(key)
+    if not (isinstance(found, dict) and found.get("values") == values):
+        try:
+            found = record(make())
+        except optimiser.EvaluationError as error:
+            found = {"values": values, "failure": str(error)}
+        records.set_user_attr(key, found)
+    if "failure" in found:
+        return None, found["failure"]
+    return restore(found), None
+
+
+FEW = 5  # best trials that the last stage takes in turn, until one evaluates on the grid
+
+
 def size(config, sizes_path, folder, study_path, budget, seed, counts=COUNTS, start="hand", show=print, timeout=900,
-         cells=None, with_samples=True):
+         cells=None, with_samples=True, few=FEW):
     """Search the sizes at each drawable count and return the rows before and after. cells: the configuration whose
-    library draws and extracts the core, by default config."""
+    library draws and extracts the core, by default config. A candidate that fails is kept as failed in the study,
+    and the search goes on; the sizes come from the best of the few best trials that evaluates on the grid."""
     show = show or (lambda line: None)
     folder, config = Path(folder), Path(config)
     rows = spec.load(config)[1]
@@ -712,10 +789,13 @@ def size(config, sizes_path, folder, study_path, budget, seed, counts=COUNTS, st
     own = sizing.count(started, "core.t1_units")
     counts = list(counts) + ([own] if own not in counts else [])
     label = f"{start}_seed_{seed}"
+    records = optimiser.open_study(study_path, f"{label}/records")
+    failures = []
 
     # COUNTS
     prepared = {}
     for units in counts:
+        show(f"N1 = {units}: drawing and extracting the core")
         try:
             prepared[units] = prepare(started, units, folder / f"n1_{units}", cells or config)
         except floorplan.DrawError as error:
@@ -723,24 +803,38 @@ def size(config, sizes_path, folder, study_path, budget, seed, counts=COUNTS, st
     if own not in prepared:
         raise SearchError(f"the count of the sizes file, N1 = {own}, can't be drawn")
 
+    def evaluated(units, values, words):
+        one = problem(rows, corners, prepared[units], folder / prepared[units].name, timeout)
+        try:
+            return evaluate(one, values, progress=Progress(show, words))
+        finally:
+            one.close()
+
+    def sampled(units, found_sizes, where, words):
+        show(f"{words}: running the rows with samples")
+        return samples(rows, corners, prepared[units], found_sizes, folder / where, Progress(show, words))
+
     # BEFORE
-    values = space_values(started)
-    first = problem(rows, corners, prepared[own], folder / f"n1_{own}", timeout)
-    try:
-        show(f"N1 = {own}: evaluating the {start} sizes")
-        before = evaluate(first, sized_values(started))
-    finally:
-        first.close()
+    start_values = sized_values(started)
+    words = f"N1 = {own}, {start} sizes"
+    show(f"{words}: evaluating")
+    before, failure = recorded(records, "before", start_values, lambda: evaluated(own, start_values, words),
+                               evaluation_record, lambda found: evaluation_from(found, rows))
+    if failure:
+        show(f"{words}: failed: {failure.splitlines()[0]}")
+        failures.append((f"the {start} start", failure))
 
     # GLOBAL SEARCH
+    values = space_values(started)
     studies = {}
     for units, count in prepared.items():
         study = opened(study_path, f"{label}/{count.name}/tpe")
         studies[units] = [study]
         one = problem(rows, corners, count, folder / count.name, timeout)
+        words = f"N1 = {units}, search"
         try:
-            optimiser.search(study, SPACE, objective(one, [study]), budget.trials, seed,
-                             start=None if start == "random" else values, progress=Progress(show, f"N1 = {units}, search"))
+            optimiser.search(study, SPACE, objective(one, [study], Progress(show, words)), budget.trials, seed,
+                             start=None if start == "random" else values, progress=Progress(show, words))
         finally:
             one.close()
 
@@ -752,35 +846,54 @@ def size(config, sizes_path, folder, study_path, budget, seed, counts=COUNTS, st
     for index, (_, units, _, trial) in enumerate(tops):
         study = opened(study_path, f"{label}/{prepared[units].name}/local_{index}")
         one = problem(rows, corners, prepared[units], folder / prepared[units].name, timeout)
+        words = f"N1 = {units}, refinement {index + 1}"
         try:
-            optimiser.refine(study, SPACE, objective(one, studies[units] + [study]), dict(trial.params),
-                             max(1, budget.local // len(tops)), progress=Progress(show, f"N1 = {units}, refinement {index + 1}"))
+            optimiser.refine(study, SPACE, objective(one, studies[units] + [study], Progress(show, words)), dict(trial.params),
+                             max(1, budget.local // len(tops)), progress=Progress(show, words))
         finally:
             one.close()
         studies[units].append(study)
 
     # AFTER
-    every = [(trial.value, units, trial) for units, found in studies.items() for study in found for trial in study.get_trials(deepcopy=False)
-             if trial.value is not None and trial.value > optimiser.FAILED and not trial.user_attrs.get("screened")]
-    if not every:
+    # The best trials in turn, ties in the order of the counts, studies and trials, until one evaluates on the grid
+    best = sorted(((trial.value, units, study.study_name, trial) for units, found in studies.items() for study in found
+                   for trial in study.get_trials(deepcopy=False) if trial.value is not None and trial.value > optimiser.FAILED
+                   and not trial.user_attrs.get("screened")), key=lambda one: -one[0])[:few]
+    if not best:
         raise SearchError("every candidate of the search failed")
-    _, units, chosen = max(every, key=lambda one: one[0])
-    values = rounded(sized(prepared[units].sizes, dict(chosen.params)))
-    last = problem(rows, corners, prepared[units], folder / prepared[units].name, timeout)
-    try:
-        show(f"N1 = {units}: evaluating the chosen sizes on the grid of {GRID_UM} um")
-        after = evaluate(last, values)
-    finally:
-        last.close()
-    written = candidate(prepared[units].sizes, values)
-    before_samples, after_samples = {}, {}
-    if with_samples:
-        show("running the rows with samples before and after")
-        before_samples = samples(rows, corners, prepared[own], started, folder / "samples_before")
-        after_samples = samples(rows, corners, prepared[units], written, folder / "samples_after")
+    for rank, (score, units, name, trial) in enumerate(best, start=1):
+        values = rounded(sized(prepared[units].sizes, dict(trial.params)))
+        written = candidate(prepared[units].sizes, values)
+        key = f"{name}#{trial.number}"
+        words = f"N1 = {units}, trial {trial.number} of {name} (score {score:.6g}, {rank} of the best {len(best)})"
+        show(f"{words}: evaluating on the grid of {GRID_UM} um")
+        after, failure = recorded(records, f"grid/{key}", values, lambda: evaluated(units, values, words),
+                                  evaluation_record, lambda found: evaluation_from(found, rows))
+        after_samples = {}
+        if with_samples and not failure:
+            after_samples, failure = recorded(records, f"samples/{key}", values,
+                                              lambda: sampled(units, written, "samples_" + re.sub(r"\W", "_", key), words),
+                                              lambda found: readings_record(values, found), readings_from)
+        if not failure:
+            break
+        show(f"{words}: failed on the grid: {failure.splitlines()[0]}")
+        failures.append((f"trial {trial.number} of {name} on the grid", failure))
+    else:
+        raise SearchError(f"none of the best {len(best)} trials evaluates on the grid of {GRID_UM} um; {study_path} keeps every "
+                          "trial and what failed, which a run with a larger budget takes up")
+
+    before_samples = {}
+    if with_samples and before is not None:
+        before_samples, failure = recorded(records, "samples/before", start_values,
+                                           lambda: sampled(own, started, "samples_before", f"N1 = {own}, {start} sizes"),
+                                           lambda found: readings_record(start_values, found), readings_from)
+        if failure:
+            show(f"N1 = {own}, {start} sizes: the rows with samples failed: {failure.splitlines()[0]}")
+            failures.append((f"the samples of the {start} start", failure))
+            before_samples = {}
     met = {study.study_name: optimiser.first_met(study) for found in studies.values() for study in found[:1]}
     total = sum(len(study.get_trials(deepcopy=False, states=(optimiser.TrialState.COMPLETE,))) for found in studies.values() for study in found)
-    return Outcome(before, after, own, units, written, before_samples, after_samples, total, met)
+    return Outcome(before, after, own, units, written, before_samples, after_samples, total, met, failures)
 
 
 # THE SIZES FILE

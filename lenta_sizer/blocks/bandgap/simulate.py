@@ -239,10 +239,16 @@ def run(deck, corner, folder, **options):
         raise SimulationError(str(error)) from None
 
 
-def run_many(jobs):
-    """{key: (deck, corner, folder, options)} run on all cores, as {key: Result}."""
+def run_many(jobs, progress=None):
+    """{key: (deck, corner, folder, options)} run on all cores, as {key: Result}. progress is told the count of runs
+    that ended, every tenth of them."""
     with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
         futures = {key: pool.submit(run, deck, at, folder, **options) for key, (deck, at, folder, options) in jobs.items()}
+        if progress is not None:
+            step = max(1, len(futures) // 10)
+            for done, _ in enumerate(concurrent.futures.as_completed(futures.values()), start=1):
+                if done % step == 0 or done == len(futures):
+                    progress(f"{done} of {len(futures)} runs ended")
         return {key: future.result() for key, future in futures.items()}
 
 

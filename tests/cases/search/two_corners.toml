@@ -2,9 +2,7 @@
 # The core is drawn and extracted with signoff/bandgap.toml.
 kind = "analog"
 kit = "ihp-sg13g2"
-
-[spice]
-options = "reltol=1e-4"
+include = "signoff/spice.toml"
 
 [[corner]]
 name = "tt"
