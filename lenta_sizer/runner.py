@@ -232,10 +232,10 @@ def failure(where, returncode, log):
     """The error of a run whose log reports a failure or which exited with a code other than 0, or None; a failed
     operating point is named as such."""
     lines = log.splitlines()
-    offending = [line for line in lines if FAILURES.search(line)]
     if any(NO_OPERATING_POINT.search(line) for line in lines):
-        offending = [line for line in lines if FAILURES.search(line) or STEPPING.search(line)]
-        return NoOperatingPoint(f"{where}: ngspice found no operating point within the iteration and stepping limits:\n{_quote(offending)}")
+        steps = [line for line in lines if FAILURES.search(line) or STEPPING.search(line)]
+        return NoOperatingPoint(f"{where}: ngspice found no operating point within the iteration and stepping limits:\n{_quote(steps)}")
+    offending = [line for line in lines if FAILURES.search(line)]
     if returncode:
         return RunError(f"{where}: ngspice exited with {returncode}:\n{_quote(offending or lines[-QUOTED_LINES:])}")
     if offending:

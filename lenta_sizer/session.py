@@ -165,7 +165,7 @@ class Session:
         if isinstance(found, runner.NoOperatingPoint):
             raise found
         if found:
-            raise SessionError(f"ngspice in {self.folder} reported while {what}:\n{runner._quote([line for line in printed if runner.FAILURES.search(line)])}")
+            raise SessionError(str(found))
         return printed
 
     def kill(self):

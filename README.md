@@ -10,7 +10,7 @@ So far the core of the bandgap is drawn and signed off as a cell: the npn13G2 pa
 
 | Command | Does |
 |---|---|
-| `make size` | installs the package, searches the sizes of the bandgap with the default budget, shows its progress, writes `build/sizes/bandgap.toml` and prints the rows before and after; about 2 h 40 min on eight cores, and a stopped run resumes from `build/size/study.db`. `SEARCH` passes more options of `lenta-sizer size`, such as `make size SEARCH="--sizes build/arrays/n1_140/sizes.toml --counts 140 --trials 20 --local 16"` |
+| `make size` | installs the package, searches the sizes of the bandgap with the default budget, shows its progress, writes `build/sizes/bandgap.toml` and prints the rows before and after; about 2 h 40 min on eight cores, and 39 min on four cores for `make size SEARCH="--trials 2 --local 0 --counts 112"` (two trials, the chosen sizes and their samples); a stopped run resumes from `build/size/study.db`. `SEARCH` passes more options of `lenta-sizer size`, such as `make size SEARCH="--sizes build/arrays/n1_140/sizes.toml --counts 140 --trials 20 --local 16"` |
 | `make adopt` | copies `build/sizes/bandgap.toml` over the shipped `sizes/bandgap.toml` and refreshes the committed netlists |
 | `make` | installs the package into `.venv` and builds the netlists and layouts into `build/` |
 | `make test` | runs the tests and `signoff run signoff/bandgap.toml` |
@@ -25,7 +25,7 @@ So far the core of the bandgap is drawn and signed off as a cell: the npn13G2 pa
 
 `make mc` runs `signoff sim` of the dc bench on the schematic at each corner in turn, with 500 mismatch samples of seed 25122026 and then with the 40 samples of the sign-off, on every core and in the run folders under `build/mc`. The note gives the mean, sigma and its 95% interval of Vref at each corner beside the sign-off's sigma, the samples whose core current is outside the window of row `core_ua`, and the chance that a 40-sample sigma exceeds the limit at the worst corner. Each sigma must equal signoff's own figure in `values.csv`. A lost sample, whose deck found no operating point, is listed by its seed, and the command then fails after writing the note. The note carries the array-size study of `doc/array_study.toml` where that file exists. `lenta-sizer mc --again` writes the note again from the runs that ended under `build/mc`, without running them, after the study has changed.
 
-`lenta-sizer size` is the search that `make size` runs, with its budget, seed, counts and start as options (`lenta-sizer size --help`). `lenta-sizer netlist` and `lenta-sizer layout` are the package's own commands that the Makefile calls. Every command runs in the project's folder, which holds `benches/` and `signoff/`. `lenta-sizer loop` is the loop bench, which sign-off runs as a command bench with the `SIGNOFF_*` variables that it sets.
+`lenta-sizer size` is the search that `make size` runs, with its budget, seed, counts and start as options (`lenta-sizer size --help`). It prints a line for each session that ends, each trial against the budget and each stage. A candidate whose operating point ngspice does not find within the limits of `signoff/spice.toml` fails in seconds. Its trial line reads `failed` with the first line of the message in place of the score, the trial keeps the score -10 and the message, and the search goes on. Where the best trial fails on the grid of 0.01 µm, the next best of the best five is taken. The small run above printed `N1 = 112, trial 1 of hand_seed_1/n1_112/tpe (score -0.283278, 1 of the best 2): failed on the grid: loop bench at tt: ngspice in build/size/n1_112/tt_loop while running loop: ngspice found no operating point within the iteration and stepping limits:` and wrote the sizes of trial 0. Each failure is listed under the table after `Failed:` with ngspice's lines. Where ngspice does not answer within the session's guard of 900 s, the run stops and says so, and the same command resumes from the study. `lenta-sizer netlist` and `lenta-sizer layout` are the package's own commands that the Makefile calls. Every command runs in the project's folder, which holds `benches/` and `signoff/`. `lenta-sizer loop` is the loop bench, which sign-off runs as a command bench with the `SIGNOFF_*` variables that it sets.
 
 ## Tools
 
@@ -51,6 +51,6 @@ The Python packages are Jinja2, klayout, Matplotlib, Optuna (with its SQLAlchemy
 | `sizes/bandgap.toml` | the shipped sizes |
 | `cells/bandgap_core.spice`, `cells/bandgap.spice` | the rendered netlists, generated |
 | `benches/` | ngspice decks |
-| `signoff/` | `bandgap.toml`, the locked limits copy and `pending` |
+| `signoff/` | `bandgap.toml`, `spice.toml` (the ngspice options of every run, which the tests' tables include too), the locked limits copy and `pending` |
 | `tests/` | pytest, with own inputs in `tests/cases/` and fault patches in `tests/faults/` |
 | `doc/` | notes on the block, the core, the hand model, the optimiser, the amplifier variants and the loop and start-up, the design review, and the records of attempts in `doc/attempts/` |
