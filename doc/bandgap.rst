@@ -61,7 +61,7 @@ Every bench sets nodesets on the core, amplifier and start-up nodes, whose value
 
 The first Newton step at 27 °C puts the self-heating of the shorted one-emitter dummies of the core at NaN ('The temperature limiting function received NaN' in every log), and each operating point of the dc bench then goes through dynamic gmin stepping. In sample 494 of seed 25122026 at ff_hot_high at the shipped sizes, dynamic and true gmin stepping, source stepping and the transient operating point all failed at the default limit of 100 Newton steps, and the log named T1 units and the emitters of dummies. With the self-heating of the one-emitter dummies switched off in a copy of the netlist (selft = 0, the same draw) the NaN is gone and dynamic gmin stepping finishes, which places the cause. An earlier draw lost sample 51 of the same seed at ss_cold_low at the sizes before the optimiser. Run again here at those sizes, with the same command, that draw found every operating point, so that sample is not kept as a case. ``tests/test_lost_sample.py`` keeps sample 494 on the netlists of the time as a fixed case.
 
-Every run ends by a count of Newton iterations and steps, not by time (``signoff/spice.toml``, which every configuration of ours includes). A first try takes at most 100 Newton iterations, then comes ngspice's dynamic gmin stepping alone and ten source steps, and strict error handling ends the run at the first operating point that fails. ngspice raises any Newton limit under 100 to 100, so every try, gmin or source step, sweep point and transient time point takes at most 100 iterations, and itl2 only sets when dynamic gmin stepping takes a step as fast (at most a quarter of itl2) or slow (more than three quarters). The true gmin stepping, the adaptive source stepping and the transient operating point that ngspice tries by default are off, since they have no such end. Dynamic gmin stepping gives up once a step fails at a factor under 1.00005, which no option bounds further. The fixed gmin ladders that an option bounds (gminsteps above 1) were probed and dropped. A ladder of 55 steps by a factor of 1.5 lost 104 of the runs that a sign-off run had ended when it was stopped, 82 of them in the core bench. Ladders of 24 to 290 steps by factors from 1.1 to 3, with and without the first try, run again on copies of those runs, each lost the transient operating point of the startup bench at four to six of the six corners and the line bench's operating point at both 125 °C corners, where dynamic gmin stepping, which restarts from zero node voltages, finds them. Why the ladders fail there was not found. The dc bench sets itl2 = 20, with which dynamic gmin stepping finds sample 494 in about 6 s, where at itl2 = 50 it fails and the bench used to raise itl1 to 500 for true gmin stepping. The figures of the whole sign-off (``signoff run``, every bench at every corner and the 240 samples) agree with those of the defaults to their printed digits.
+Every run ends by a count of Newton iterations and steps, not by time (``signoff/spice.toml``, which every configuration of ours includes). A first try takes at most 100 Newton iterations, then comes ngspice's dynamic gmin stepping alone and ten source steps, and strict error handling ends the run at the first operating point that fails. ngspice raises any Newton limit under 100 to 100, so every try, gmin or source step, sweep point and transient time point takes at most 100 iterations, and itl2 only sets when dynamic gmin stepping takes a step as fast (at most a quarter of itl2) or slow (more than three quarters). The true gmin stepping, the adaptive source stepping and the transient operating point that ngspice tries by default are off, since they have no such end. Dynamic gmin stepping gives up once a step fails at a factor under 1.00005, which no option bounds further. The fixed gmin ladders that an option bounds (gminsteps above 1) were probed and dropped. A ladder of 55 steps by a factor of 1.5 lost 104 of the runs that a sign-off run had ended when it was stopped, 82 of them in the core bench. Ladders of 24 to 290 steps by factors from 1.1 to 3, with and without the first try, run again on copies of those runs, each lost the transient operating point of the startup bench at four to six of the six corners and the line bench's operating point at both 125 °C corners, where dynamic gmin stepping, which restarts from zero node voltages, finds them. Why the ladders fail there was not found. The dc bench sets itl2 = 20, with which dynamic gmin stepping finds sample 494 in about 6 s, where at itl2 = 50 it fails and the bench used to raise itl1 to 500 for true gmin stepping. The figures of the whole sign-off (``signoff run`` on 2026-12-26 at these limits against one at commit 2620424 before them, every bench at every corner and the 240 samples) agree to their printed digits, and every value of ``values.csv`` within 3e-7 of itself.
 
 The psrr, line and noise benches print the core current of their own operating point through the same copy of an Rx segment as the dc bench, and print their figures only where it lies between 2.5 µA and 12 µA, the window of the core_ua row. Otherwise they say so in the log and print no figure, so sign-off finds the rows not measured and fails them (DR-20). A block in the zero-current state would otherwise show the flat Vref of a dead reference as an excellent line regulation, and the PSRR or noise of an unbiased block.
 

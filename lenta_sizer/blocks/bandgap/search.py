@@ -818,7 +818,7 @@ def size(config, sizes_path, folder, study_path, budget, seed, counts=COUNTS, st
     start_values = sized_values(started)
     words = f"N1 = {own}, {start} sizes"
     show(f"{words}: evaluating")
-    before, failure = recorded(records, "before", start_values, lambda: evaluated(own, start_values, words),
+    before, failure = recorded(records, f"before/n1_{own}", start_values, lambda: evaluated(own, start_values, words),
                                evaluation_record, lambda found: evaluation_from(found, rows))
     if failure:
         show(f"{words}: failed: {failure.splitlines()[0]}")
@@ -884,7 +884,7 @@ def size(config, sizes_path, folder, study_path, budget, seed, counts=COUNTS, st
 
     before_samples = {}
     if with_samples and before is not None:
-        before_samples, failure = recorded(records, "samples/before", start_values,
+        before_samples, failure = recorded(records, f"samples/before/n1_{own}", start_values,
                                            lambda: sampled(own, started, "samples_before", f"N1 = {own}, {start} sizes"),
                                            lambda found: readings_record(start_values, found), readings_from)
         if failure:
