@@ -79,7 +79,7 @@ The study of each count and phase is kept in the SQLite file ``build/size/study.
 
 ``make size SEARCH="--trials 2 --local 0 --counts 112"`` shows both. On a fresh clone with an empty HOME and four cores, it ran for 34 min at commit 2620424, before the limits by count, and stopped at the session's time-out of 900 s in the loop bench at tt while it evaluated the best trial (trial 1, score -0.283) on the grid, without writing sizes. At commit 272a47e, with them, the same command (2026-12-26) found the two trials with the same scores, failed trial 1 on the grid in the loop bench at tt with the message above, evaluated trial 0 (score -0.518) on the grid with its samples and those of the start, and wrote its sizes in 39 min in all. The loop bench of trial 1 on the grid (``tests/cases/search/loop_at_tt_hung.toml``) alone fails in 4.7 s on one core, deck loading included.
 
-Each stage shows its progress: the count being drawn and extracted, the bench and corner of each session that ends with the count of sessions (for example 'loop bench at tt done (12 of 31 sessions)'), each trial with its count against the budget and the best score, each step of the refinement against its budget, each trial on the grid, and the runs of the samples by tenths.
+Each stage shows its progress: the count being drawn and extracted, the bench and corner of each session that ends with the count of sessions (for example 'N1 = 112, hand sizes: loop bench at tt done (14 of 28 sessions)' in the small run), each trial with its count against the budget and the best score, each step of the refinement against its budget, each trial on the grid, and the runs of the samples by tenths.
 
 Benches
 -------
