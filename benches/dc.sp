@@ -27,34 +27,55 @@ XRsense sense_r 0 0 rppd w={rx_width} l={rx_length}
 .nodeset v(xdut.x)=1.1 v(xdut.y)=1.1 v(xdut.w)=2.0
 
 * Dynamic gmin stepping lost sample 494 of seed 25122026 at ff_hot_high at the limits of the
-* configuration. With itl2 = 20 it takes a step as slow after 15 iterations rather than 37 and
-* shortens the next one, and it finds that sample.
+* configuration when the bench took its first operating point at 27 C. The start at 0 C below
+* needs no stepping, but ngspice takes a point of the sweep that fails again as a whole operating
+* point, whose first try fails at 20 C and above. For that stepping, itl2 = 20 takes a step as
+* slow after 15 iterations rather than 37 and shortens the next one, and it finds that sample.
 .option itl2=20
 
 .control
 set numdgt=10
 
-* The nodesets hold at 27 C. At -40 C some mismatch samples found a second state near 0.5 V
-* with almost no core current, so the operating point is carried from 27 C to the corner's
-* temperature by a sweep, whose last point is the figure. No operating point is taken at the
-* corner's temperature itself: one at ff, 125 C and 3.3 V failed to converge from the nodesets
-* in a deck that held the elements of the other benches too.
+* The operating point is found first at 0 C, from the nodesets of 27 C, and carried to the
+* corner's temperature by a sweep, whose last point is the figure. At 20 C and above the first
+* Newton try of every operating point fails on the one-emitter dummies of the core (npn13G2
+* with Nx = 1 and every terminal on gnd): VBIC starts each junction at its critical voltage,
+* and from there the iterates of the unit's intrinsic collector never settle, so ngspice falls
+* back on dynamic gmin stepping, which took 2.7 s to 6 s of a sample on one core. At 0 C the
+* try converges. A start at -40 C put some mismatch samples in a second state near 0.5 V with
+* almost no core current, and one at ff, 125 C and 3.3 V failed to converge from the nodesets
+* in a deck that held the elements of the other benches too. Each point of the sweep evaluates
+* the kit's temperature-dependent model expressions of every instance again, about 0.3 s, so
+* it takes steps of up to 62.5 C. Below 0 C the steps are of 20 C: one step to -40 C left five
+* of 40 samples at ss_cold_low 2 uV to 6 uV from the Vref of a tighter reltol, and two 0.021 uV.
 let corner = $temp
-let start = 27
-let step = (corner - 27) / 8
-if abs(step) < 0.01
-  let start = corner - 0.1
-  let step = 0.1
+let start = 0
+let span = 62.5
+if corner < start
+  let span = 20
 end
+let steps = ceil(abs(corner - start) / span)
+if steps < 1
+  let start = corner - 0.1
+  let steps = 1
+end
+let step = (corner - start) / steps
 dc temp $&start $&corner $&step
-let last = length(v(vref)) - 1
-let vref_mv = v(vref)[last] * 1e3
-let iq_ua = -i(vsupply)[last] * 1e6
-let core_ua = i(vsense)[last] * 1e6
 
-* VCE of T1, T2, T3 and T4
-compose vce values v(xdut.c1)[last] v(xdut.b)[last]-v(xdut.e2)[last] v(xdut.y)[last] v(xdut.x)[last]
-let vce_max_v = vecmax(vce)
-print vref_mv iq_ua vce_max_v core_ua
+* A sweep that stops short of the corner by rounding gives no figures
+let points = length(v(vref))
+if points eq steps + 1
+  let last = points - 1
+  let vref_mv = v(vref)[last] * 1e3
+  let iq_ua = -i(vsupply)[last] * 1e6
+  let core_ua = i(vsense)[last] * 1e6
+
+  * VCE of T1, T2, T3 and T4
+  compose vce values v(xdut.c1)[last] v(xdut.b)[last]-v(xdut.e2)[last] v(xdut.y)[last] v(xdut.x)[last]
+  let vce_max_v = vecmax(vce)
+  print vref_mv iq_ua vce_max_v core_ua
+else
+  echo "dc bench: the temperature sweep stopped short of the corner, so it gives no figures"
+end
 .endc
 .end

@@ -28,20 +28,28 @@ XRsense sense_r 0 0 rppd w={rx_width} l={rx_length}
 .control
 set numdgt=10
 
-* The nodesets hold at 27 C. The operating point is carried from there to the corner's
-* temperature by a sweep, and then to 3.3 V by a sweep of the supply, and the last point
-* becomes the nodesets of the sweeps below: a start at -40 C from the nodesets of 27 C landed
-* some mismatch samples in the zero-current state, whose flat Vref reads as an excellent line
-* regulation.
+* The operating point is found first at 0 C, from the nodesets of 27 C, and carried to the
+* corner's temperature by a sweep of at most 62.5 C a step (20 C below 0 C), for the reasons that
+* the dc bench gives, and then to 3.3 V by a sweep of the supply. Its last point is the operating
+* point of both halves of the supply sweep below and becomes their nodesets, and a temperature
+* sweep that stops short of the corner by rounding gives no figures.
 let corner = $temp
-let start = 27
-let step = (corner - 27) / 8
-if abs(step) < 0.01
-  let start = corner - 0.1
-  let step = 0.1
+let start = 0
+let span = 62.5
+if corner < start
+  let span = 20
 end
+let steps = ceil(abs(corner - start) / span)
+if steps < 1
+  let start = corner - 0.1
+  let steps = 1
+end
+let step = (corner - start) / steps
 dc temp $&start $&corner $&step
-let last = length(v(vref)) - 1
+set op_plot = $curplot
+let points = length(v(vref))
+let last = points - 1
+let swept = points eq steps + 1
 let supply = v(vdd)[last]
 if abs(supply - 3.3) > 1e-6
   let walk = 0.01
@@ -55,9 +63,16 @@ if abs(supply - 3.3) > 1e-6
     alterparam node_$node = $&held
   end
   reset
+  * at 20 C and above its first point starts with dynamic gmin stepping, as the dc bench says
   dc vsupply $&supply 3.3 $&walk
+  let swept = {$op_plot}.swept
+  set op_plot = $curplot
   let last = length(v(vref)) - 1
+  let swept = swept * (abs(v(vdd)[last] - 3.3) lt 1e-6)
 end
+let vref_op = v(vref)[last]
+let core_ua = i(vsense)[last] * 1e6
+print core_ua
 let held = v(vref)[last]
 alterparam node_vref = $&held
 foreach node n a b c1 e2 out z s2 p q
@@ -67,19 +82,14 @@ end
 alterparam supply = 3.3
 reset
 
-op
-let core_ua = i(vsense) * 1e6
-let vref_op = v(vref)
-print core_ua
-
 * window of the core current, as the core_ua row
 set core_low_ua = 2.5
 set core_high_ua = 12
 let running = (core_ua ge $core_low_ua) * (core_ua le $core_high_ua)
 
-if running
-  * The supply is swept outward from 3.3 V in two halves, each from the running state
-  set op_plot = $curplot
+if swept * running
+  * The supply is swept outward from 3.3 V in two halves, each from the running state. At 20 C
+  * and above the first point of each starts with dynamic gmin stepping, as the dc bench says.
   dc vsupply 3.3 3.6 0.01
   set up_plot = $curplot
   let last = length(v(vdd)) - 1
@@ -121,7 +131,12 @@ if running
     echo "line bench: a half of the sweep stopped early or started away from the operating point, so it gives no figures"
   end
 else
-  echo "line bench: the core current lies outside the core_ua window, so the sweep gives no figures"
+  if swept eq 0
+    echo "line bench: the sweep of the temperature or of the supply stopped short of its end, so it gives no figures"
+  end
+  if running eq 0
+    echo "line bench: the core current lies outside the core_ua window, so the sweep gives no figures"
+  end
 end
 .endc
 .end

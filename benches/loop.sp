@@ -24,19 +24,27 @@ Iprobe 0 xdut.g1 dc 0 ac 0
 .control
 set numdgt=10
 
-* The nodesets hold at 27 C. The operating point is carried from there to the corner's
-* temperature by a sweep, and its last point becomes the nodesets of the analyses below:
-* from the nodesets of 27 C alone, operating points at ff, 125 C and 2.7 V failed to converge
-* for some sizes.
+* The operating point is found first at 0 C, from the nodesets of 27 C, and carried to the
+* corner's temperature by a sweep of at most 62.5 C a step (20 C below 0 C), for the reasons that
+* the dc bench gives. The last point becomes the nodesets of the analyses below, and a sweep that
+* stops short of the corner by rounding gives no figures.
 let corner = $temp
-let start = 27
-let step = (corner - 27) / 8
-if abs(step) < 0.01
-  let start = corner - 0.1
-  let step = 0.1
+let start = 0
+let span = 62.5
+if corner < start
+  let span = 20
 end
+let steps = ceil(abs(corner - start) / span)
+if steps < 1
+  let start = corner - 0.1
+  let steps = 1
+end
+let step = (corner - start) / steps
 dc temp $&start $&corner $&step
-let last = length(v(vref)) - 1
+set sweep_plot = $curplot
+let points = length(v(vref))
+let last = points - 1
+let swept = points eq steps + 1
 let held = v(vref)[last]
 alterparam node_vref = $&held
 foreach node n a b c1 e2 out z s2 p q
@@ -44,36 +52,51 @@ foreach node n a b c1 e2 out z s2 p q
   alterparam node_$node = $&held
 end
 reset
-op
-let vref_mv = v(vref) * 1e3
-print vref_mv
 
-* voltage injection, then current injection
+* voltage injection, then current injection. Each ac analysis keeps its operating point in a plot
+* of its own (op1 and op2), so that no other operating point is taken for them. At 20 C and above
+* each one starts with dynamic gmin stepping, as the dc bench says.
+option keepopinfo
 alter vprobe acmag=1
 ac dec 20 1 1e9
 alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 20 1 1e9
+let swept = {$sweep_plot}.swept
+let vref_mv = op1.v(vref) * 1e3
+let vref_2_mv = op2.v(vref) * 1e3
+print vref_mv vref_2_mv
 
-* The voltage ratio Tv and the current ratio Ti across the probe give the loop gain of the
-* negative loop, T = (Tv Ti - 1) / (Tv + Ti + 2), which counts the loading on both sides.
-let tv = -ac1.v(xdut.out) / ac1.v(xdut.g1)
-let ti = ac2.i(vprobe) / (1 - ac2.i(vprobe))
-let loop = (tv * ti - 1) / (tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = cph(loop) * 180 / pi
+* Both injections must see one state: their operating points within 1 mV of each other
+let same = abs(vref_mv - vref_2_mv) lt 1
+if swept * same
+  * The voltage ratio Tv and the current ratio Ti across the probe give the loop gain of the
+  * negative loop, T = (Tv Ti - 1) / (Tv + Ti + 2), which counts the loading on both sides.
+  let tv = -ac1.v(xdut.out) / ac1.v(xdut.g1)
+  let ti = ac2.i(vprobe) / (1 - ac2.i(vprobe))
+  let loop = (tv * ti - 1) / (tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_deg = cph(loop) * 180 / pi
 
-* crossings of 0 dB, of which only one is read
-let above = loop_db gt 0
-let points = length(above)
-let crossings = mean(abs(above[1,points-1] - above[0,points-2])) * (points - 1)
-let loop_1hz_db = loop_db[0]
-let loop_1hz_re = real(loop[0])
-print crossings loop_1hz_db loop_1hz_re
+  * crossings of 0 dB, of which only one is read
+  let above = loop_db gt 0
+  let points = length(above)
+  let crossings = mean(abs(above[1,points-1] - above[0,points-2])) * (points - 1)
+  let loop_1hz_db = loop_db[0]
+  let loop_1hz_re = real(loop[0])
+  print crossings loop_1hz_db loop_1hz_re
 
-meas ac ugf_hz when loop_db=0 fall=1
-meas ac phase_deg find loop_deg at=ugf_hz
-let pm_deg = 180 + phase_deg
-print pm_deg
+  meas ac ugf_hz when loop_db=0 fall=1
+  meas ac phase_deg find loop_deg at=ugf_hz
+  let pm_deg = 180 + phase_deg
+  print pm_deg
+else
+  if swept eq 0
+    echo "loop bench: the temperature sweep stopped short of the corner, so it gives no figures"
+  end
+  if same eq 0
+    echo "loop bench: the operating points of the two injections differ by 1 mV or more, so it gives no figures"
+  end
+end
 .endc
 .end

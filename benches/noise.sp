@@ -26,19 +26,27 @@ XRsense sense_r 0 0 rppd w={rx_width} l={rx_length}
 .control
 set numdgt=10
 
-* The nodesets hold at 27 C. The operating point is carried from there to the corner's
-* temperature by a sweep, and its last point becomes the nodesets of the analyses below: a
-* start at -40 C from the nodesets of 27 C landed some mismatch samples in the zero-current
-* state, whose noise is that of an unbiased block.
+* The operating point is found first at 0 C, from the nodesets of 27 C, and carried to the
+* corner's temperature by a sweep of at most 62.5 C a step (20 C below 0 C), for the reasons that
+* the dc bench gives. The last point becomes the nodesets of the analyses below, and a sweep that
+* stops short of the corner by rounding gives no figures.
 let corner = $temp
-let start = 27
-let step = (corner - 27) / 8
-if abs(step) < 0.01
-  let start = corner - 0.1
-  let step = 0.1
+let start = 0
+let span = 62.5
+if corner < start
+  let span = 20
 end
+let steps = ceil(abs(corner - start) / span)
+if steps < 1
+  let start = corner - 0.1
+  let steps = 1
+end
+let step = (corner - start) / steps
 dc temp $&start $&corner $&step
-let last = length(v(vref)) - 1
+set sweep_plot = $curplot
+let points = length(v(vref))
+let last = points - 1
+let swept = points eq steps + 1
 let held = v(vref)[last]
 alterparam node_vref = $&held
 foreach node n a b c1 e2 out z s2 p q
@@ -46,42 +54,53 @@ foreach node n a b c1 e2 out z s2 p q
   alterparam node_$node = $&held
 end
 reset
-op
-let core_ua = i(vsense) * 1e6
-print core_ua
 
-* window of the core current, as the core_ua row
+* Each noise analysis keeps its operating point in a plot of its own (op1 and op2), whose core
+* currents are judged, so that no other operating point is taken for them. At 20 C and above
+* each one starts with dynamic gmin stepping, as the dc bench says.
+option keepopinfo
+
+* ngspice integrates the noise over the range of each analysis, so each band has its own. The
+* spot figures are read at points of the first band's grid, which holds 100 Hz and 10 kHz.
+noise v(vref) vsupply dec 20 10 100k
+set band_plot = $curplot
+let band_uv = onoise_total * 1e6
+setplot previous
+set spot_plot = $curplot
+let count = length(frequency)
+let at_100 = vecmax((abs(frequency / 100 - 1) lt 1e-6) * vector(count))
+let at_10k = vecmax((abs(frequency / 10e3 - 1) lt 1e-6) * vector(count))
+let on_grid = (abs(frequency[at_100] / 100 - 1) lt 1e-6) * (abs(frequency[at_10k] / 10e3 - 1) lt 1e-6)
+let spot_100_nv = onoise_spectrum[at_100] * 1e9
+let spot_10k_nv = onoise_spectrum[at_10k] * 1e9
+noise v(vref) vsupply dec 20 0.1 10
+let swept = {$sweep_plot}.swept
+let on_grid = {$spot_plot}.on_grid
+let core_ua = op1.vsense#branch * 1e6
+let core_2_ua = op2.vsense#branch * 1e6
+print core_ua core_2_ua
+
+* window of the core current in both operating points, as the core_ua row
 set core_low_ua = 2.5
 set core_high_ua = 12
-let running = (core_ua ge $core_low_ua) * (core_ua le $core_high_ua)
+let running = (core_ua ge $core_low_ua) * (core_ua le $core_high_ua) * (core_2_ua ge $core_low_ua) * (core_2_ua le $core_high_ua)
 
-if running
-  * ngspice integrates the noise over the range of each analysis, so each band has its own. The
-  * spot figures are read at points of the first band's grid, which holds 100 Hz and 10 kHz.
-  noise v(vref) vsupply dec 20 10 100k
-  set band_plot = $curplot
-  let band_uv = onoise_total * 1e6
-  setplot previous
-  set spot_plot = $curplot
-  let count = length(frequency)
-  let at_100 = vecmax((abs(frequency / 100 - 1) lt 1e-6) * vector(count))
-  let at_10k = vecmax((abs(frequency / 10e3 - 1) lt 1e-6) * vector(count))
-  let on_grid = (abs(frequency[at_100] / 100 - 1) lt 1e-6) * (abs(frequency[at_10k] / 10e3 - 1) lt 1e-6)
-  let spot_100_nv = onoise_spectrum[at_100] * 1e9
-  let spot_10k_nv = onoise_spectrum[at_10k] * 1e9
-  noise v(vref) vsupply dec 20 0.1 10
-  let on_grid = {$spot_plot}.on_grid
-  if on_grid
-    let noise_100hz_nv = {$spot_plot}.spot_100_nv
-    let noise_10khz_nv = {$spot_plot}.spot_10k_nv
-    let noise_10hz_100khz_uv = {$band_plot}.band_uv
-    let noise_0p1hz_10hz_uv = onoise_total * 1e6
-    print noise_100hz_nv noise_10khz_nv noise_10hz_100khz_uv noise_0p1hz_10hz_uv
-  else
+if swept * running * on_grid
+  let noise_100hz_nv = {$spot_plot}.spot_100_nv
+  let noise_10khz_nv = {$spot_plot}.spot_10k_nv
+  let noise_10hz_100khz_uv = {$band_plot}.band_uv
+  let noise_0p1hz_10hz_uv = onoise_total * 1e6
+  print noise_100hz_nv noise_10khz_nv noise_10hz_100khz_uv noise_0p1hz_10hz_uv
+else
+  if swept eq 0
+    echo "noise bench: the temperature sweep stopped short of the corner, so it gives no figures"
+  end
+  if running eq 0
+    echo "noise bench: the core current lies outside the core_ua window, so the noise gives no figures"
+  end
+  if on_grid eq 0
     echo "noise bench: the grid of the first band misses 100 Hz or 10 kHz, so it gives no figures"
   end
-else
-  echo "noise bench: the core current lies outside the core_ua window, so the noise gives no figures"
 end
 .endc
 .end

@@ -25,20 +25,27 @@ XRsense sense_r 0 0 rppd w={rx_width} l={rx_length}
 .control
 set numdgt=10
 
-* The nodesets hold at 27 C. The operating point is carried from there to the corner's
-* temperature by a sweep, and its last point becomes the nodesets of the analyses below:
-* from the nodesets of 27 C alone, operating points at ff, 125 C and 2.7 V failed to converge
-* for some sizes, and at -40 C some mismatch samples landed in the zero-current state, whose
-* rejection is that of an unbiased block.
+* The operating point is found first at 0 C, from the nodesets of 27 C, and carried to the
+* corner's temperature by a sweep of at most 62.5 C a step (20 C below 0 C), for the reasons that
+* the dc bench gives. The last point becomes the nodesets of the analyses below, and a sweep that
+* stops short of the corner by rounding gives no figures.
 let corner = $temp
-let start = 27
-let step = (corner - 27) / 8
-if abs(step) < 0.01
-  let start = corner - 0.1
-  let step = 0.1
+let start = 0
+let span = 62.5
+if corner < start
+  let span = 20
 end
+let steps = ceil(abs(corner - start) / span)
+if steps < 1
+  let start = corner - 0.1
+  let steps = 1
+end
+let step = (corner - start) / steps
 dc temp $&start $&corner $&step
-let last = length(v(vref)) - 1
+set sweep_plot = $curplot
+let points = length(v(vref))
+let last = points - 1
+let swept = points eq steps + 1
 let held = v(vref)[last]
 alterparam node_vref = $&held
 foreach node n a b c1 e2 out z s2 p q
@@ -46,9 +53,14 @@ foreach node n a b c1 e2 out z s2 p q
   alterparam node_$node = $&held
 end
 reset
-op
-let vref_mv = v(vref) * 1e3
-let core_ua = i(vsense) * 1e6
+
+* The ac analysis keeps its operating point in a plot of its own (op1), whose core current is
+* judged, so that no second operating point is taken for it. At 20 C and above each one starts
+* with dynamic gmin stepping, as the dc bench says.
+option keepopinfo
+ac dec 20 1 1e6
+let vref_mv = op1.v(vref) * 1e3
+let core_ua = op1.vsense#branch * 1e6
 print vref_mv core_ua
 
 * window of the core current, as the core_ua row
@@ -56,8 +68,8 @@ set core_low_ua = 2.5
 set core_high_ua = 12
 let running = (core_ua ge $core_low_ua) * (core_ua le $core_high_ua)
 
-if running
-  ac dec 20 1 1e6
+let swept = {$sweep_plot}.swept
+if swept * running
   meas ac vref_1hz_db find vdb(vref) at=1
   meas ac vref_100hz_db find vdb(vref) at=100
   meas ac vref_10khz_db find vdb(vref) at=10e3
@@ -66,7 +78,11 @@ if running
   let psrr_10khz_db = -vref_10khz_db
   print psrr_1hz_db psrr_100hz_db psrr_10khz_db
 else
-  echo "psrr bench: the core current lies outside the core_ua window, so the rejection gives no figures"
+  if swept
+    echo "psrr bench: the core current lies outside the core_ua window, so the rejection gives no figures"
+  else
+    echo "psrr bench: the temperature sweep stopped short of the corner, so it gives no figures"
+  end
 end
 .endc
 .end

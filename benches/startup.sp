@@ -35,19 +35,31 @@ XRsense sense_r 0 0 rppd w={rx_width} l={rx_length}
 .control
 set numdgt=10
 
-* The nodesets hold at 27 C. The operating point is carried from there to the corner's
-* temperature by a sweep, and its last point becomes the nodesets of the analyses below:
-* from the nodesets of 27 C alone, operating points at ff, 125 C and 2.7 V failed to converge
-* for some sizes.
+* The operating point is found first at 0 C, from the nodesets of 27 C, and carried to the
+* corner's temperature by a sweep of at most 62.5 C a step (20 C below 0 C), for the reasons that
+* the dc bench gives. Its last point is the operating point that the transients are judged against
+* and becomes their nodesets, and a sweep that stops short of the corner by rounding gives no
+* figures.
 let corner = $temp
-let start = 27
-let step = (corner - 27) / 8
-if abs(step) < 0.01
-  let start = corner - 0.1
-  let step = 0.1
+let start = 0
+let span = 62.5
+if corner < start
+  let span = 20
 end
+let steps = ceil(abs(corner - start) / span)
+if steps < 1
+  let start = corner - 0.1
+  let steps = 1
+end
+let step = (corner - start) / steps
 dc temp $&start $&corner $&step
-let last = length(v(vref)) - 1
+set op_plot = $curplot
+let points = length(v(vref))
+let last = points - 1
+let swept = points eq steps + 1
+let vref_op = v(vref)[last]
+let core_op_ua = i(vsense)[last] * 1e6
+print vref_op core_op_ua
 let held = v(vref)[last]
 alterparam node_vref = $&held
 foreach node n a b c1 e2 out z s2 p q
@@ -55,10 +67,6 @@ foreach node n a b c1 e2 out z s2 p q
   alterparam node_$node = $&held
 end
 reset
-op
-let vref_op = v(vref)
-let core_op_ua = i(vsense) * 1e6
-print vref_op core_op_ua
 
 * windows of the running state, besides the 1% of the operating point
 set vref_low = 0.9
@@ -82,7 +90,7 @@ foreach load 0 10p
     * Settling ends where vref last leaves 1% of its operating point, interpolated between the two
     * points around it and counted from the end of the ramp. A vref outside 1% at the stop time
     * has not settled in the whole window of 200 us.
-    let error = abs(v(vref) / op1.vref_op - 1)
+    let error = abs(v(vref) / {$op_plot}.vref_op - 1)
     let last = length(error) - 1
     let outside = vecmax((error gt 0.01) * vector(length(error)))
     let settle_us = 200
@@ -101,6 +109,13 @@ foreach load 0 10p
     * A transient that ngspice stopped early settles and starts in nothing that it shows
     if time[last] < $ramp + 199.9u
       echo "startup bench: the transient stopped before the end of its window"
+      let settle_us = 200
+      let started = 0
+    end
+    * nor one judged against an operating point away from the corner's temperature
+    let swept = {$op_plot}.swept
+    if swept eq 0
+      echo "startup bench: the temperature sweep stopped short of the corner"
       let settle_us = 200
       let started = 0
     end

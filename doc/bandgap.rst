@@ -36,41 +36,45 @@ The benches run on the schematic of ``bandgap`` at every corner. The line and no
      - Analysis
      - Figures
    * - dc
-     - operating point, carried from 27 °C to the corner's temperature by a dc sweep
+     - operating point, found at 0 °C and carried to the corner's temperature by a dc sweep
      - vref_mv, iq_ua, vce_max_v (T1 to T4 from their node voltages), core_ua (current of Rx)
    * - tempco
      - dc sweep of temperature, 27 °C to 125 °C in 7 °C steps and 27 °C to -40 °C in 6.7 °C steps
      - tc_ppm by the box method, (Vmax - Vmin)/(Vref(27 °C) x 165 K), and the printed points
    * - psrr
-     - ac on the supply, from an operating point carried from 27 °C
-     - psrr_1hz_db, psrr_100hz_db, psrr_10khz_db, and core_ua of its operating point
+     - ac on the supply, with the carried point as its nodesets
+     - psrr_1hz_db, psrr_100hz_db, psrr_10khz_db, and core_ua of the operating point of the ac run
    * - line
      - dc sweeps of the supply from 3.3 V, up to 3.6 V and down to 1.8 V in 10 mV steps
      - line_reg_mv_per_v (magnitude, 2.7 V to 3.6 V), vdd_min_v, and core_ua at 3.3 V
    * - noise
      - .noise on vref, from 10 Hz to 100 kHz and from 0.1 Hz to 10 Hz
-     - noise_100hz_nv and noise_10khz_nv (nV/√Hz), noise_10hz_100khz_uv and noise_0p1hz_10hz_uv (µV rms), and core_ua
+     - noise_100hz_nv and noise_10khz_nv (nV/√Hz), noise_10hz_100khz_uv and noise_0p1hz_10hz_uv (µV rms), and core_ua and core_2_ua of the operating points of the two runs
    * - loop
      - two ac runs at M1's gate (Tian's method), at the load of the row's ``at``
-     - pm_deg, ugf_hz, loop_1hz_db, and the vref_mv of its operating point
+     - pm_deg, ugf_hz, loop_1hz_db, and vref_mv and vref_2_mv of the operating points of the two runs
    * - startup
      - four transients from a supply of 0 V, ramps of 1 µs and 1 ms at 0 pF and 10 pF
      - settle_1us_us, settle_1ms_us, started_1us, started_1ms, each once for each load
 
-Every bench sets nodesets on the core, amplifier and start-up nodes, whose values are parameters, except the load nodes x, y and w of M6 and M7, which the plain-mirror variant lacks: ngspice ignores a plain nodeset on a node that is missing but stops on one given by a parameter. The psrr, line, noise, loop and startup benches carry the operating point from 27 °C to the corner's temperature by a dc sweep, as the dc bench does, and take its last point as the nodesets of their own operating point. From the nodesets of 27 °C alone, the loop bench found no operating point at ff_hot_low (125 °C, 2.7 V) for some sizes of the search, which the carried nodesets solved. The row core_ua of our own holds the current of Rx (both core branches) between 2.5 µA and 12 µA at every corner and in each of 40 mismatch samples, which fails a sample in the zero-current state. With the output held at 0 V, ngspice at the configuration's reltol of 1e-4 stops with 'timestep too small' in the carrying sweep rather than finding that state, which fails the run as well, so the tests of DR-9 find it at the default reltol.
+Every bench sets nodesets on the core, amplifier and start-up nodes, whose values are parameters, except the load nodes x, y and w of M6 and M7, which the plain-mirror variant lacks: ngspice ignores a plain nodeset on a node that is missing but stops on one given by a parameter. Every bench but tempco and core finds its first operating point at 0 °C from these nodesets, and carries it to the corner's temperature by a dc sweep of at most 62.5 °C a step, and of 20 °C below 0 °C (one step to 27 °C, two to 125 °C and two to -40 °C). The dc bench reads its figures at the last point, and the psrr, line, noise, loop and startup benches take the last point as the nodesets of their analyses. From the nodesets of 27 °C alone, the loop bench found no operating point at ff_hot_low (125 °C, 2.7 V) for some sizes of the search, which the carried nodesets solved. A sweep that stops short of the corner by rounding gives no figures. The row core_ua of our own holds the current of Rx (both core branches) between 2.5 µA and 12 µA at every corner and in each of 40 mismatch samples, which fails a sample in the zero-current state. With the output held at 0 V, ngspice at the configuration's reltol of 1e-4 stops with 'timestep too small' in the carrying sweep rather than finding that state, which fails the run as well, so the tests of DR-9 find it at the default reltol.
 
-The first Newton step at 27 °C puts the self-heating of the shorted one-emitter dummies of the core at NaN ('The temperature limiting function received NaN' in every log), and each operating point of the dc bench then goes through dynamic gmin stepping. In sample 494 of seed 25122026 at ff_hot_high at the shipped sizes, dynamic and true gmin stepping, source stepping and the transient operating point all failed at the default limit of 100 Newton steps, and the log named T1 units and the emitters of dummies. With the self-heating of the one-emitter dummies switched off in a copy of the netlist (selft = 0, the same draw) the NaN is gone and dynamic gmin stepping finishes, which places the cause. An earlier draw lost sample 51 of the same seed at ss_cold_low at the sizes before the optimiser. Run again here at those sizes, with the same command, that draw found every operating point, so that sample is not kept as a case. ``tests/test_lost_sample.py`` keeps sample 494 on the netlists of the time as a fixed case.
+Until 2026-12-26 the benches started at 27 °C, and every operating point at 20 °C and above began with dynamic gmin stepping, which took most of the time of a Monte Carlo sample. The cause is the 34 one-emitter dummies of the core (npn13G2 with Nx = 1 and every terminal on gnd). For the first Newton iteration VBIC starts every junction at its critical voltage, and from there the iterates of a tied one-emitter unit do not settle. Alone in a deck at 27 °C such a unit did not converge in 2,000 iterations, with or without self-heating, and its thermal node turned to NaN on the way ('The temperature limiting function received NaN', which every log of the block showed). The part of the model involved is the intrinsic collector of the epi model, which ngspice does not limit: in a copy of the card with the velocity saturation off (vo = 1 MV) or with rci halved to its two-emitter value, the tied unit converged in ten iterations, and tied units of two, three and four emitters converge in 9 to 12. The first try succeeds when it is cold. A tied unit converged in 5 to 9 iterations from -40 °C to 15 °C at the typ, bcs and wcs sections of the HBT, and failed from 20 °C up at bcs and from 25 °C up at typ, while at wcs it still converged at 25 °C (single-unit decks on 2026-12-26, of which ``tests/test_lost_sample.py`` keeps seven cases). The whole dc bench of sample 1 at ff_hot_high finds its operating point at 0 °C in 14 iterations, against 423 with gmin stepping at 27 °C. An earlier note placed the cause at the NaN, but with selft = 0 on the 76 dummies the operating point of that sample at 27 °C still took dynamic gmin stepping (513 iterations).
 
-Every run ends by a count of Newton iterations and steps, not by time (``signoff/spice.toml``, which every configuration of ours includes). A first try takes at most 100 Newton iterations, then comes ngspice's dynamic gmin stepping alone and ten source steps, and strict error handling ends the run at the first operating point that fails. ngspice raises any Newton limit under 100 to 100, so every try, gmin or source step, sweep point and transient time point takes at most 100 iterations, and itl2 only sets when dynamic gmin stepping takes a step as fast (at most a quarter of itl2) or slow (more than three quarters). The true gmin stepping, the adaptive source stepping and the transient operating point that ngspice tries by default are off, since they have no such end. Dynamic gmin stepping gives up once a step fails at a factor under 1.00005, which no option bounds further. The fixed gmin ladders that an option bounds (gminsteps above 1) were probed and dropped. A ladder of 55 steps by a factor of 1.5 lost 104 of the runs that a sign-off run had ended when it was stopped, 82 of them in the core bench. Ladders of 24 to 290 steps by factors from 1.1 to 3, with and without the first try, run again on copies of those runs, each lost the transient operating point of the startup bench at four to six of the six corners and the line bench's operating point at both 125 °C corners, where dynamic gmin stepping, which restarts from zero node voltages, finds them. Why the ladders fail there was not found. The dc bench sets itl2 = 20, with which dynamic gmin stepping finds sample 494 in about 6 s, where at itl2 = 50 it fails and the bench used to raise itl1 to 500 for true gmin stepping. The figures of the whole sign-off (``signoff run`` on 2026-12-26 at these limits against one at commit 2620424 before them, every bench at every corner and the 240 samples) agree to their printed digits, and every value of ``values.csv`` within 3e-7 of itself.
+The dummies and their wiring stay as they are, since the layout has them and the remedy must hold on the extracted netlist too. No tolerance changed. The start at 0 °C removes the stepping from the dc bench, and with it the bench agrees with its start at 27 °C within 0.07 µV of Vref in six samples at tt and within 0.01 µV at ff_hot_high (``signoff sim signoff/bandgap.toml dc --schematic --samples 6`` on both trees, 2026-12-26), and within 1 µV in the 40 samples at ff_hot_high that ``tests/test_lost_sample.py`` runs. Each point of a temperature sweep evaluates the kit's temperature expressions of every instance again, about 0.3 s here, so the sweep takes few steps where it took eight. Going cold the steps are shorter: with one step from 0 °C to -40 °C, five of the sign-off's 40 samples at ss_cold_low ended 1.9 µV to 6.1 µV from the Vref of the start at 27 °C, which a reltol of 1e-7 confirms within 0.01 µV for the worst of them, and with two steps every one ended within 0.021 µV. ``signoff run`` on two cores, the two trees side by side on 2026-12-26, took 1,707 s at commit 7d6542c and 1,215 s with the start at 0 °C and one step to -40 °C (the spec group 1,368 s and 846 s). Their figures agree within 0.1 µV of Vref in every sample but those five, which moved the sigma at ss_cold_low by 0.37 µV, and every other value of ``values.csv`` within 2e-5 of itself, settle_1us within 0.1 ns. Run again with the two cold steps, the ss_cold_low figures of every bench and its 40 samples agree with commit 7d6542c within 0.021 µV of Vref and 1 nV of its sigma. Six samples of the dc bench (``signoff sim signoff/bandgap.toml dc --schematic --samples 6 -j 1``, which also runs the two conditions of the rows without samples) took 7.9 s at tt, 5.9 s at ss_cold_low and 11.8 s at ff_hot_high on one idle core, against 23.0 s, 29.4 s and 47.0 s with the start at 27 °C, the two timed in turn on the same core (medians of three runs, 2026-12-26). That is 1.0 s, 0.7 s and 1.5 s a run, and the 3,240 runs of ``make mc`` took 14 min 8 s on four cores (note 'Monte Carlo of Vref'), where they took about 49 min before. An analysis that finds an operating point of its own at the corner's temperature (ac, noise, a new sweep of the supply, the operating point of a transient) starts again from VBIC's critical voltages, so at 20 °C and above it still begins with gmin stepping. The psrr, noise and loop benches therefore take no operating point apart from their analyses. ngspice keeps the operating point of each ac and noise run in a plot of its own (option keepopinfo), whose core current (psrr, noise) or Vref (loop) the bench judges, and the loop bench gives no figures where the operating points of its two runs differ by 1 mV or more. The line bench takes the last point of its walk to 3.3 V, and the startup bench the last point of its sweep, as the operating point that they judge against.
 
-The psrr, line and noise benches print the core current of their own operating point through the same copy of an Rx segment as the dc bench, and print their figures only where it lies between 2.5 µA and 12 µA, the window of the core_ua row. Otherwise they say so in the log and print no figure, so sign-off finds the rows not measured and fails them (DR-20). A block in the zero-current state would otherwise show the flat Vref of a dead reference as an excellent line regulation, and the PSRR or noise of an unbiased block.
+In sample 494 of seed 25122026 at ff_hot_high at the shipped sizes, dynamic and true gmin stepping, source stepping and the transient operating point all failed at ngspice's default limit of 100 Newton steps when the bench started at 27 °C. From 0 °C the bench finds it without gmin stepping. An earlier draw lost sample 51 of the same seed at ss_cold_low at the sizes before the optimiser. Run again here at those sizes, with the same command, that draw found every operating point, so that sample is not kept as a case. ``tests/test_lost_sample.py`` keeps sample 494 on the netlists of the time as a fixed case.
+
+Every run ends by a count of Newton iterations and steps, not by time (``signoff/spice.toml``, which every configuration of ours includes). A first try takes at most 100 Newton iterations, then comes ngspice's dynamic gmin stepping alone and ten source steps, and strict error handling ends the run at the first operating point that fails. ngspice raises any Newton limit under 100 to 100, so every try, gmin or source step, sweep point and transient time point takes at most 100 iterations, and itl2 only sets when dynamic gmin stepping takes a step as fast (at most a quarter of itl2) or slow (more than three quarters). The true gmin stepping, the adaptive source stepping and the transient operating point that ngspice tries by default are off, since they have no such end. Dynamic gmin stepping gives up once a step fails at a factor under 1.00005, which no option bounds further. The fixed gmin ladders that an option bounds (gminsteps above 1) were probed and dropped. A ladder of 55 steps by a factor of 1.5 lost 104 of the runs that a sign-off run had ended when it was stopped, 82 of them in the core bench. Ladders of 24 to 290 steps by factors from 1.1 to 3, with and without the first try, run again on copies of those runs, each lost the transient operating point of the startup bench at four to six of the six corners and the line bench's operating point at both 125 °C corners, where dynamic gmin stepping, which restarts from zero node voltages, finds them. Why the ladders fail there was not found. The dc bench sets itl2 = 20 for the stepping that follows a point of its sweep that fails, which ngspice takes again as a whole operating point. With it, a copy of the bench that starts at 27 °C finds sample 494 in about 6 s, where at itl2 = 50 it fails and the bench used to raise itl1 to 500 for true gmin stepping. The figures of the whole sign-off (``signoff run`` on 2026-12-26 at these limits against one at commit 2620424 before them, every bench at every corner and the 240 samples) agree to their printed digits, and every value of ``values.csv`` within 3e-7 of itself.
+
+The psrr, line and noise benches print the core current of the operating point of their analyses through the same copy of an Rx segment as the dc bench, and print their figures only where it lies between 2.5 µA and 12 µA, the window of the core_ua row. Otherwise they say so in the log and print no figure, so sign-off finds the rows not measured and fails them (DR-20). A block in the zero-current state would otherwise show the flat Vref of a dead reference as an excellent line regulation, and the PSRR or noise of an unbiased block.
 
 Line and noise
 ~~~~~~~~~~~~~~
 
-The line bench finds the running state at the corner's supply and temperature as the dc bench does, walks it to 3.3 V by a sweep of the supply, and takes an operating point there. From 3.3 V it sweeps the supply in two halves, up to 3.6 V and down to 1.8 V, each starting from the nodesets of that point. The figures do not depend on the corner's supply. line_reg_mv_per_v is |Vref(3.6 V) - Vref(2.7 V)| / 0.9 V. vdd_min_v is the first supply on the way down at which Vref leaves 1% of its 3.3 V value, interpolated between the two points around the crossing, and 1.8 V where Vref stays within 1% to the end of the sweep, which the log then says. A half that stops before its end or starts more than 1 mV away from the operating point gives no figures. Sign-off refuses a deck that never uses {vdd} on a row whose corners set it, so the bench starts at the corner's supply rather than at 3.3 V.
+The line bench finds the running state at the corner's supply and temperature as the dc bench does, and walks it to 3.3 V by a sweep of the supply, whose last point is its operating point. From 3.3 V it sweeps the supply in two halves, up to 3.6 V and down to 1.8 V, each starting from the nodesets of that point. The figures do not depend on the corner's supply. line_reg_mv_per_v is |Vref(3.6 V) - Vref(2.7 V)| / 0.9 V. vdd_min_v is the first supply on the way down at which Vref leaves 1% of its 3.3 V value, interpolated between the two points around the crossing, and 1.8 V where Vref stays within 1% to the end of the sweep, which the log then says. A half that stops before its end or starts more than 1 mV away from the operating point gives no figures. Sign-off refuses a deck that never uses {vdd} on a row whose corners set it, so the bench starts at the corner's supply rather than at 3.3 V.
 
-The noise bench takes its operating point as the psrr bench does and runs two .noise analyses on vref with the supply as the input source, 20 points a decade. ngspice integrates the output noise over the range of each analysis, so each band has its own. The spot figures are read at 100 Hz and 10 kHz, which lie on the grid of the first band, and a grid without them gives no figures.
+The noise bench runs two .noise analyses on vref with the supply as the input source, 20 points a decade, from the carried nodesets, and judges the core current of the operating point of each. ngspice integrates the output noise over the range of each analysis, so each band has its own. The spot figures are read at 100 Hz and 10 kHz, which lie on the grid of the first band, and a grid without them gives no figures.
 
 Figures on the schematic from ``signoff sim signoff/bandgap.toml line --schematic`` and ``... noise --schematic`` (2026-12-25, the benches and code of commit ec776b3), with the hand Vdd_min of eq. (2) and the hand white noise from ``lenta-sizer hand --corner X --samples 0`` on the same tree. The hand Vdd_min is taken at the corner's own supply, so ff_hot_high and ff_hot_low differ by hand and not in the bench. R2 and R5 give nearly equal terms, and the larger of the two is named.
 
@@ -166,7 +170,7 @@ With Cc of six units of 35 µm (11.0 pF) and j = 16, the least margin in the not
 Start-up
 ~~~~~~~~
 
-The startup bench takes the operating point from an .op with the carried nodesets on every node, and then ramps the supply from 0 V in 1 µs and in 1 ms, without uic, under trap integration with reltol = 1e-4 and trtol = 1. Settling is the time from the end of the ramp until vref stays within 1% of the operating point, interpolated between the output points, and 200 µs (the whole window after the ramp) where vref is outside 1% at the stop time. A started figure is 1 only where vref ends within 1% of the operating point, vref lies between 0.9 V and 1.2 V, and the core current lies between 2.5 µA and 12 µA, so an operating point and a transient that both stick low still fail (DR-9).
+The startup bench takes the operating point from the last point of its temperature sweep, and then ramps the supply from 0 V in 1 µs and in 1 ms, without uic, under trap integration with reltol = 1e-4 and trtol = 1. Settling is the time from the end of the ramp until vref stays within 1% of the operating point, interpolated between the output points, and 200 µs (the whole window after the ramp) where vref is outside 1% at the stop time. A started figure is 1 only where vref ends within 1% of the operating point, vref lies between 0.9 V and 1.2 V, and the core current lies between 2.5 µA and 12 µA, so an operating point and a transient that both stick low still fail (DR-9).
 
 M22 pulls the output up until vref passes the threshold of M19, which releases it at about 0.8 V. At tt the amplifier then moves the output the last 0.33 V over Cc in about 20 µs, and this sets the settling after the 1 µs ramp (at most 31.6 µs, at ss_cold_low with 0 pF, in the note 'Loop and start-up'). After the 1 ms ramp vref is settled before the ramp ends at every corner. Once C2 is charged, the start-up draws no static current. Its paths from vdd (M17, M18, M20 and M22) carry 0.035 pA together at tt and 47 pA at ff_hot_high in an operating point on the schematic, and a test in ``tests/test_loop_and_startup.py`` holds them under 1 nA at tt. Without M22 the block stays in the zero-current state (the fault ``startup_pullup_removed``).
 

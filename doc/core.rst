@@ -34,6 +34,8 @@ Layout
 
 Units in a row share their substrate rings, which gives a pitch of 5.80 µm for a one-emitter unit and 11.35 µm for a four-emitter unit, and 6.21 µm between rows. Every row is centred, so the array is symmetric about its centre in both axes and the emitter centroids of T1 and T2 coincide. A ring of dummies surrounds the clusters (a one-emitter dummy at each row end and a dummy row above and below), 34 one-emitter and 42 four-emitter units in all. Collectors, bases and emitters reach horizontal Metal3 tracks through Metal2 stubs, and the tracks end on Metal4 buses left of the array, which carry the port labels. A p+ guard ring with contacts and Metal1 surrounds the array and the buses and is tied to gnd. Metal5 and TopMetal1 stay free for Cc.
 
+Cc goes over the core. A probe cell (``lenta_sizer/blocks/bandgap/cc_probe.py``) places the Cc units of the sizes file, the kit's cmim PCell, in a grid centred over the core's outline, joins their Metal5 plates into one sheet tied to the gnd bus by Via4 pairs away from every MIM, and joins the top plates by TopMetal1 straps. The units sit 0.66 µm apart rather than at the MIM spacing of 0.6 µm, since the PCell draws its top plate 0.49 µm inside the MIM and TopMetal1 needs 1.64 µm between plates. A count that does not fit over the outline is refused. The kit's DRC (``signoff run --only drc`` on a copy of the configuration with the probe as one more cell) finds the probe and the core clean with the six units of 35 µm and with 21, the most that fit over the core of 112 units (7 by 3), in about 25 s each on 2026-12-26. Of the rules that name MIM in the kit's decks, read for this probe, none keeps it off the layers below Metal5. ``tests/test_cc_probe.py`` runs the DRC of the shipped probe, holds every unit and plate inside the outline on the top layers, refuses 22 units and draws 21, and shows that the deck reports TM1.b on ten gaps when the units sit at 0.6 µm.
+
 .. list-table::
    :header-rows: 1
 

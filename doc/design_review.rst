@@ -59,7 +59,7 @@ Findings of the design review
      - On the core with an ideal amplifier (gain 1e5), a nodeset of 1.04 V on vref alone landed the operating point at 0.283 V. With the operating point and the transient both stuck low, the started figure reads 1 and the settling time 0. One Monte Carlo sample in the low state pushes sigma to about 160 mV.
      - medium
      - The operating points that figures depend on have nodesets on all core and amplifier nodes, and each bench prints the core current. The started figure also needs vref and the core current inside absolute windows, and the temperature sweep runs outward from 27 °C.
-     - Yes on the schematic. The dc, tempco, psrr, startup and loop benches set nodesets on all core, amplifier and start-up nodes, the tempco sweep runs outward from 27 °C, and the dc bench carries its operating point from 27 °C to the corner's temperature, since 15 of 40 samples at ss_cold_low found a low state from the nodesets alone. The psrr, loop and startup benches carry it in the same way and take its last point as their nodesets. The row core_ua holds the core current at every corner and sample, and a test shows it failing with the amplifier output held at 0 V and passing at the shipped sizes. The startup bench needs vref between 0.9 V and 1.2 V and the core current between 2.5 µA and 12 µA at the stop time for a started figure of 1. Tests show started = 0 with the operating point and the transients held low, on a stand-in whose operating point and transient both end at 30 mV, and just past each window, and the fault ``startup_pullup_removed`` (M22 removed) is caught by the row started_1us.
+     - Yes on the schematic. The dc, tempco, psrr, startup and loop benches set nodesets on all core, amplifier and start-up nodes, the tempco sweep runs outward from 27 °C, and the dc bench finds its operating point at 0 °C and carries it to the corner's temperature, since 15 of 40 samples at ss_cold_low found a low state from the nodesets alone at -40 °C. The psrr, line, noise, loop and startup benches carry it in the same way and take its last point as their nodesets. The row core_ua holds the core current at every corner and sample, and a test shows it failing with the amplifier output held at 0 V and passing at the shipped sizes. The startup bench needs vref between 0.9 V and 1.2 V and the core current between 2.5 µA and 12 µA at the stop time for a started figure of 1. Tests show started = 0 with the operating point and the transients held low, on a stand-in whose operating point and transient both end at 30 mV, and just past each window, and the fault ``startup_pullup_removed`` (M22 removed) is caught by the row started_1us.
    * - DR-10. An alterparam that reaches no device is silent, and the corner processes load no mismatch models.
      - A parameter name that no device uses changes nothing and raises no error, and all candidates of that dimension read the same figures. The six corner processes load no mismatch sections and cannot give the sigma row.
      - medium
@@ -150,4 +150,14 @@ Review of the next issues
      - At -40 °C, 15 of 40 samples at ss_cold_low landed near 0.5 V with almost no core current when started from the 27 °C nodesets. A stuck line sweep reads a flat, excellent line regulation, and a stuck psrr run the PSRR of an unbiased block.
      - medium
      - The line, noise and psrr benches find their operating point as the dc bench does, print its core current, and fail their figures where it lies outside the core_ua window.
-     - Yes for the line, noise and psrr benches. Each carries its operating point from 27 °C, prints core_ua through the dc bench's copy of an Rx segment, and prints its figures only between 2.5 µA and 12 µA. ``tests/test_line_and_noise.py`` holds the shipped block with its output at 0 V in each of the three benches and sees no figure printed, and on a stand-in with a given core current sees the figures at 2.53 µA and 11.9 µA and none at 2.47 µA and 12.1 µA. A test holds the window of each bench equal to the core_ua row. The dc bench keeps printing its figures in that state, where the core_ua row fails the run. The crossings are not built yet (``lenta:crossings``).
+     - Yes for the line, noise and psrr benches. Each carries its operating point from 0 °C, prints core_ua through the dc bench's copy of an Rx segment, and prints its figures only between 2.5 µA and 12 µA. ``tests/test_line_and_noise.py`` holds the shipped block with its output at 0 V in each of the three benches and sees no figure printed, and on a stand-in with a given core current sees the figures at 2.53 µA and 11.9 µA and none at 2.47 µA and 12.1 µA. A test holds the window of each bench equal to the core_ua row. The dc bench keeps printing its figures in that state, where the core_ua row fails the run. The crossings are not built yet (``lenta:crossings``).
+   * - DR-21. The count would be frozen before the floorplan that it needs is confirmed.
+     - Scaled from the drawn cores, the core at N1 = 140 takes about 34,000 µm², and the pair, the resistors with a 96 kΩ Rz and the MOS devices about 8,200 µm² more. A 10 pF Cc beside the core adds 6,700 µm², near 49,000 µm² with routing still to come, so N1 = 140, and 128 with little routing, fit the area row only if Cc sits over the core.
+     - high
+     - The probe of Cc over the core runs through the kit's DRC before the count is chosen, and until it passes the planned area counts Cc beside the core with a routing allowance.
+     - Yes for the probe. ``lenta_sizer/blocks/bandgap/cc_probe.py`` draws the Cc units of the sizes file over bandgap_core between Metal5 and TopMetal1, with the Metal5 plates tied to the core's gnd bus, and the kit's DRC finds it clean (note 'Core', Layout), so the planned area keeps counting Cc only where its area reaches past the core's. On that basis, with the gain, R2 and Cc re-centred by the hand model as the array-size study does, the planned area is 44,893 µm² at N1 = 112 (core 29,897 µm²), 51,757 µm² at 128 (core 35,899 µm²) and 48,652 µm² at 140 (core 33,217 µm²), each with six units of 35 µm, which fit over each core. ``tests/test_cc_probe.py`` runs the DRC and holds the units inside the outline, and refuses a count past the fit. The planned area compares areas rather than the grid, which holds for the sizes so far but would count too little for larger units (note 'Optimiser', Rows and score). DRC of the top cell is not built yet (``lenta:cell_bandgap``).
+   * - DR-22. The 500-sample work of the count would run before the 125 °C remedy.
+     - Every ff_hot_high operating point took 20 s to 25 s in dynamic gmin stepping with eight runs at once, so 500 samples cost about three core-hours a candidate. Sample 494 of seed 25122026 lost its operating point there at N1 = 112. A lost sample dropped from the interval that picks the count would bias it toward the samples that converge.
+     - medium
+     - The remedy for the hot operating points comes first, and a lost sample fails the run that it belongs to in the study, in ``make mc`` and in sign-off.
+     - Yes on the schematic. The gmin stepping came from the one-emitter dummies of the core, whose first Newton try fails from 20 °C up, so the benches find their first operating point at 0 °C and carry it to the corner's temperature (note on the bandgap, Benches and load). No operating point of the dc bench starts with gmin stepping any more. Six samples take 11.8 s at ff_hot_high on one idle core against 47.0 s before, and the 3,240 runs of ``make mc`` found every operating point in 14 min 8 s on four cores. The 500 samples of the study's candidate t2_single at ff_hot_high, run again on its netlists rendered from the study's code (``signoff sim`` with seed 25122026, 37 min on two cores, 2026-12-26), found every operating point too, among them sample 247, which had hung in gmin stepping for 30 minutes in the study, and give a sigma of 3.97 mV from all 500. ``make mc`` and ``make arrays`` fail at a lost sample with its corner and seed and take no interval without it, and sign-off gives a row with a lost sample no figure, which fails it. ``tests/test_lost_sample.py`` shows the tied unit failing its first try from 20 °C, sample 494 found without gmin stepping within 1 µV of its recorded Vref, and 40 samples at ff_hot_high within 1 µV of the start at 27 °C. ``tests/test_montecarlo.py`` and ``tests/test_arrays.py`` fail a run with a lost sample by its seed. After extraction this is not shown yet (``lenta:cell_bandgap``).

@@ -250,5 +250,5 @@ Hazards
 -------
 
 - With the rppd resistors on a node, a nodeset on that node fails under KLU ("KLU mode cannot create a new element"), so the benches of the block use the default solver.
-- At -40 °C, 15 of 40 mismatch samples of ss_cold_low found a second state with Vref near 0.5 V and almost no core current, from the nodesets of 27 °C. The dc bench therefore finds its operating point at 27 °C and carries it to the corner's temperature by a dc sweep, whose last point gives the figures. The psrr, loop and startup benches carry it in the same way and take the last point as their nodesets. In DC the start-up cannot act, because M17 charges C2 to vdd in every state with any current.
+- At -40 °C, 15 of 40 mismatch samples of ss_cold_low found a second state with Vref near 0.5 V and almost no core current, from the nodesets of 27 °C. The dc bench therefore finds its operating point at 0 °C, where the first Newton try also converges (note on the bandgap, Benches and load), and carries it to the corner's temperature by a dc sweep, whose last point gives the figures. The psrr, line, noise, loop and startup benches carry it in the same way and take the last point as their nodesets. In DC the start-up cannot act, because M17 charges C2 to vdd in every state with any current.
 - A temperature sweep costs about 0.1 s a point on the schematic, almost all in the temperature update of the 400 HBT models, so the tempco bench takes 15 points on the hot side and 11 on the cold side.

@@ -54,7 +54,7 @@ The rows are read with every key that they carry. A min or max row is reduced ov
 - A statistic row takes the hand model's value during the search: sigma(Vref) from the mismatch sum at each corner's operating point (that of the psrr bench), and the sigma of the core's dvbe_vt from the area draw of its units. The sizes before and after get the row's own 40 fixed-seed samples at every corner with the kit's mismatch sections.
 - A row with samples but no statistic (core_ua) is read on the nominal run during the search and on every sample before and after.
 - Stretch rows are recorded and gate nothing. A row out of reach (core_dvbe_vt_hot) is recorded and gates nothing either, since a figure that no size moves would pin every score.
-- The area row takes a planning area: the bounding box of the drawn core, the input pair (j units each of T3 and T4 in rows of eight with a ring of dummies and a guard ring), the rppd segments with their heads and dummy segments, the MOS units with their diffusion and twice that for wells and ties, C2, and Cc where it reaches past the core, which it covers between Metal5 and TopMetal1, with 15% for the wiring of the top cell. It is to be checked against bandgap.area_um2 once the top cell is drawn.
+- The area row takes a planning area: the bounding box of the drawn core, the input pair (j units each of T3 and T4 in rows of eight with a ring of dummies and a guard ring), the rppd segments with their heads and dummy segments, the MOS units with their diffusion and twice that for wells and ties, C2, and Cc where its area reaches past the core's, which it covers between Metal5 and TopMetal1 (the kit's DRC finds that clean, note 'Core', Layout), with 15% for the wiring of the top cell. The comparison of areas assumes that every unit fits over the core's outline, which holds for the counts and sides so far (21 units of 35 µm fit over the core of 112 units), but a grid of larger units can fit fewer than the areas allow (4 of 60 µm, where 8 are under the core's area). It is to be checked against bandgap.area_um2 once the top cell is drawn.
 - The search refuses to start where a row that gates has no figure in it.
 
 Evaluation
@@ -77,14 +77,14 @@ The last stage takes the best trials in turn, at most five. Each is put on the g
 
 The study of each count and phase is kept in the SQLite file ``build/size/study.db``, with the search space, so a stopped run resumes: the search counts the finished trials of the study, fails a trial left running by the stop, and the refinement answers the points that it has already evaluated from the study. The stages outside the trials keep their evaluations and samples, and those that failed, in a study of records beside them (``hand_seed_1/records``, for example), each with the sizes that it was made for, so a resumed run evaluates neither the start nor a trial on the grid again. A study of another search space is refused.
 
-``make size SEARCH="--trials 2 --local 0 --counts 112"`` shows both. On a fresh clone with an empty HOME and four cores, it ran for 34 min at commit 2620424, before the limits by count, and stopped at the session's time-out of 900 s in the loop bench at tt while it evaluated the best trial (trial 1, score -0.283) on the grid, without writing sizes. At commit 272a47e, with them, the same command (2026-12-26) found the two trials with the same scores, failed trial 1 on the grid in the loop bench at tt with the message above, evaluated trial 0 (score -0.518) on the grid with its samples and those of the start, and wrote its sizes in 39 min in all. The loop bench of trial 1 on the grid (``tests/cases/search/loop_at_tt_hung.toml``) alone fails in 4.7 s on one core, deck loading included.
+``make size SEARCH="--trials 2 --local 0 --counts 112"`` shows both. On a fresh clone with an empty HOME and four cores, it ran for 34 min at commit 2620424, before the limits by count, and stopped at the session's time-out of 900 s in the loop bench at tt while it evaluated the best trial (trial 1, score -0.283) on the grid, without writing sizes. At commit 272a47e, with them, the same command (2026-12-26) found the two trials with the same scores, failed trial 1 on the grid in the loop bench at tt with the message above, evaluated trial 0 (score -0.518) on the grid with its samples and those of the start, and wrote its sizes in 39 min in all. The loop bench of trial 1 on the grid (``tests/cases/search/loop_at_tt_hung.toml``) alone fails in 4.7 s on one core, deck loading included. Since the benches find their first operating point at 0 °C (note on the bandgap, Benches and load), the same loop bench gives its figures at tt, since the carried nodesets let the gmin stepping of its ac runs converge. With its start at 27 °C as before it still fails by count, and ``tests/test_search.py`` holds both within a minute. That small run was not repeated with the start at 0 °C.
 
 Each stage shows its progress: the count being drawn and extracted, the bench and corner of each session that ends with the count of sessions (for example 'N1 = 112, hand sizes: loop bench at tt done (14 of 28 sessions)' in the small run), each trial with its count against the budget and the best score, each step of the refinement against its budget, each trial on the grid, and the runs of the samples by tenths.
 
 Benches
 -------
 
-The psrr, loop and startup benches carry their operating point from 27 °C to the corner's temperature by a dc sweep, as the dc bench does, and take its last point as their nodesets, whose values are parameters in every bench. The load nodes x, y and w of M6 and M7 keep plain values at 27 °C: the plain-mirror load has no such nodes, and ngspice ignores a plain nodeset on a node that is missing but stops with '.nodeset syntax error' on one given by a parameter (``tests/test_variants.py``). From the nodesets of 27 °C alone, the loop bench found no operating point at ff_hot_low for some sizes of the search. The dc bench no longer takes an operating point at the corner's temperature before its sweep, since it only read the temperature there, and one at ff, 125 °C and 3.3 V failed to converge.
+The psrr, line, noise, loop and startup benches find their operating point at 0 °C and carry it to the corner's temperature by a dc sweep, as the dc bench does, and take its last point as their nodesets, whose values are parameters in every bench. The load nodes x, y and w of M6 and M7 keep plain values at 27 °C: the plain-mirror load has no such nodes, and ngspice ignores a plain nodeset on a node that is missing but stops with '.nodeset syntax error' on one given by a parameter (``tests/test_variants.py``). From the nodesets of 27 °C alone, the loop bench found no operating point at ff_hot_low for some sizes of the search. The dc bench no longer takes an operating point at the corner's temperature before its sweep, since it only read the temperature there, and one at ff, 125 °C and 3.3 V failed to converge.
 
 Outcome
 -------
@@ -215,4 +215,4 @@ Tests
 - ``tests/test_session.py``: a session runs a bench as its batch deck does, reads back a changed parameter from its device, fails a candidate whose parameter reaches no device (tests/cases/session/divider.sp), and fails on an ngspice error, a failed measure, a missing or garbled figure, a failed operating point, a time-out (as a failure of the tool) and a process that stops, after which the next candidate starts a new process.
 - ``tests/test_limits.py``: a first try of 100 Newton iterations passes and one of 101 fails (tests/cases/limits/cubic.sp), a limit under 100 acts as 100, a node with no operating point fails after dynamic gmin stepping and the source steps within seconds, and every configuration of ours takes the same [spice] section.
 - ``tests/test_optimiser.py``: a run stopped after a fixed number of trials and resumed loses at most one trial and asks what an unbroken run asks, the same seed and budget give the same best trial, two worker processes on one SQLite study run distinct trials and lose none, a failed candidate scores -10 and is never the best, and the refinement stays in its box, keeps to its budget and replays from the study.
-- ``tests/test_search.py``: the runs at the conditions of each row, the session of each corner, temperature and bench, the read-back of every size, the figures of the sessions against the same runs as batch decks and against the dc bench's own deck, the screen of the startup bench, the planned area against a hand calculation, the counts that draw and those that do not, the sizes file that the search writes, and a search of two trials and two refinement steps on a table of one corner that resumes without evaluating again. The loop bench of the sizes on which ``make size`` hung (tests/cases/search/loop_at_tt_hung.toml) fails at tt with its message within a minute. On a stand-in for the drawing, the sessions and the evaluation, a candidate that fails in the search and the best trial that fails on the grid leave the sizes of the next best, a run in which none of the best few evaluates fails and a run again tries none of them twice, a start that fails is listed, and a run stopped on the grid and resumed writes the sizes of a run that never stopped without evaluating the start or a trial again. The records of an evaluation and of readings read back as they were written.
+- ``tests/test_search.py``: the runs at the conditions of each row, the session of each corner, temperature and bench, the read-back of every size, the figures of the sessions against the same runs as batch decks and against the dc bench's own deck, the screen of the startup bench, the planned area against a hand calculation, the counts that draw and those that do not, the sizes file that the search writes, and a search of two trials and two refinement steps on a table of one corner that resumes without evaluating again. The loop bench of the sizes on which ``make size`` hung (tests/cases/search/loop_at_tt_hung.toml) gives its figures at tt within a minute, and fails with its message within a minute from the start at 27 °C that the bench had then. On a stand-in for the drawing, the sessions and the evaluation, a candidate that fails in the search and the best trial that fails on the grid leave the sizes of the next best, a run in which none of the best few evaluates fails and a run again tries none of them twice, a start that fails is listed, and a run stopped on the grid and resumed writes the sizes of a run that never stopped without evaluating the start or a trial again. The records of an evaluation and of readings read back as they were written.

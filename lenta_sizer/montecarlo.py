@@ -217,11 +217,11 @@ def elapsed(start):
 
 def measure(config, corners, samples, seed, cores, folder, say=announce, again=False):
     """A Result for each corner, one corner after another with every core. again reads the runs that ended under
-    folder rather than run them."""
+    folder rather than run them. A lost sample fails the whole run once every corner has run."""
     limit, _ = rows(config)
     folder = Path(folder)
     start = time.monotonic()
-    found = []
+    found, missing = [], []
     for number, corner in enumerate(corners, 1):
         say(f"corner {number} of {len(corners)}, {corner}: " + ("reading the runs under " + str(folder / corner) if again else
             f"{samples} samples with seed {seed}, then the {limit.samples} sign-off samples") + f", at {elapsed(start)}")
@@ -230,10 +230,17 @@ def measure(config, corners, samples, seed, cores, folder, say=announce, again=F
             run(config, corner, samples, seed, cores, drawn)
             run(config, corner, limit.samples, None, cores, signed)
         result = Result(corner, tuple(read_samples(drawn, corner)), tuple(read_samples(signed, corner)))
-        cross_checked(result.samples, drawn, corner)
-        cross_checked(result.signoff, signed, corner)
-        say(f"corner {number} of {len(corners)}, {corner}: done at {elapsed(start)}")
+        lost = [(corner, sample.seed, where) for where, draw in ((drawn, result.samples), (signed, result.signoff))
+                for sample in draw if sample.vref_mv is None]
+        if not lost:
+            cross_checked(result.samples, drawn, corner)
+            cross_checked(result.signoff, signed, corner)
+        missing += lost
+        say(f"corner {number} of {len(corners)}, {corner}: done at {elapsed(start)}" + (f", {len(lost)} lost" if lost else ""))
         found.append(result)
+    if missing:
+        raise MonteCarloError("a lost sample fails the run, and none is dropped from an interval. Lost samples, by corner and "
+                              "seed: " + ", ".join(f"{corner} {seed} (in {where})" for corner, seed, where in missing))
     return found
 
 
@@ -306,8 +313,10 @@ def study_lines(path):
              f"at most {study['aim_mv']:g} mV, within the area budget of {study['area_max_um2']:g} um2, with a TC of at most "
              f"{study['tc_max_ppm']:g} ppm/C, a phase margin of at least {study['pm_min_deg']:g} deg and an Iq of at most "
              f"{study['iq_max_ua']:g} uA, and no lost sample. The area is the planned area "
-             f"of the block with the drawn core. TC and PM are the worst over the corners on the schematic, at the corner named "
-             f"in the list below the table.", ""]
+             f"of the block with the drawn core and Cc over it, which the kit's DRC finds clean (note 'Core', Layout). TC and PM are the worst over the corners on the schematic, at the corner named "
+             f"in the list below the table. "
+             + ("This study counts its lost samples in the last column, and a study run now fails at a lost sample instead."
+                if any(one["lost"] for one in study["candidate"]) else "A lost sample fails the study."), ""]
     table = [[one["name"], one["t1_units"], one["t2_units"], one["t2_emitters"], one["j"], f"{one['r2_width']:g}",
               one["r2_segments"], f"{one['area_um2']:.0f}", f"{one['hand_sigma_mv']:.2f}", f"{one['sigma_mv']:.2f}",
               f"{one['sigma_low_mv']:.2f} to {one['sigma_high_mv']:.2f}", one["cc_units"], f"{one['pm_deg']:.1f}",
@@ -337,7 +346,7 @@ def study_lines(path):
 
 # REPORT
 HEADER = ["Corner", "Mean, mV", "Sigma, mV", "95% interval, mV", "Least, mV", "Greatest, mV", "Sign-off sigma, mV",
-          "Stuck", "Lost"]
+          "Stuck"]
 
 
 def table_lines(header, cells):
@@ -349,11 +358,9 @@ def table_lines(header, cells):
 
 
 def _summary(samples):
-    return summarise(one.vref_mv for one in samples if one.vref_mv is not None)
-
-
-def _seeds(samples):
-    return ", ".join(str(one.seed) for one in samples)
+    if lost := [one.seed for one in samples if one.vref_mv is None]:
+        raise MonteCarloError(f"sample {lost[0]} found no operating point, and a lost sample is never dropped from an interval")
+    return summarise(one.vref_mv for one in samples)
 
 
 def render(results, limit, window, command, ngspice, samples, seed, folder, study, study_required=True, picture=None,
@@ -369,15 +376,17 @@ def render(results, limit, window, command, ngspice, samples, seed, folder, stud
              f"Each corner runs ``signoff sim`` of the dc bench on the schematic with {samples} mismatch samples, seed {seed}, "
              f"and again with the {limit.samples} samples of the sign-off, in the run folders under {folder}. "
              f"The interval is the {CONFIDENCE:.0%} chi-square interval of sigma. A sample is stuck when its core current is outside "
-             f"{window.min:g} to {window.max:g} {window.unit} (row {window.name}), and lost when its deck found no operating point. The table counts them in the draw of "
-             f"{samples}, and the lists below it give those of both draws."
+             f"{window.min:g} to {window.max:g} {window.unit} (row {window.name}). The table counts them in the draw of "
+             f"{samples}, and the lists below it give those of both draws. A sample whose deck finds no operating point is lost, "
+             f"and a lost sample fails the run, since an interval without it would lean toward the samples that converge. "
+             f"The note is written only from draws that lost none."
              + (" This note reads again the runs that the same command without --again left there." if again else ""), ""]
     cells = []
     for one in results:
         found = summaries[one.corner]
         cells.append([one.corner, f"{found.mean:.2f}", f"{found.sigma:.3f}", f"{found.sigma_low:.3f} to {found.sigma_high:.3f}",
                       f"{found.least:.2f}", f"{found.greatest:.2f}", f"{signoff[one.corner].sigma:.3f}",
-                      len(stuck(one.samples, window.min, window.max)), sum(sample.vref_mv is None for sample in one.samples)])
+                      len(stuck(one.samples, window.min, window.max))])
     lines += table_lines(HEADER, cells) + [""]
 
     # WORST CORNER
@@ -396,14 +405,12 @@ def render(results, limit, window, command, ngspice, samples, seed, folder, stud
         lines.append(f"At every corner the interval of sigma ends within the limit of {limit.max:g} {limit.unit}.")
     lines.append("")
 
-    # STUCK AND LOST SAMPLES
+    # STUCK SAMPLES
     for words, draw in (("samples", lambda one: one.samples), ("sign-off samples", lambda one: one.signoff)):
         for one in results:
             if held := stuck(draw(one), window.min, window.max):
                 lines.append(f"- Stuck {words} at {one.corner}, by seed: "
                              + ", ".join(f"{sample.seed} ({sample.core_ua:.6g} {window.unit})" for sample in held) + ".")
-            if lost := [sample for sample in draw(one) if sample.vref_mv is None]:
-                lines.append(f"- Lost {words} at {one.corner}, by seed: {_seeds(lost)}. Signoff gives no sigma of this draw.")
     if lines[-1] != "":
         lines.append("")
 
@@ -446,10 +453,6 @@ def draw(result, limit, path):
     return path
 
 
-def lost_samples(results):
-    return [(one.corner, sample.seed) for one in results for sample in (*one.samples, *one.signoff) if sample.vref_mv is None]
-
-
 def survey(config, corners, samples, seed, cores, folder, out, picture, study, study_required, command, say=announce, again=False):
     """Run the corners, write the note and the histogram of the worst corner, and give the exit status."""
     limit, window = rows(config)
@@ -465,7 +468,4 @@ def survey(config, corners, samples, seed, cores, folder, out, picture, study, s
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
     say(f"{out}: written")
-    if missing := lost_samples(results):
-        say("lost samples, by corner and seed: " + ", ".join(f"{name} {number}" for name, number in missing))
-        return 1
     return 0

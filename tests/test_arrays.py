@@ -7,7 +7,7 @@ import pytest
 from lenta_sizer import models, montecarlo, runner, spec
 from lenta_sizer.blocks.bandgap import arrays, floorplan, hand, search
 
-from conftest import CONFIG, ROOT
+from conftest import CASES, CONFIG, ROOT
 
 STUDY = ROOT / "doc/array_study.toml"
 
@@ -209,3 +209,12 @@ def test_the_command_refuses_an_unknown_candidate_and_no_cores(argv, words, caps
     assert cli.main(["arrays", "--folder", str(tmp_path), "--out", str(tmp_path / "study.toml"), *argv]) == 1
     assert words in capsys.readouterr().err
     assert not (tmp_path / "study.toml").exists()
+
+
+def test_a_lost_sample_fails_the_study_with_its_seed():
+    with pytest.raises(arrays.StudyError, match=r"^n1_140: samples 220260003 at ff_hot_high found no operating point"):
+        arrays.sampled(CASES / "montecarlo/run/ff_hot_high/samples", "n1_140")
+
+
+def test_the_samples_of_a_draw_without_a_lost_one_are_kept_in_full():
+    assert len(arrays.sampled(CASES / "montecarlo/run/ff_hot_high/signoff", "shipped")) == 4

@@ -66,7 +66,7 @@ def test_the_core_current_is_the_current_of_rx(netlists, typical, tmp_path):
 
 # WORST OF SEVERAL, IN BOTH ORDERS
 def bench_lines(name, prefixes):
-    return [line for line in (ROOT / f"benches/{name}.sp").read_text().split("\n") if line.startswith(prefixes)]
+    return [line.strip() for line in (ROOT / f"benches/{name}.sp").read_text().split("\n") if line.strip().startswith(prefixes)]
 
 
 def scalars(tmp_path, typical, lines, names):

@@ -290,14 +290,32 @@ def test_each_session_that_ends_is_told_with_its_bench_and_corner(small):
 
 
 # THE CASE OF A SEARCH THAT HUNG
-def test_the_loop_bench_of_the_hung_sizes_at_tt_ends_by_count_within_a_minute(small):
+def hung_loop(small):
     one, _, _ = small
-    values = search.sized_values(sizes.load(HUNG))
-    loop = {"tt": {run: served for run, served in one.runs["tt"].items() if run.bench == "loop"}, "ss_cold_low": {}}
+    runs = {"tt": {run: served for run, served in one.runs["tt"].items() if run.bench == "loop"}, "ss_cold_low": {}}
+    return one, search.sized_values(sizes.load(HUNG)), runs
+
+
+def test_the_loop_bench_of_the_hung_sizes_gives_its_figures_at_tt_within_a_minute(small):
+    # The first operating point at 0 C carries nodesets to 27 C on which the ac runs' gmin stepping converges
+    one, values, runs = hung_loop(small)
+    start = time.monotonic()
+    readings, _ = search.measure(one, values, runs)
+    assert time.monotonic() - start < 60
+    margins = [found for (figure, _), found in readings.items() if figure == "loop.pm_deg"]
+    assert margins and all(40 < value < 90 for found in margins for value in found)
+
+
+def test_started_at_27_c_the_loop_bench_of_the_hung_sizes_fails_by_count_within_a_minute(small):
+    one, values, runs = hung_loop(small)
+    loop = one.decks.benches["loop"]
+    body = loop.body.replace("\nlet start = 0\n", "\nlet start = 27\n")
+    assert body != loop.body
+    old = dataclasses.replace(one, decks=dataclasses.replace(one.decks, benches={**one.decks.benches, "loop": dataclasses.replace(loop, body=body)}))
     start = time.monotonic()
     with pytest.raises(optimiser.EvaluationError, match=r"^loop bench at tt: ngspice in .*tt_loop while running loop: "
                                                         r"ngspice found no operating point within the iteration and stepping limits"):
-        search.measure(one, values, loop)
+        search.measure(old, values, runs)
     assert time.monotonic() - start < 60
 
 

@@ -104,6 +104,16 @@ def hand_sigma(found_sizes, corner, folder):
     return hand.sigma_vref_mv(hand.sigma_terms(hand.design(found_sizes, corner), op, found_sizes))
 
 
+def sampled(folder, name):
+    """Vref of every sample at the study's corner. A lost sample fails the study, since an interval without it would
+    lean toward the samples that converge."""
+    drawn = montecarlo.read_samples(folder, CORNER)
+    if lost := [str(one.seed) for one in drawn if one.vref_mv is None]:
+        raise StudyError(f"{name}: samples {', '.join(lost)} at {CORNER} found no operating point (in {folder}), and a lost "
+                         f"sample fails the study")
+    return [one.vref_mv for one in drawn]
+
+
 def measure(found_sizes, sizes_text, candidate, config, folder, cores, samples=SAMPLES, seed=SEED, show=print):
     """Every figure of one candidate: drawn core and planned area, hand and sampled sigma at CORNER, worst TC and
     phase margin over the corners. The candidate's sizes file, which the search can start from, is written beside."""
@@ -125,8 +135,7 @@ def measure(found_sizes, sizes_text, candidate, config, folder, cores, samples=S
     mismatch = folder / "mismatch"
     printed = signoff_sim(config, ["dc"], folder, mismatch, cores, "--corner", CORNER, "--samples", str(samples), "--seed", str(seed))
     iq, _ = row_figure(printed, "iq")
-    drawn = montecarlo.read_samples(mismatch, CORNER)
-    kept = [one.vref_mv for one in drawn if one.vref_mv is not None]
+    kept = sampled(mismatch, candidate.name)
     summary = montecarlo.summarise(kept)
     show(f"{candidate.name}: sigma {summary.sigma:.3f} mV ({summary.sigma_low:.3f} to {summary.sigma_high:.3f}) from {len(kept)} samples")
 
@@ -142,7 +151,7 @@ def measure(found_sizes, sizes_text, candidate, config, folder, cores, samples=S
         "r1_length": changed["resistor"]["r1_length"], "cc_units": changed["amplifier"]["cc_units"],
         "core_um2": round(core_um2), "area_um2": round(search.area(changed, core_um2)),
         "hand_sigma_mv": round(sigma_hand, 4), "sigma_mv": round(summary.sigma, 4), "sigma_low_mv": round(summary.sigma_low, 4),
-        "sigma_high_mv": round(summary.sigma_high, 4), "lost": len(drawn) - len(kept), "tc_ppm": tc, "tc_corner": tc_at,
+        "sigma_high_mv": round(summary.sigma_high, 4), "lost": 0, "tc_ppm": tc, "tc_corner": tc_at,
         "pm_deg": pm, "pm_corner": pm_at, "iq_ua": iq,
     }
 
