@@ -23,7 +23,7 @@ So far the core of the bandgap is drawn and signed off as a cell: the npn13G2 pa
 | `make arrays` | runs `lenta-sizer arrays`, the array-size study, into `doc/array_study.toml`, which `make mc` renders; each candidate's sizes file lies under `build/arrays`, and a study that stopped reads the runs that ended again; about two hours on four cores |
 | `make mc` | runs `lenta-sizer mc`, the Monte Carlo of Vref at every corner, into `doc/monte_carlo.rst` and `doc/monte_carlo_vref.png`; 14 min 8 s on four cores on 2026-12-26, where it took about 49 min before the benches started at 0 °C |
 
-`make mc` runs `signoff sim` of the dc bench on the schematic at each corner in turn, with 500 mismatch samples of seed 25122026 and then with the 40 samples of the sign-off, on every core and in the run folders under `build/mc`. The note gives the mean, sigma and its 95% interval of Vref at each corner beside the sign-off's sigma, the samples whose core current is outside the window of row `core_ua`, and the chance that a 40-sample sigma exceeds the limit at the worst corner. Each sigma must equal signoff's own figure in `values.csv`. A lost sample, whose deck found no operating point, fails the command once every corner has run, by corner and seed, and nothing is written, so no interval is taken without it. `make arrays` fails at a lost sample in the same way. The note carries the array-size study of `doc/array_study.toml` where that file exists. `lenta-sizer mc --again` writes the note again from the runs that ended under `build/mc`, without running them, after the study has changed.
+`make mc` runs `signoff sim` of the dc bench on the schematic at each corner in turn, with 500 mismatch samples of seed 25122026 and then with the 40 samples of the sign-off, on every core and in the run folders under `build/mc`. The note gives the mean, sigma and its 95% interval of Vref at each corner beside the sign-off's sigma, the samples whose core current is outside the window of row `core_ua`, and the chance that a 40-sample sigma exceeds the limit at the worst corner. Each sigma must equal signoff's own figure in `values.csv`. A lost sample, whose deck found no operating point, fails the command once every corner has run, by corner and seed, and nothing is written, so no interval is taken without it. `make arrays` fails at the first candidate with a lost sample, naming its seeds, before that candidate's interval is taken. The note carries the array-size study of `doc/array_study.toml` where that file exists. `lenta-sizer mc --again` writes the note again from the runs that ended under `build/mc`, without running them, after the study has changed.
 
 `lenta-sizer size` is the search that `make size` runs, with its budget, seed, counts and start as options (`lenta-sizer size --help`). It prints a line for each session that ends, each trial against the budget and each stage. A candidate whose operating point ngspice does not find within the limits of `signoff/spice.toml` fails in seconds. Its trial line reads `failed` with the first line of the message in place of the score, the trial keeps the score -10 and the message, and the search goes on. Where the best trial fails on the grid of 0.01 µm, the next best of the best five is taken. The small run above printed `N1 = 112, trial 1 of hand_seed_1/n1_112/tpe (score -0.283278, 1 of the best 2): failed on the grid: loop bench at tt: ngspice in build/size/n1_112/tt_loop while running loop: ngspice found no operating point within the iteration and stepping limits:` and wrote the sizes of trial 0. Each failure is listed under the table after `Failed:` with ngspice's lines. Where ngspice does not answer within the session's guard of 900 s, the run stops and says so, and the same command resumes from the study. `lenta-sizer netlist` and `lenta-sizer layout` are the package's own commands that the Makefile calls. Every command runs in the project's folder, which holds `benches/` and `signoff/`. `lenta-sizer loop` is the loop bench, which sign-off runs as a command bench with the `SIGNOFF_*` variables that it sets.
 
