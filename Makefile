@@ -16,7 +16,8 @@ $(VENV)/.installed: pyproject.toml $(shell find lenta_sizer -name '*.py' -o -nam
 
 # The search of the sizes over the corners against every row, with its default budget. It writes
 # build/sizes/bandgap.toml and resumes from build/size/study.db after a stop. SEARCH passes more options,
-# such as the sizes file to start from, the counts and the budget.
+# such as the sizes file to start from, the counts of T1 units, the splits of R2 and R5 (--splits 4:0,2:2),
+# the segments of Rz (--rz-segments 0,4) and the budget.
 size: install
 	$(SIZER) size --out build/sizes/bandgap.toml $(SEARCH)
 

@@ -8,14 +8,20 @@ dc bench: bandgap operating point, supply current, largest VCE and core current
 
 Vsupply vdd 0 {vdd}
 Xdut vdd 0 vref bandgap
+* With no segment of R5 the block ties e2 to gnd and has no node e2. This resistor of the bench
+* then holds a node of that name at 0 V, so that the nodesets and the VCE of T2 read alike with
+* and without R5; with R5 it draws under 0.1 pA from e2.
+Re2 xdut.e2 0 1e12
 
 Esense sense 0 vref xdut.n {1 / rx_segments}
 Vsense sense sense_r 0
 XRsense sense_r 0 0 rppd w={rx_width} l={rx_length}
 
 * Every core, amplifier and start-up node, since a nodeset on vref alone can leave the
-* operating point in the zero-current state
-.param node_vref=1.03 node_n=0.96 node_a=0.57 node_b=0.57 node_c1=0.54 node_e2=0.03 node_out=2.0
+* operating point in the zero-current state. c1 sits a dVBE below a and e2 at 0 V, which gives
+* T2 the VBE of its running state whatever the split of R2 and R5. Without R5, c1 at 0.54 V put
+* T2 25 mV above it, and 26 of the 240 samples of the sign-off landed in the zero-current state.
+.param node_vref=1.03 node_n=0.96 node_a=0.57 node_b=0.57 node_c1=0.515 node_e2=0 node_out=2.0
 + node_z={vdd-0.7} node_s2={vdd} node_p=0 node_q={vdd}
 .nodeset v(vref)={node_vref} v(xdut.n)={node_n} v(xdut.a)={node_a} v(xdut.b)={node_b} v(xdut.c1)={node_c1}
 + v(xdut.e2)={node_e2} v(xdut.out)={node_out} v(xdut.z)={node_z}

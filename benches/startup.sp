@@ -9,6 +9,10 @@ startup bench: settling and start-up after supply ramps of 1 us and 1 ms, with 0
 
 Vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 Xdut vdd 0 vref bandgap
+* With no segment of R5 the block ties e2 to gnd and has no node e2. This resistor of the bench
+* then holds a node of that name at 0 V, so that the nodesets and the VCE of T2 read alike with
+* and without R5; with R5 it draws under 0.1 pA from e2.
+Re2 xdut.e2 0 1e12
 Cload vref 0 {cload}
 
 * core current, as in the dc bench
@@ -16,7 +20,7 @@ Esense sense 0 vref xdut.n {1 / rx_segments}
 Vsense sense sense_r 0
 XRsense sense_r 0 0 rppd w={rx_width} l={rx_length}
 
-.param node_vref=1.03 node_n=0.96 node_a=0.57 node_b=0.57 node_c1=0.54 node_e2=0.03 node_out=2.0
+.param node_vref=1.03 node_n=0.96 node_a=0.57 node_b=0.57 node_c1=0.515 node_e2=0 node_out=2.0
 + node_z={vdd-0.7} node_s2={vdd} node_p=0 node_q={vdd}
 .nodeset v(vref)={node_vref} v(xdut.n)={node_n} v(xdut.a)={node_a} v(xdut.b)={node_b} v(xdut.c1)={node_c1}
 + v(xdut.e2)={node_e2} v(xdut.out)={node_out} v(xdut.z)={node_z}

@@ -1,7 +1,7 @@
 Bandgap reference
 =================
 
-The block is the low-power, high-PSRR bandgap reference of the plan, on IHP SG13G2. A core of two npn13G2 arrays sets a PTAT current, a self-biased active-load amplifier holds the two core branches equal, and the follower M1 feeds the core from vref. The core (``bandgap_core``, see the core notes) is drawn. The whole block (``bandgap``) is a schematic, whose devices, equations and first sizes are in the hand-model notes. The shipped sizes are those of the optimiser (note 'Optimiser'), with N1 = 112. The amplifier is the variant with M6 and M7 (variant 3). The plain mirror (variant 1) and the self-biased load without M6 and M7 (variant 2) are rendered from the same table for the gain study in the note 'Amplifier variants', where variant 3 gives 98.4 dB of PSRR at 100 Hz at tt against 85.2 dB and 49.0 dB.
+The block is the low-power, high-PSRR bandgap reference of the plan, on IHP SG13G2. A core of two npn13G2 arrays sets a PTAT current, a self-biased active-load amplifier holds the two core branches equal, and the follower M1 feeds the core from vref. The core (``bandgap_core``, see the core notes) is drawn. The whole block (``bandgap``) is a schematic, whose devices, equations and first sizes are in the hand-model notes. The shipped sizes are those of the optimiser (note 'Optimiser'), with N1 = 112. R5 has no segment, so the whole PTAT drop lies on R2 and the core's e2 is tied to gnd, which halves the weight of the collector leakage of node b in Vref, and Rz of four rppd segments (96 kΩ) in series with Cc gives the loop back the phase that R5 had given it (hand-model notes, The split of R5). The amplifier is the variant with M6 and M7 (variant 3). The plain mirror (variant 1) and the self-biased load without M6 and M7 (variant 2) are rendered from the same table for the gain study in the note 'Amplifier variants', where variant 3 gives 98.4 dB of PSRR at 100 Hz at tt against 85.2 dB and 49.0 dB. That note is of the equal split of R2 and R5 (2026-12-25). At the sizes without R5, ``make variants`` stops at variant 2, whose operating point at tt the open-loop deck of the tool does not find, so it was not run again.
 
 Ports
 -----
@@ -57,7 +57,7 @@ The benches run on the schematic of ``bandgap`` at every corner. The line and no
      - four transients from a supply of 0 V, ramps of 1 µs and 1 ms at 0 pF and 10 pF
      - settle_1us_us, settle_1ms_us, started_1us, started_1ms, each once for each load
 
-Every bench sets nodesets on the core, amplifier and start-up nodes, whose values are parameters, except the load nodes x, y and w of M6 and M7, which the plain-mirror variant lacks: ngspice ignores a plain nodeset on a node that is missing but stops on one given by a parameter. Every bench but tempco and core finds its first operating point at 0 °C from these nodesets, and carries it to the corner's temperature by a dc sweep of at most 62.5 °C a step, and of 20 °C below 0 °C (one step to 27 °C, two to 125 °C and two to -40 °C). The dc bench reads its figures at the last point, and the psrr, line, noise, loop and startup benches take the last point as the nodesets of their analyses. From the nodesets of 27 °C alone, the loop bench found no operating point at ff_hot_low (125 °C, 2.7 V) for some sizes of the search, which the carried nodesets solved. A sweep that stops short of the corner by rounding gives no figures. The row core_ua of our own holds the current of Rx (both core branches) between 2.5 µA and 12 µA at every corner and in each of 40 mismatch samples, which fails a sample in the zero-current state. With the output held at 0 V, ngspice at the configuration's reltol of 1e-4 stops with 'timestep too small' in the carrying sweep rather than finding that state, which fails the run as well, so the tests of DR-9 find it at the default reltol.
+Every bench sets nodesets on the core, amplifier and start-up nodes, whose values are parameters, except the load nodes x, y and w of M6 and M7, which the plain-mirror variant lacks: ngspice ignores a plain nodeset on a node that is missing but stops on one given by a parameter. The nodeset of c1 lies a ΔVBE below a (0.515 V) and that of e2 at 0 V, which gives T2 the VBE of the running state at every split of R2 and R5. With c1 at 0.54 V and e2 at 0.03 V, as for the equal split, a copy of the block without R5 put 26 of the 240 sign-off samples of the dc bench in the zero-current state (``signoff sim`` of every bench on the schematic, 2026-12-26), and with the new values none of 40 samples at any of the six corners stuck at the splits 4 and 0, 6 and 2 and 2 and 2 (720 runs of the dc bench through the tool's runner, 2026-12-26). Without R5 the block ties e2 to gnd and has no net e2, so every bench but core holds a node of that name with 1 TΩ to ground (Re2), on which the nodeset and the VCE of T2 read alike at every split. Every bench but tempco and core finds its first operating point at 0 °C from these nodesets, and carries it to the corner's temperature by a dc sweep of at most 62.5 °C a step, and of 20 °C below 0 °C (one step to 27 °C, two to 125 °C and two to -40 °C). The dc bench reads its figures at the last point, and the psrr, line, noise, loop and startup benches take the last point as the nodesets of their analyses. From the nodesets of 27 °C alone, the loop bench found no operating point at ff_hot_low (125 °C, 2.7 V) for some sizes of the search, which the carried nodesets solved. A sweep that stops short of the corner by rounding gives no figures. The row core_ua of our own holds the current of Rx (both core branches) between 2.5 µA and 12 µA at every corner and in each of 40 mismatch samples, which fails a sample in the zero-current state. With the output held at 0 V, ngspice at the configuration's reltol of 1e-4 stops with 'timestep too small' in the carrying sweep rather than finding that state, which fails the run as well, so the tests of DR-9 find it at the default reltol.
 
 Until 2026-12-26 the benches started at 27 °C, and every operating point at 20 °C and above began with dynamic gmin stepping, which took most of the time of a Monte Carlo sample. The cause is the 34 one-emitter dummies of the core (npn13G2 with Nx = 1 and every terminal on gnd). For the first Newton iteration VBIC starts every junction at its critical voltage, and from there the iterates of a tied one-emitter unit do not settle. Alone in a deck at 27 °C such a unit did not converge in 2,000 iterations, with or without self-heating, and its thermal node turned to NaN on the way ('The temperature limiting function received NaN', which every log of the block showed). The part of the model involved is the intrinsic collector of the epi model, which ngspice does not limit: in a copy of the card with the velocity saturation off (vo = 1 MV) or with rci halved to its two-emitter value, the tied unit converged in ten iterations, and tied units of two, three and four emitters converge in 9 to 12. The first try succeeds when it is cold. A tied unit converged in 5 to 9 iterations from -40 °C to 15 °C at the typ, bcs and wcs sections of the HBT, and failed from 20 °C up at bcs and from 25 °C up at typ, while at wcs it still converged at 25 °C (single-unit decks on 2026-12-26, of which ``tests/test_lost_sample.py`` keeps seven cases). The whole dc bench of sample 1 at ff_hot_high finds its operating point at 0 °C in 14 iterations, against 423 with gmin stepping at 27 °C. An earlier note placed the cause at the NaN, but with selft = 0 on the 76 dummies the operating point of that sample at 27 °C still took dynamic gmin stepping (513 iterations).
 
@@ -65,7 +65,7 @@ The dummies and their wiring stay as they are, since the layout has them and the
 
 In sample 494 of seed 25122026 at ff_hot_high at the shipped sizes, dynamic and true gmin stepping, source stepping and the transient operating point all failed at ngspice's default limit of 100 Newton steps when the bench started at 27 °C. From 0 °C the bench finds it without gmin stepping. An earlier draw lost sample 51 of the same seed at ss_cold_low at the sizes before the optimiser. Run again here at those sizes, with the same command, that draw found every operating point, so that sample is not kept as a case. ``tests/test_lost_sample.py`` keeps sample 494 on the netlists of the time as a fixed case.
 
-Every run ends by a count of Newton iterations and steps, not by time (``signoff/spice.toml``, which every configuration of ours includes). A first try takes at most 100 Newton iterations, then comes ngspice's dynamic gmin stepping alone and ten source steps, and strict error handling ends the run at the first operating point that fails. ngspice raises any Newton limit under 100 to 100, so every try, gmin or source step, sweep point and transient time point takes at most 100 iterations, and itl2 only sets when dynamic gmin stepping takes a step as fast (at most a quarter of itl2) or slow (more than three quarters). The true gmin stepping, the adaptive source stepping and the transient operating point that ngspice tries by default are off, since they have no such end. Dynamic gmin stepping gives up once a step fails at a factor under 1.00005, which no option bounds further. The fixed gmin ladders that an option bounds (gminsteps above 1) were probed and dropped. A ladder of 55 steps by a factor of 1.5 lost 104 of the runs that a sign-off run had ended when it was stopped, 82 of them in the core bench. Ladders of 24 to 290 steps by factors from 1.1 to 3, with and without the first try, run again on copies of those runs, each lost the transient operating point of the startup bench at four to six of the six corners and the line bench's operating point at both 125 °C corners, where dynamic gmin stepping, which restarts from zero node voltages, finds them. Why the ladders fail there was not found. The dc bench sets itl2 = 20 for the stepping that follows a point of its sweep that fails, which ngspice takes again as a whole operating point. With it, a copy of the bench that starts at 27 °C finds sample 494 in about 6 s, where at itl2 = 50 it fails and the bench used to raise itl1 to 500 for true gmin stepping. The figures of the whole sign-off (``signoff run`` on 2026-12-26 at these limits against one at commit 2620424 before them, every bench at every corner and the 240 samples) agree to their printed digits, and every value of ``values.csv`` within 3e-7 of itself.
+Every run ends by a count of Newton iterations and steps, not by time (``signoff/spice.toml``, which every configuration of ours includes). A first try takes at most 100 Newton iterations, then comes ngspice's dynamic gmin stepping alone and ten source steps, and strict error handling ends the run at the first operating point that fails. ngspice raises any Newton limit under 100 to 100, so every try, gmin or source step, sweep point and transient time point takes at most 100 iterations, and itl2 only sets when dynamic gmin stepping takes a step as fast (at most a quarter of itl2) or slow (more than three quarters). The true gmin stepping, the adaptive source stepping and the transient operating point that ngspice tries by default are off, since they have no such end. Dynamic gmin stepping gives up once a step fails at a factor under 1.00005, which no option bounds further. The fixed gmin ladders that an option bounds (gminsteps above 1) were probed and dropped. A ladder of 55 steps by a factor of 1.5 lost 104 of the runs that a sign-off run had ended when it was stopped, 82 of them in the core bench. Ladders of 24 to 290 steps by factors from 1.1 to 3, with and without the first try, run again on copies of those runs, each lost the transient operating point of the startup bench at four to six of the six corners and the line bench's operating point at both 125 °C corners, where dynamic gmin stepping, which restarts from zero node voltages, finds them. Why the ladders fail there was not found. The dc bench sets itl2 = 20 for the stepping that follows a point of its sweep that fails, which ngspice takes again as a whole operating point. With it, a copy of the bench that starts at 27 °C finds sample 494 in about 6 s, where at itl2 = 50 it failed and the bench used to raise itl1 to 500 for true gmin stepping. Since the benches gained Re2 and the nodesets of c1 and e2 that fit every split (2026-12-26), that copy finds the sample at itl2 = 50 as well, and the test that showed the failure is kept as a listed miss. The figures of the whole sign-off (``signoff run`` on 2026-12-26 at these limits against one at commit 2620424 before them, every bench at every corner and the 240 samples) agree to their printed digits, and every value of ``values.csv`` within 3e-7 of itself.
 
 The psrr, line and noise benches print the core current of the operating point of their analyses through the same copy of an Rx segment as the dc bench, and print their figures only where it lies between 2.5 µA and 12 µA, the window of the core_ua row. Otherwise they say so in the log and print no figure, so sign-off finds the rows not measured and fails them (DR-20). A block in the zero-current state would otherwise show the flat Vref of a dead reference as an excellent line regulation, and the PSRR or noise of an unbiased block.
 
@@ -165,14 +165,14 @@ Loop
 
 M1's gate and the amplifier output are one net in the cell, so the loop bench is a command bench of sign-off (``lenta-sizer loop``). It copies the netlist that sign-off hands over, moves only M1's gate terminal to a new net g1, and runs benches/loop.sp on the copy. M1 is found as the one sg13_hv_nmos of ``bandgap`` from vdd to vref, so the renumbered devices of an extracted netlist do not hide it. A voltage probe in series from the output to g1 and a current probe into g1 give the voltage ratio Tv and the current ratio Ti, and the loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2), which counts the loading on both sides of the break. The phase margin is 180° plus the phase of T where |T| = 1. The command fails where |T| crosses 1 other than once, where T at 1 Hz is not positive, or where ngspice reports an error.
 
-With Cc of six units of 35 µm (11.0 pF) and j = 16, the least margin in the note 'Loop and start-up' is 51.0° at sf_res_low with 10 pF, on the schematic with the extracted core. The unity-gain frequency lies between 96 kHz and 138 kHz. The node b pole behind R4 sets the margin, and a 10 pF load takes about 5° more through the follower's pole at vref. The counts of Cc units from 3 to 7 give least margins of 33.7°, 40.8°, 46.5°, 51.0° and 54.7° at 10 pF. The first sizes, with units of 40 µm, left about 11° over the row for the wiring of the top cell on node b and the output; the optimiser's sizes leave 6°, since the search holds the least margin over all rows and the margin trades against the area and the TC. Whether 6° covers the top cell's wiring is open until the top cell is drawn.
+With Cc of six units of 35 µm (11.0 pF) behind Rz of 96 kΩ and j = 16, the least margin in the note 'Loop and start-up' is 64.3° at sf_res_low with 10 pF, on the schematic with the extracted core (``make dynamics``, 2026-12-26). The unity-gain frequency lies between 235 kHz and 323 kHz. Without R5, node b follows vref about twice as much as at the equal split and its pole falls, which took the least margin to about 25° without Rz, and the zero of Rz with Cc near the crossover gives the phase back (hand-model notes, Equations). A 10 pF load takes about 10° through the follower's pole at vref. The counts of Cc units from 3 to 7 give least margins of 42.5°, 51.8°, 58.8°, 64.3° and 68.6° at 10 pF. At the equal split without Rz the least margin was 51.0° there. The 19° over the row are left for the wiring of the top cell on node b and the output, which is open until the top cell is drawn.
 
 Start-up
 ~~~~~~~~
 
 The startup bench takes the operating point from the last point of its temperature sweep, and then ramps the supply from 0 V in 1 µs and in 1 ms, without uic, under trap integration with reltol = 1e-4 and trtol = 1. Settling is the time from the end of the ramp until vref stays within 1% of the operating point, interpolated between the output points, and 200 µs (the whole window after the ramp) where vref is outside 1% at the stop time. A started figure is 1 only where vref ends within 1% of the operating point, vref lies between 0.9 V and 1.2 V, and the core current lies between 2.5 µA and 12 µA, so an operating point and a transient that both stick low still fail (DR-9).
 
-M22 pulls the output up until vref passes the threshold of M19, which releases it at about 0.8 V. At tt the amplifier then moves the output the last 0.33 V over Cc in about 20 µs, and this sets the settling after the 1 µs ramp (at most 31.6 µs, at ss_cold_low with 0 pF, in the note 'Loop and start-up'). After the 1 ms ramp vref is settled before the ramp ends at every corner. Once C2 is charged, the start-up draws no static current. Its paths from vdd (M17, M18, M20 and M22) carry 0.035 pA together at tt and 47 pA at ff_hot_high in an operating point on the schematic, and a test in ``tests/test_loop_and_startup.py`` holds them under 1 nA at tt. Without M22 the block stays in the zero-current state (the fault ``startup_pullup_removed``).
+M22 pulls the output up until vref passes the threshold of M19, which releases it at about 0.8 V. At tt the amplifier then moves the output the last 0.33 V over Cc in about 20 µs, and this sets the settling after the 1 µs ramp. It was at most 31.6 µs (ss_cold_low, 0 pF) at the equal split without Rz, and is at most 53.1 µs (ss_cold_low, 10 pF) with Rz in the note 'Loop and start-up', inside the 100 µs row. After the 1 ms ramp vref is settled before the ramp ends at every corner. Once C2 is charged, the start-up draws no static current. Its paths from vdd (M17, M18, M20 and M22) carry 0.035 pA together at tt and 47 pA at ff_hot_high in an operating point on the schematic, and a test in ``tests/test_loop_and_startup.py`` holds them under 1 nA at tt. Without M22 the block stays in the zero-current state (the fault ``startup_pullup_removed``).
 
 Cells
 -----

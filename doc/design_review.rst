@@ -29,7 +29,7 @@ Findings of the design review
      - Node b carries the T2 collectors (about 2.2 fF each) behind R4 (about 200 kΩ). With 36 units in T1 its pole falls from 22 MHz to about 0.5 MHz, and a macro-model loop with 3 pF gives 15° of phase margin (30° with 49 units and j = 16).
      - high
      - Cc is sized with j at the final array size. The loop bench measures the phase margin at all six corners against a row of at least 45°, and the hand model places the node b pole.
-     - Yes on the schematic. The loop bench measures the phase margin by Tian's method at all six corners with 0 pF and 10 pF on vref, against the row ``pm`` of our own (at least 45°). At the optimiser's sizes (N1 = 112, Cc units of 35 µm) sign-off reads at least 54.9° on the schematic (sf_res_low, 10 pF), and the search read 51.0° there with the extracted core. At the first sizes (N1 = 96, Cc units of 40 µm) the note 'Loop and start-up' gave at least 56.4° with the extracted core, against 51.9° and 46.2° for five and four units of Cc. A test holds the margin within 5° of the one that the overshoot of a closed-loop current step into node b gives by the second-order relation, and the hand margin within 5° of the loop bench at tt. The hand model places the node b pole, and a test holds it within a factor of 1.5 of an ac run with the amplifier output held (452 kHz against 355 kHz at tt). The row waits for the top cell's layout (``bandgap:spec:pm*``).
+     - Yes on the schematic. The loop bench measures the phase margin by Tian's method at all six corners with 0 pF and 10 pF on vref, against the row ``pm`` of our own (at least 45°). At the optimiser's sizes (N1 = 112, Cc units of 35 µm) sign-off read at least 54.9° on the schematic (sf_res_low, 10 pF), and the search read 51.0° there with the extracted core. Without R5 the margin fell to 24.5°, and Rz of 96 kΩ in series with Cc brings it to 68.1° on the schematic and 64.3° with the extracted core in the search at the shipped sizes (hand-model notes, The split of R5). At the first sizes (N1 = 96, Cc units of 40 µm) the note 'Loop and start-up' gave at least 56.4° with the extracted core, against 51.9° and 46.2° for five and four units of Cc. A test holds the margin within 5° of the one that the overshoot of a closed-loop current step into node b gives by the second-order relation, and the hand margin within 5° of the loop bench at tt at the equal split and without R5, with and without Rz. The hand model places the node b pole, and a test holds it within a factor of 1.5 of an ac run with the amplifier output held (452 kHz against 355 kHz at tt). The row waits for the top cell's layout (``bandgap:spec:pm*``).
    * - DR-4. The area budget does not close at the sizes that the other rows need.
      - With 49 one-emitter units in T1, 392 in T2, j = 16 and a 10 pF Cc, the block comes to 53,000 µm² to 57,000 µm² with routing, over the 50,000 µm² row. The sum in the plan had also left out the T3 and T4 array.
      - high
@@ -59,7 +59,7 @@ Findings of the design review
      - On the core with an ideal amplifier (gain 1e5), a nodeset of 1.04 V on vref alone landed the operating point at 0.283 V. With the operating point and the transient both stuck low, the started figure reads 1 and the settling time 0. One Monte Carlo sample in the low state pushes sigma to about 160 mV.
      - medium
      - The operating points that figures depend on have nodesets on all core and amplifier nodes, and each bench prints the core current. The started figure also needs vref and the core current inside absolute windows, and the temperature sweep runs outward from 27 °C.
-     - Yes on the schematic. The dc, tempco, psrr, startup and loop benches set nodesets on all core, amplifier and start-up nodes, the tempco sweep runs outward from 27 °C, and the dc bench finds its operating point at 0 °C and carries it to the corner's temperature, since 15 of 40 samples at ss_cold_low found a low state from the nodesets alone at -40 °C. The psrr, line, noise, loop and startup benches carry it in the same way and take its last point as their nodesets. The row core_ua holds the core current at every corner and sample, and a test shows it failing with the amplifier output held at 0 V and passing at the shipped sizes. The startup bench needs vref between 0.9 V and 1.2 V and the core current between 2.5 µA and 12 µA at the stop time for a started figure of 1. Tests show started = 0 with the operating point and the transients held low, on a stand-in whose operating point and transient both end at 30 mV, and just past each window, and the fault ``startup_pullup_removed`` (M22 removed) is caught by the row started_1us.
+     - Yes on the schematic. The dc, tempco, psrr, startup and loop benches set nodesets on all core, amplifier and start-up nodes, the tempco sweep runs outward from 27 °C, and the dc bench finds its operating point at 0 °C and carries it to the corner's temperature, since 15 of 40 samples at ss_cold_low found a low state from the nodesets alone at -40 °C. The psrr, line, noise, loop and startup benches carry it in the same way and take its last point as their nodesets. The row core_ua holds the core current at every corner and sample, and a test shows it failing with the amplifier output held at 0 V and passing at the shipped sizes. At the sizes without R5 and with Rz that test is a listed miss: with the output held at 0 V ngspice at its default stepping finds no operating point, so the bench prints no figure and the row fails for that reason instead (2026-12-26). The startup bench needs vref between 0.9 V and 1.2 V and the core current between 2.5 µA and 12 µA at the stop time for a started figure of 1. Tests show started = 0 with the operating point and the transients held low, on a stand-in whose operating point and transient both end at 30 mV, and just past each window, and the fault ``startup_pullup_removed`` (M22 removed) is caught by the row started_1us.
    * - DR-10. An alterparam that reaches no device is silent, and the corner processes load no mismatch models.
      - A parameter name that no device uses changes nothing and raises no error, and all candidates of that dimension read the same figures. The six corner processes load no mismatch sections and cannot give the sigma row.
      - medium
@@ -145,12 +145,12 @@ Review of the next issues
      - The kit draws each npn13G2 area once per instance in netlist order, so moving devices into cells and the renumbering of an extraction give a new draw of the row's 40 samples. At the 300-sample figure of 4.84 mV, a 40-sample estimate exceeds 5 mV in about 36% of draws.
      - high
      - The array-size study aims at an upper end of the worst corner's 500-sample 95% interval of at most 4.1 mV, where a 40-sample estimate exceeds 5 mV in about one draw of forty, and weighs N1, j and the R2 and R5 segments against the area row.
-     - Partly. ``make mc`` runs 500 samples of seed 25122026 at every corner beside the sign-off's 40 (note 'Monte Carlo of Vref'), and ``make arrays`` measures each candidate of the study at ff_hot_high with 500 samples, its hand sigma, planned area, TC, phase margin and Iq. At the shipped sizes (N1 = 112) the interval at ff_hot_high is 4.07 mV to 4.61 mV around 4.32 mV, so the aim is not met, and a 40-sample estimate exceeds 5 mV in about 8% of draws at that sigma. Only 140 units in T1 reach the aim within the area (3.83 mV, interval to 4.09 mV, 48,652 µm² planned), and with the gain and R2 re-centred by the hand model their TC reads 58.2 ppm/°C against the 50 ppm/°C row. A search at that count found no sizes that met every row in its ten trials (note 'Optimiser', Outcome). An input pair of 32 units and R2 and R5 twice as wide end at 4.57 mV and 4.58 mV, and a T2 of one-emitter units at 4.24 mV with 63,083 µm² planned, over the area row. The aim stands open on the pending list (``lenta:vref_sigma_aim``). ``tests/test_montecarlo.py`` holds the chi-square chance within 2 points of a count over 2,000 seeded draws of 40 from a normal generator, and ``tests/test_arrays.py`` holds each candidate's hand sigma within 20% of its 500-sample sigma.
+     - Partly. ``make mc`` runs 500 samples of seed 25122026 at every corner beside the sign-off's 40 (note 'Monte Carlo of Vref'), and ``make arrays`` measures each candidate of the study at ff_hot_high with 500 samples, its hand sigma, planned area, TC, phase margin and Iq. At the sizes of the equal split (N1 = 112) the interval at ff_hot_high was 4.07 mV to 4.61 mV around 4.32 mV, and a 40-sample estimate exceeds 5 mV in about 8% of draws at that sigma. Without R5 the input pair's weight halves (DR-23), and ``make mc`` at the shipped sizes reads 3.90 mV to 4.42 mV around 4.15 mV (2026-12-26, a chance of 3.3% over 5 mV), so the aim is still not met. Only 140 units in T1 reach the aim within the area (3.83 mV, interval to 4.09 mV, 48,652 µm² planned), and with the gain and R2 re-centred by the hand model their TC reads 58.2 ppm/°C against the 50 ppm/°C row. A search at that count found no sizes that met every row in its ten trials (note 'Optimiser', Outcome). An input pair of 32 units and R2 and R5 twice as wide end at 4.57 mV and 4.58 mV, and a T2 of one-emitter units at 4.24 mV with 63,083 µm² planned, over the area row. The aim stands open on the pending list (``lenta:vref_sigma_aim``). ``tests/test_montecarlo.py`` holds the chi-square chance within 2 points of a count over 2,000 seeded draws of 40 from a normal generator, and ``tests/test_arrays.py`` holds each candidate's hand sigma within 20% of its 500-sample sigma.
    * - DR-20. Benches that start cold from the 27 °C nodesets print figures of a dead block.
      - At -40 °C, 15 of 40 samples at ss_cold_low landed near 0.5 V with almost no core current when started from the 27 °C nodesets. A stuck line sweep reads a flat, excellent line regulation, and a stuck psrr run the PSRR of an unbiased block.
      - medium
      - The line, noise and psrr benches find their operating point as the dc bench does, print its core current, and fail their figures where it lies outside the core_ua window.
-     - Yes for the line, noise and psrr benches. Each carries its operating point from 0 °C, prints core_ua through the dc bench's copy of an Rx segment, and prints its figures only between 2.5 µA and 12 µA. ``tests/test_line_and_noise.py`` holds the shipped block with its output at 0 V in each of the three benches and sees no figure printed, and on a stand-in with a given core current sees the figures at 2.53 µA and 11.9 µA and none at 2.47 µA and 12.1 µA. A test holds the window of each bench equal to the core_ua row. The dc bench keeps printing its figures in that state, where the core_ua row fails the run. The crossings are not built yet (``lenta:crossings``).
+     - Yes for the line, noise and psrr benches. Each carries its operating point from 0 °C, prints core_ua through the dc bench's copy of an Rx segment, and prints its figures only between 2.5 µA and 12 µA. ``tests/test_line_and_noise.py`` holds the shipped block with its output at 0 V in each of the three benches and sees no figure printed (a listed miss since the sizes without R5, where ngspice finds no operating point in that state, which prints no figure either), and on a stand-in with a given core current sees the figures at 2.53 µA and 11.9 µA and none at 2.47 µA and 12.1 µA. A test holds the window of each bench equal to the core_ua row. The dc bench keeps printing its figures in that state, where the core_ua row fails the run. The crossings are not built yet (``lenta:crossings``).
    * - DR-21. The count would be frozen before the floorplan that it needs is confirmed.
      - Scaled from the drawn cores, the core at N1 = 140 takes about 34,000 µm², and the pair, the resistors with a 96 kΩ Rz and the MOS devices about 8,200 µm² more. A 10 pF Cc beside the core adds 6,700 µm², near 49,000 µm² with routing still to come, so N1 = 140, and 128 with little routing, fit the area row only if Cc sits over the core.
      - high
@@ -161,3 +161,18 @@ Review of the next issues
      - medium
      - The remedy for the hot operating points comes first, and a lost sample fails the run that it belongs to in the study, in ``make mc`` and in sign-off.
      - Yes on the schematic. The gmin stepping came from the one-emitter dummies of the core, whose first Newton try fails from 20 °C up, so the benches find their first operating point at 0 °C and carry it to the corner's temperature (note on the bandgap, Benches and load). No operating point of the dc bench starts with gmin stepping any more. Six samples take 11.8 s at ff_hot_high on one idle core against 47.0 s before, and the 3,240 runs of ``make mc`` found every operating point in 14 min 8 s on four cores. The 500 samples of the study's candidate t2_single at ff_hot_high, run again on its netlists rendered from the study's code (``signoff sim`` with seed 25122026, 37 min on two cores, 2026-12-26), found every operating point too, among them sample 247, which had hung in gmin stepping for 30 minutes in the study, and give a sigma of 3.97 mV from all 500. ``make mc`` and ``make arrays`` fail at a lost sample with its corner and seed and take no interval without it, and sign-off gives a row with a lost sample no figure, which fails it. ``tests/test_lost_sample.py`` shows the tied unit failing its first try from 20 °C, sample 494 found without gmin stepping within 1 µV of its recorded Vref, and 40 samples at ff_hot_high within 1 µV of the start at 27 °C. ``tests/test_montecarlo.py`` and ``tests/test_arrays.py`` fail a run with a lost sample by its seed. After extraction this is not shown yet (``lenta:cell_bandgap``).
+   * - DR-23. The input pair's weight falls with R5, so j = 32 no longer buys sigma.
+     - An input offset forces V(b) - V(a) and moves a current Vos/R1 between the branches, as the leakage of node b does. Its gain to Vref is about 1.12 at the equal split and about 0.51 without R5, so at j = 16 the pair gives about 2% of the variance at 125 °C without R5, and a j = 32 candidate would buy under 1% of sigma for about 2,000 µm² and raise the worst Iq.
+     - medium
+     - The mismatch budget states the pair's gain as a function of the split, j = 32 is a candidate only where the hand sum gives the pair more than a tenth of the variance, and the hand sensitivity to the offset is tested against a perturbed operating point at both splits.
+     - Partly. The hand model derives the offset's gain for any split of R2 and R5 (hand-model notes, Mismatch), 1.138 at the equal split and 0.506 without R5 at tt, against 1.146 and 0.514 from operating points with 1 mV in series with T4's base. ``tests/test_hand_model.py`` holds both within 10%. The rule for a j = 32 candidate is not built yet (the issue that chooses the array count).
+   * - DR-24. The TC of the chosen count would meet the crossings only after adoption.
+     - The TC is the row that the count trades against sigma. cornerHBT moves VBE by 6 mV to 8 mV and tilts the untrimmed Vref by about 20 ppm/°C to 25 ppm/°C, and the rppd corner adds about 8 ppm/°C, so how these sections pair decides the worst TC, while the count was to be chosen on the six corners alone.
+     - medium
+     - Every candidate that meets the sigma aim runs the tempco bench at every crossing before adoption, and is judged on its worst crossing.
+     - Not built yet (the crossings run, ``lenta:crossings``, and the issue that chooses the array count).
+   * - DR-25. One R5 segment against three of R2 has no common centroid.
+     - A row of four slots has no middle slot, so one segment of R5 can never share the centroid of three of R2, the trap of DR-18. The optimiser would enumerate a split that the resistor generator must refuse.
+     - medium
+     - R2 and R5 are never both odd, a quarter split is two segments of eight, and the list of splits reads the generator's refusal.
+     - Yes for the split. ``lenta_sizer/blocks/bandgap/resistors.py`` orders R2 and R5 in one row mirrored about its middle and refuses R5 above R2 and two odd counts. The netlist refuses such a split in the sizes file, and the splits that ``lenta-sizer size`` enumerates come from the same row. ``tests/test_resistors.py`` checks the mirror and the common centroid of every split that draws, up to eight segments of R2, and the refusal of 3 and 1 and of R5 above R2, and ``tests/test_netlist.py`` renders and simulates the splits 4 and 0, 6 and 2 and 2 and 2. The symmetry test of the drawn resistor cell is not built yet (the issue that draws the input pair and the resistor array as cells).

@@ -68,7 +68,7 @@ The amplifier gain is eq. (12), A5(0) = n gm(T4) r_o(M2), where r_o(M2) is that 
 
 with A3 = gm1 / (gm1 + gmb1 + gds1) the follower M1 with its body effect, A2 = gds1 / (gm1 + gmb1 + gds1) the supply's path through M1's drain, and A4 = R1 / (R1 + VT/I + Rx) from vref to the amplifier input. The factor 1 + A5 j gmu Rb cancels in PSRR(0) when A2 is small, so PSRR(0) is close to A4 A5 / A1,eq.(13). The paper's eq. (4), A5/A1 with A1 = 1, is printed beside it.
 
-The node b pole is 1 / (2π Rb Cb). Each four-emitter unit of T2 puts its cbc, cbep, cbcp and overlap cbco on node b (11.2 fF at tt on a single unit in an ac run), and T4 adds its base capacitances. The extracted core adds 626 fF of wiring, which the schematic figures leave out. The loop crossover is gm(T4) A3 A4 / (2π Cc), where the local loop through gmu no longer acts because the output swing is small there. The dominant pole at the output gives 90° of phase at the crossover fc, and the node b pole fb and the follower's pole at vref fv add the rest, so PM = 90° - atan(fc/fb) - atan(fc/fv), with fv = (gm1 + gmb1 + gds1)/(2π CL) for a load CL on vref (10 pF, the largest that the ports allow).
+The loop gain from M1's gate is gm(T4) A3 A4 (Rz + 1/(s Cc)), where A3 is the follower's gain into the core, which loads vref, and A4 the gain from vref to V(b) - V(a). With ρ = nf VT/I and S = R2 + R5, A4 = R1 S / [(R1 + ρ)(ρ + R5) + Rx (2ρ + R5 - R2)], 0.88 at the equal split and 1.96 without R5: without the degeneration of R5, T2 adds about as much again to node b as R4 does. Each four-emitter unit of T2 puts its cbc, cbep, cbcp and overlap cbco on node b (11.2 fF at tt on a single unit in an ac run), T4 adds its base capacitances, and the extracted core adds 626 fF of wiring, which the schematic figures leave out. T2 multiplies its collector-base capacitance Cμ by 1 + Zc1/(ρ + R5), with Zc1 = ρ (R1 + R2)/(R1 + ρ), about 1.5 at the equal split and 2 without R5, so the node b pole is 1/(2π [Rb Cg + (Rb (1 + Zc1/(ρ + R5)) + Zc1) Cμ]), with Cg the rest of the node's capacitance. Node b also reaches node a through Cμ and R2, a zero in the right half plane at S/(2π [Cg ρ (ρ + R5) + Cμ R2 (R5 + 2ρ)]), near 4 MHz without R5. Rz in series with Cc adds a zero at 1/(2π Rz Cc), and the follower's pole fv = (gm1 + gmb1 + gds1)/(2π CL) lies at vref for a load CL (10 pF, the largest that the ports allow). The hand model solves the loop gain with these poles and zeros for its crossover and phase margin. At tt the hand margin with 10 pF reads 58.4° at the equal split, 29.1° without R5 and 74.8° without R5 with Rz of four segments of 93.2 µm, against 58.9°, 28.5° and 72.6° in the loop bench (the phase-margin tests of ``tests/test_hand_model.py``, 2026-12-26).
 
 The schematic above is variant 3, the one that ships. The block table also renders variants 1 and 2 for the gain study (``amplifier.variant`` in the sizes file):
 
@@ -82,12 +82,14 @@ In variant 1 T4's collector sits about 1.5 V over its base, and the collector-ba
 
 The sigma of Vref sums, at the corner's temperature, the area draw of every HBT unit (10% one sigma, nf VT of VBE), the PMOS threshold draw of the mirror (4.5 mV·µm, input offset nf VT sqrt(2/n) σVT gm/Id), and the rppd draws of each segment (1.5%·µm on the sheet resistance, 0.01 µm on width and length). Each source reaches Vref through a sensitivity of our schematic:
 
-- T1, 1 + (VT/I + R1 + 2Rx)/(R2 + R5), about 10.2,
-- T2, (VT/I + R1 + 2Rx)/(R2 + R5), about 9.2,
-- the input offset, (VT/I + R1 + Rx)/R1 plus a small PTAT term, about 1.17,
+- T1, 1 + K/(R2 + R5), about 10.0, with K = nf VT/I + R1 + 2Rx,
+- T2, K/(R2 + R5), about 9.0,
+- the input offset, [K (nf VT/I + R5)/(R2 + R5) - Rx]/R1, about 1.14 at the equal split and 0.51 without R5,
 - R1, R4, R2, R5 and Rx, each from the current balance that the loop enforces.
 
-The leakage shift at 125 °C takes the collector-to-substrate current of every T2 unit from node b (Lb) and of every T1 unit from node c1 (Lc1), from the card's ibcip and ibcnp (86 pA and 229 pA a unit at 125 °C). The loop forces I(R1) = I(R4) = I(T2) + Lb, so Vref rises by about (R1 + 2Rx) Lb, less a part from c1.
+The sensitivities come from the small-signal core with unequal R2 and R5. The loop holds R1 I1 = R4 I2 + Vos, the core holds R2 I1 + R5 I2 = nf VT ln(m I1/I2) with the offsets of T1 and T2 in series with their bases, and Vref = V(a) + R1 I1 + Rx (I1 + I2). The input offset thus moves a current Vos/R1 from T2's branch to T1's, as the leakage of node b does. R5 gives no term where it has no segment, and Rz carries no DC current. At tt the hand gain of the offset reads 1.138 at the equal split and 0.506 without R5 (r2_segments = 4, r5_segments = 0), against 1.146 and 0.514 from operating points with 1 mV in series with T4's base, and every other sensitivity lies within 6% of its perturbed operating point at both splits (the sensitivity tests of ``tests/test_hand_model.py``, 2026-12-26).
+
+The leakage shift at 125 °C takes the collector-to-substrate current of every T2 unit from node b (Lb) and of every T1 unit from node c1 (Lc1), from the card's ibcip and ibcnp (86 pA and 229 pA a unit at 125 °C). The loop forces I(R1) = I(R4) = I(T2) + Lb, and the shift that follows is given in Leakage and the TC.
 
 White noise
 -----------
@@ -214,12 +216,25 @@ The simulated A5(0) comes from the loop opened at M1's gate on a copy of the ren
 
 The terms of sigma(Vref) at tt are T1 2.68 mV, T2 1.70 mV, T3 and T4 1.07 mV, R2 and R5 0.71 mV each, R4 0.34 mV, Rx 0.19 mV, the PMOS mirror 0.17 mV and R1 0.04 mV. The core alone gives 3.17 mV, so the design sits near its 3.25 mV aim only through the core's N1 = 96, and a 40-sample estimate scatters by about 11%. At 125 °C the sum scales by 1.33 to about 4.7 mV. At the optimiser's sizes (N1 = 112) the sum reads 4.46 mV at ff_hot_high against 4.32 mV from 500 samples of seed 25122026, and in the array-size study it lies from 0.3% under to 8% over 500 samples for each of its candidates (note 'Monte Carlo of Vref').
 
-The tests in ``tests/test_hand_model.py`` hold each hand figure to the simulation at tt: Vref within 1%, Vdd_min within 50 mV, A5(0) and PSRR(0) within 3 dB, the PTAT current within 2%, sigma(Vref) within 20% of 40 samples, each sensitivity within 10% of a perturbed operating point (1 mV in series with the bases of T1, T2 or T4, or 1% on the length of one resistor), the node b pole within a factor of 1.5, the phase margin with 10 pF on vref within 5° of the loop bench, the leakage shift within 30% and the white noise within 25% of the noise bench at 10 kHz (a factor of 2 in noise power is 41% in density). Vdd_min is read from the line bench. The slope of ΔVBE from 17 °C to 37 °C is held within 1% of the hand slope (DR-14).
+The tests in ``tests/test_hand_model.py`` hold each hand figure to the simulation at tt: Vref within 1%, Vdd_min within 50 mV, A5(0) and PSRR(0) within 3 dB, the PTAT current within 2%, sigma(Vref) within 20% of 40 samples, each sensitivity within 10% of a perturbed operating point (1 mV in series with the bases of T1, T2 or T4, or 1% on the length of one resistor) at the equal split and without R5, the node b pole within a factor of 1.5, the phase margin with 10 pF on vref within 5° of the loop bench at the equal split and without R5 with and without Rz, the leakage shift within 30% at both splits and the white noise within 25% of the noise bench at 10 kHz (a factor of 2 in noise power is 41% in density). Vdd_min is read from the line bench. The slope of ΔVBE from 17 °C to 37 °C is held within 1% of the hand slope (DR-14).
 
-Listed miss: A1(0) is held within 10% and reads 21% low, because the divisor 1 + A5 j gmu Rb uses the hand A5 of eq. (12), which lies about 2 dB over the simulated A5. The test stays in as an expected failure.
+Listed miss: A1(0) is held within 10% and reads 16% low, because the divisor 1 + A5 j gmu Rb uses the hand A5 of eq. (12), which lies about 2 dB over the simulated A5. The test stays in as an expected failure.
 
 Leakage and the TC
 ------------------
+
+The loop holds I(R1) = I(R4). With Lb leaving node b and Lc1 leaving c1, T2 carries I - Lb and T1 carries I - Lc1, and R2 I + R5 (I - Lb) = nf VT ln(m (I - Lc1)/(I - Lb)) gives the rise of the branch current
+
+    dI = [nf VT (Lb - Lc1)/I + R5 Lb] / (R2 + R5).
+
+Vref rises by (R1 + 2Rx) dI, and by nf VT/I (dI - Lc1) through VBE(T1). At the PTAT current nf VT/I is (R2 + R5)/ln m, so Lb weighs 1/ln m + R5/(R2 + R5) and Lc1 weighs -1/ln m:
+
+- at the equal split, Lb 0.98 and Lc1 -0.48,
+- without R5, Lb 0.48 and Lc1 -0.48.
+
+Without R5 the shift from node b halves, and leakage on c1 cancels it at full weight. At tt the hand shift reads 8.84 mV at the equal split and 3.82 mV without R5, against 8.87 mV and 3.86 mV between the netlist and its copy without leakage (the leakage tests of ``tests/test_hand_model.py``, 2026-12-26).
+
+Without R5 the collectors of T1 and T2 no longer sit at one voltage, and VCE(T2) - VCE(T1) = I (R2 - R5) is 55 mV at tt. The card's forward Early voltage (vef = 189 V) acts on the collector-base voltage, which is R2 I forward on T1 and R2 I reverse on T2, so against the equal split VBE(T1) rises and VBE(T2) falls by nf VT I (R2 - R5)/(2 vef) at one current. Vref moves by that times 1 + 2K/(R2 + R5), 0.073 mV without R5 by hand (``early_shift_mv`` of the hand figures). The operating points of the two splits at tt show VBE(T1) 3.86 µV higher and VBE(T2) 3.23 µV lower at their currents, which gives 0.068 mV (the Early test of ``tests/test_hand_model.py``, 2026-12-26). The shift grows as (nf VT)², so from -40 °C to 125 °C it spans 0.09 mV by hand, 0.5 ppm/°C of the box TC before the gain takes up its linear part. The equal collector voltages of the equal split are worth no more than that.
 
 The collector leakage of the T2 array (43.7 nA from node b at 125 °C) is the largest threat to the tc row. We reproduced the study of the plan with the real amplifier and rppd, by a golden-section search of the box TC over the R1 segment at tt, with ``lenta-sizer study --out doc/attempts/tc_leakage.txt`` (2026-12-25, 13 minutes on eight cores, the replica runs stopped at 300 s each). Every attempt and its figures are in that file, which the command writes.
 
@@ -246,9 +261,66 @@ The replica works where ngspice finds its operating point, and brings the TC nea
 
 The first sizes shipped attempt 1 with the R1 segment chosen for the least worst-corner TC, 40.05 µm. With the tt optimum of 39.59 µm the worst corner was fs_res_high at 49.4 ppm/°C. At 40.05 µm the TC was 30.9 ppm/°C at tt and 40.8 ppm/°C at the worst corner, sf_res_low (attempt 4), above the 20 ppm/°C aim at tt and under the 50 ppm/°C row at every corner. The optimiser keeps the split of attempt 1 and holds the least margin over all rows rather than the TC alone: its sizes give 38.2 ppm/°C at tt and 45.4 ppm/°C at ss_cold_low (``signoff run`` of 2026-12-25 on the working tree of the optimiser issue), while sigma(Vref), 4.85 mV of the 5 mV row at the hand sizes in the optimiser's 40 samples, comes to 4.14 mV in sign-off's.
 
+The split of R5
+~~~~~~~~~~~~~~~
+
+Since R5 carries the leakage of node b into Vref at full weight, the split of the PTAT resistance between R2 and R5 is a size. ``lenta-sizer study --split --out doc/attempts`` (2026-12-26, 59 minutes on six cores) keeps the PTAT resistance of the shipped sizes at N1 = 112 and tries three splits: none in R5 (R2 of four segments), a quarter (two of eight) and a half (two of four, the shipped split). For each it sizes Rz of four segments for the greatest worst phase margin over the corners and both loads, out of 0, 24, 48, 96, 144 and 192 kΩ, re-centres R1 and R4 for the least worst-corner TC by a golden-section search, and runs every bench of ``signoff sim`` on the schematic with the samples of the rows. The shipped sizes run the same way. Each attempt's record is in doc/attempts (r5_split_none, r5_split_quarter and r5_split_half), and the summary with the pick in r5_split.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizes
+     - TC worst (ppm/°C)
+     - TC at tt
+     - PSRR 100 Hz / 10 kHz (dB)
+     - pm 0 pF / 10 pF (°)
+     - settling 1 µs ramp (µs)
+     - Iq worst (µA)
+     - Rz (kΩ)
+     - leakage shift, hand / simulated (mV)
+   * - shipped (2 and 2)
+     - 45.4 (ss_cold_low)
+     - 38.2
+     - 90.7 / 66.0
+     - 60.0 / 54.9
+     - 31.5
+     - 8.711
+     - none
+     - 8.84 / 8.87
+   * - none (4 and 0)
+     - 36.3 (sf_res_low)
+     - 14.6
+     - 97.1 / 73.0
+     - 80.1 / 68.1
+     - 53.0
+     - 8.673
+     - 96
+     - 3.84 / 3.88
+   * - a quarter (6 and 2)
+     - 37.8
+     - 27.1
+     - 93.4 / 68.9
+     - 95.9 / 84.1
+     - 64.2
+     - 8.697
+     - 144
+     - 6.32 / 6.35
+   * - a half (2 and 2)
+     - 45.1
+     - 37.9
+     - 90.8 / 66.1
+     - 105.5 / 96.6
+     - 67.1
+     - 8.711
+     - 144
+     - 8.83 / 8.86
+
+Every attempt meets every row that the shipped sizes meet, and after the 1 ms ramp every one is settled before the ramp ends. Without R5 the TC at tt falls from 38 ppm/°C to 15 ppm/°C, and the worst corner moves to the skewed passives (sf_res_low 36.3 and fs_res_high 36.0 ppm/°C), whose spread of slope is the floor of an untrimmed block. At the half split the re-centred R1 segment (42.22 µm against the shipped 42.27 µm) reads 0.3 ppm/°C under the shipped sizes, so the shipped R1 was near its best already. Rz gives back the phase that R5 took: without Rz the margin at 10 pF reads 24.5° without R5, 42.7° at the quarter split and 54.9° at the half, and the settling after the 1 µs ramp grows with Rz, inside its 100 µs row. sigma(Vref) of the 40 samples at ff_hot_high falls from 4.14 mV to 3.91 mV without R5, since the input pair's gain halves (Mismatch). The study picks the attempt without R5, which the optimiser then refines at that split and count of Rz (note 'Optimiser').
+
 Hazards
 -------
 
 - With the rppd resistors on a node, a nodeset on that node fails under KLU ("KLU mode cannot create a new element"), so the benches of the block use the default solver.
+- A nodeset of c1 that does not fit the split of R2 and R5 puts T2 off its VBE and some mismatch samples into the zero-current state. With the nodesets of the equal split (c1 at 0.54 V, e2 at 0.03 V), 26 of the 240 sign-off samples of the dc bench stuck without R5, so the benches set c1 a ΔVBE below a and e2 at 0 V, which fit every split (note 'Bandgap reference', Benches and load).
 - At -40 °C, 15 of 40 mismatch samples of ss_cold_low found a second state with Vref near 0.5 V and almost no core current, from the nodesets of 27 °C. The dc bench therefore finds its operating point at 0 °C, where the first Newton try also converges (note on the bandgap, Benches and load), and carries it to the corner's temperature by a dc sweep, whose last point gives the figures. The psrr, line, noise, loop and startup benches carry it in the same way and take the last point as their nodesets. In DC the start-up cannot act, because M17 charges C2 to vdd in every state with any current.
 - A temperature sweep costs about 0.1 s a point on the schematic, almost all in the temperature update of the 400 HBT models, so the tempco bench takes 15 points on the hot side and 11 on the cold side.

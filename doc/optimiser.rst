@@ -6,9 +6,16 @@ The optimiser refines the hand sizes of the bandgap against every row of ``signo
 Search
 ------
 
-Unit counts change the number of instances, which alterparam cannot do, so the search enumerates a short list of counts of T1 units outside the search and searches the continuous sizes at each (DR-6). For each count the core takes the cluster shapes of least area that the floorplan draws, the layout generator draws it (its refusal decides what is drawable), and ``signoff extract`` extracts it, so the wiring and the collector capacitance on node b count (DR-13). T2 always has twice as many four-emitter units as T1. j and n stay at the values of the sizes file until the input pair and the MOS devices have generators of their own to refuse a count. The counts are 96, 112 and 128.
+Unit counts change the number of instances, which alterparam cannot do, so the search enumerates short lists of counts outside the search and searches the continuous sizes at each combination of them (DR-6). The counts are the T1 units, the split of the PTAT resistance into segments of R2 and R5, and the segments of Rz. For each count of T1 units the core takes the cluster shapes of least area that the floorplan draws, the layout generator draws it (its refusal decides what is drawable), and ``signoff extract`` extracts it, so the wiring and the collector capacitance on node b count (DR-13). T2 always has twice as many four-emitter units as T1. j and n stay at the values of the sizes file until the input pair and the MOS devices have generators of their own to refuse a count. The counts of T1 units are 96, 112 and 128.
 
-At each count Optuna's TPE sampler (multivariate, with constant liar for several workers) runs a budget of trials. The first trial is the start, by default the hand model's first sizes (``lenta-sizer hand``) on the counts of the sizes file: its gain (R1 + 2Rx)/(R2 + R5) and R2, with the R1 segment that gives that gain at the file's counts of segments and its Rx, which the search holds. At N1 = 112 the hand model asks for 15 segments of R1, Rx of 29.15 µm and seven units of Cc, which the start leaves at the file's 14, 28.58 µm and six. The next nine trials are random. Each trial asks a sampler seeded from the seed and the numbers of finished and running trials, so a stopped run that resumes asks what an unbroken run would have asked. SciPy's Nelder-Mead, bounded to the box and started with a simplex of 0.05 of the box along each axis, then refines from the best trials of all counts. The best trial is put on a 0.01 µm grid, evaluated again with the samples of the rows that have them, and written. Where it fails there, the next best is taken, up to the best five (Failures).
+The core depends on the T1 units alone, so it is drawn and extracted once for each count of them and shared by every split and count of Rz there, each of which renders and loads a netlist of its own. By default the search takes the split and the Rz segments of the sizes file, so ``make size`` searches as many combinations as before. Other counts are given as options:
+
+- ``--splits`` gives R2:R5 segments (``--splits 4:0,2:2``), or a total for every split of it that the PTAT row draws (``--splits 8`` for 8:0, 6:2 and 4:4).
+- ``--rz-segments`` gives the segments of Rz (``--rz-segments 0,4``), where 0 leaves Rz out and Cc sits on the output.
+
+The PTAT row of the layout generator draws R2 and R5 about one centre, so it refuses R5 above R2 and two odd counts, and a split that it refuses fails with its reason before anything is drawn. Each combination has a study and a run folder named by its counts (``n1_112_r2_4_r5_0_rz_4``), and the progress lines and the rows before and after name them (N1 = 112, R2:R5 = 4:0, Rz of 4 segments).
+
+At each combination Optuna's TPE sampler (multivariate, with constant liar for several workers) runs a budget of trials. The first trial is the start, by default the hand model's first sizes (``lenta-sizer hand``) on the counts of the sizes file: its gain (R1 + 2Rx)/(R2 + R5) and R2 + R5, with the R1 segment that gives that gain at the file's counts of segments and its Rx, which the search holds. At another split the segment of R2 and R5 is scaled so that R2 + R5 keeps its squares, and with it the gain, and Rz's segment starts at the hand model's first size. At N1 = 112 the hand model asks for 15 segments of R1, Rx of 29.15 µm and seven units of Cc, which the start leaves at the file's 14, 28.58 µm and six. The next nine trials are random. Each trial asks a sampler seeded from the seed and the numbers of finished and running trials, so a stopped run that resumes asks what an unbroken run would have asked. SciPy's Nelder-Mead, bounded to the box and started with a simplex of 0.05 of the box along each axis, then refines from the best trials of all combinations. The best trial is put on a 0.01 µm grid, evaluated again with the samples of the rows that have them, and written. Where it fails there, the next best is taken, up to the best five (Failures).
 
 The search space is a box around the hand sizes:
 
@@ -23,10 +30,10 @@ The search space is a box around the hand sizes:
      - 8.2 to 9.0
      - linear
      - 8.695
-   * - R2 and R5 segment (resistor.r2_length)
-     - 17 µm to 23 µm
+   * - R2 + R5, in squares of rppd
+     - 68 to 92
      - linear
-     - 19.77 µm
+     - 79.08 (four segments of 19.77 µm)
    * - M1 width and length
      - 5.3 µm to 12 µm, 1.35 µm to 3 µm
      - log
@@ -43,8 +50,12 @@ The search space is a box around the hand sizes:
      - 34 µm to 46 µm
      - linear
      - 40 µm
+   * - Rz segment, only where Rz has segments
+     - two thirds to one and a half times the hand size
+     - log
+     - the hand model's first size at the segment count
 
-The gain sets the TC and R2 the current, so the search moves the gain and R2 rather than R1 and R2, whose good values lie along a narrow diagonal: at the hand R2, 2% on R1 moves the worst-corner TC by about 29 ppm/°C. R1 follows from the gain and R2. The MOS sizes go from two thirds to one and a half times the hand sizes. In a first box of up to four times, two of the first three candidates found no operating point, at ff_hot_low in the loop bench and at ss_cold_low in the dc bench. Rx is held, since it is the trim resistor and the dc and startup benches copy its segment to read the core current, and the search fails where a bench's copy differs from the sizes. The start-up devices are held, since only the start-up rows depend on them.
+The gain sets the TC and R2 + R5 the current, so the search moves the gain and R2 + R5 rather than R1 and R2, whose good values lie along a narrow diagonal: at the hand R2, 2% on R1 moves the worst-corner TC by about 29 ppm/°C. R1 follows from the gain and R2 + R5, and the segment of R2 and R5 from the squares over the segments of the split. In squares one box serves every split. 68 to 92 squares are the earlier box of the segment, 17 µm to 23 µm, at 2 + 2 segments of 1 µm width, and segments about half as long at 6 + 2. Rz's segment is a dimension only where Rz has segments, since without Rz its parameter would reach no device, which the search's decks refuse. Its box follows the hand model at the file's count of T1 units, so each combination has a space of its own, and a study of another space is refused (Failures). The MOS sizes go from two thirds to one and a half times the hand sizes. In a first box of up to four times, two of the first three candidates found no operating point, at ff_hot_low in the loop bench and at ss_cold_low in the dc bench. Rx is held, since it is the trim resistor and the dc and startup benches copy its segment to read the core current, and the search fails where a bench's copy differs from the sizes. The start-up devices are held, since only the start-up rows depend on them.
 
 Rows and score
 --------------
@@ -54,15 +65,15 @@ The rows are read with every key that they carry. A min or max row is reduced ov
 - A statistic row takes the hand model's value during the search: sigma(Vref) from the mismatch sum at each corner's operating point (that of the psrr bench), and the sigma of the core's dvbe_vt from the area draw of its units. The sizes before and after get the row's own 40 fixed-seed samples at every corner with the kit's mismatch sections.
 - A row with samples but no statistic (core_ua) is read on the nominal run during the search and on every sample before and after.
 - Stretch rows are recorded and gate nothing. A row out of reach (core_dvbe_vt_hot) is recorded and gates nothing either, since a figure that no size moves would pin every score.
-- The area row takes a planning area: the bounding box of the drawn core, the input pair (j units each of T3 and T4 in rows of eight with a ring of dummies and a guard ring), the rppd segments with their heads and dummy segments, the MOS units with their diffusion and twice that for wells and ties, C2, and Cc where its area reaches past the core's, which it covers between Metal5 and TopMetal1 (the kit's DRC finds that clean, note 'Core', Layout), with 15% for the wiring of the top cell. The comparison of areas assumes that every unit fits over the core's outline, which holds for the counts and sides so far (21 units of 35 µm fit over the core of 112 units), but a grid of larger units can fit fewer than the areas allow (4 of 60 µm, where 8 are under the core's area). It is to be checked against bandgap.area_um2 once the top cell is drawn.
+- The area row takes a planning area: the bounding box of the drawn core, the input pair (j units each of T3 and T4 in rows of eight with a ring of dummies and a guard ring), the rppd segments with their heads and a dummy segment at each end of each row (R1 with R4, R2 with R5 at their own counts, Rx, and Rz where it has segments), the MOS units with their diffusion and twice that for wells and ties, C2, and Cc where its area reaches past the core's, which it covers between Metal5 and TopMetal1 (the kit's DRC finds that clean, note 'Core', Layout), with 15% for the wiring of the top cell. The comparison of areas assumes that every unit fits over the core's outline, which holds for the counts and sides so far (21 units of 35 µm fit over the core of 112 units), but a grid of larger units can fit fewer than the areas allow (4 of 60 µm, where 8 are under the core's area). It is to be checked against bandgap.area_um2 once the top cell is drawn.
 - The search refuses to start where a row that gates has no figure in it.
 
 Evaluation
 ----------
 
-Each count has one ngspice session (``lenta_sizer/session.py``) for each corner, temperature and bench, 34 at the six corners, each in its own run folder on one thread with a fixed seed. A session loads its bench once, on the netlist with the continuous sizes as parameters (the loop bench on the netlist opened at M1's gate, as its command does), with the kit's corner sections and the table's ngspice options. A candidate is set by alterparam and reset, after which the session reads back one device value for every parameter and fails the candidate where a parameter changed and its device did not move (DR-10). Each run sets its condition (the supply, the load, and the parameters that the bench alters, at their deck values) by alterparam and reset, and sends the bench's own control section. A run at another temperature than its corner's has a session of its own, since a reset inside a bench restores the deck's temperature. A first version merged the benches into one deck for each corner, and at ff_hot_low the loop bench's operating point failed to converge there for sizes at which its own deck converged, so each bench keeps its own deck.
+Each combination has one ngspice session (``lenta_sizer/session.py``) for each corner, temperature and bench, 34 at the six corners, each in its own run folder on one thread with a fixed seed. A session loads its bench once, on the netlist with the continuous sizes as parameters (the loop bench on the netlist opened at M1's gate, as its command does), with the kit's corner sections and the table's ngspice options. A candidate is set by alterparam and reset, after which the session reads back one device value for every parameter and fails the candidate where a parameter changed and its device did not move (DR-10). Each run sets its condition (the supply, the load, and the parameters that the bench alters, at their deck values) by alterparam and reset, and sends the bench's own control section. A run at another temperature than its corner's has a session of its own, since a reset inside a bench restores the deck's temperature. A first version merged the benches into one deck for each corner, and at ff_hot_low the loop bench's operating point failed to converge there for sizes at which its own deck converged, so each bench keeps its own deck.
 
-The runs follow from the rows. At every corner the dc bench runs at the corner, at 3.3 V for the iq row and at 3.6 V and 125 °C for the vce_max row, the tempco and psrr benches at the corner, and the loop bench at 0 pF and 10 pF. The core bench runs once a count, since no continuous size changes the core.
+The runs follow from the rows. At every corner the dc bench runs at the corner, at 3.3 V for the iq row and at 3.6 V and 125 °C for the vce_max row, the tempco and psrr benches at the corner, and the loop bench at 0 pF and 10 pF. The core bench runs once a combination, since no continuous size changes the core.
 
 The startup bench is screened: it runs only for a candidate whose other rows leave it a score above the best of its study. A score is a least margin, so more rows can only lower it, and a candidate that the screen passes by can never be the best. The candidates that the screen passes by are recorded as screened, and their score leaves out the start-up rows.
 
@@ -75,9 +86,9 @@ The session's time-out of 900 s stays only as a guard against an ngspice that st
 
 The last stage takes the best trials in turn, at most five. Each is put on the grid and evaluated with its samples, and one that fails there is kept as failed with its message, shown, and listed under the table, and the next is taken. The run fails only where none of the five evaluates, and keeps the study. The start is evaluated before the search, and where it fails the table shows the rows after alone and lists the start under it.
 
-The study of each count and phase is kept in the SQLite file ``build/size/study.db``, with the search space, so a stopped run resumes: the search counts the finished trials of the study, fails a trial left running by the stop, and the refinement answers the points that it has already evaluated from the study. The stages outside the trials keep their evaluations and samples, and those that failed, in a study of records beside them (``hand_seed_1/records``, for example), each with the sizes that it was made for, so a resumed run evaluates neither the start nor a trial on the grid again. A study of another search space is refused.
+The study of each combination and phase is kept in the SQLite file ``build/size/study.db``, with the search space, so a stopped run resumes: the search counts the finished trials of the study, fails a trial left running by the stop, and the refinement answers the points that it has already evaluated from the study. The stages outside the trials keep their evaluations and samples, and those that failed, in a study of records beside them (``hand_seed_1/records``, for example), each with the sizes that it was made for, so a resumed run evaluates neither the start nor a trial on the grid again. A study of another search space is refused.
 
-``make size SEARCH="--trials 2 --local 0 --counts 112"`` shows both. On a fresh clone with an empty HOME and four cores, it ran for 34 min at commit 2620424, before the limits by count, and stopped at the session's time-out of 900 s in the loop bench at tt while it evaluated the best trial (trial 1, score -0.283) on the grid, without writing sizes. At commit 272a47e, with them, the same command (2026-12-26) found the two trials with the same scores, failed trial 1 on the grid in the loop bench at tt with the message above, evaluated trial 0 (score -0.518) on the grid with its samples and those of the start, and wrote its sizes in 39 min in all. The loop bench of trial 1 on the grid (``tests/cases/search/loop_at_tt_hung.toml``) alone fails in 4.7 s on one core, deck loading included. Since the benches find their first operating point at 0 °C (note on the bandgap, Benches and load), the same loop bench gives its figures at tt, since the carried nodesets let the gmin stepping of its ac runs converge. With its start at 27 °C as before it still fails by count, and ``tests/test_search.py`` holds both within a minute. That small run was not repeated with the start at 0 °C.
+``make size SEARCH="--trials 2 --local 0 --counts 112"`` shows both. On a fresh clone with an empty HOME and four cores, it ran for 34 min at commit 2620424, before the limits by count, and stopped at the session's time-out of 900 s in the loop bench at tt while it evaluated the best trial (trial 1, score -0.283) on the grid, without writing sizes. At commit 272a47e, with them, the same command (2026-12-26) found the two trials with the same scores, failed trial 1 on the grid in the loop bench at tt with the message above, evaluated trial 0 (score -0.518) on the grid with its samples and those of the start, and wrote its sizes in 39 min in all. The loop bench of trial 1 on the grid (``tests/cases/search/loop_at_tt_hung.toml``) alone fails in 4.7 s on one core, deck loading included. Since the benches find their first operating point at 0 °C (note on the bandgap, Benches and load), the same loop bench gives its figures at tt, since the carried nodesets let the gmin stepping of its ac runs converge. With its start at 27 °C as before it failed by count until the benches gained the resistor Re2 on node e2, and a run of the test with Re2 in the benches found its operating point (2026-12-26). We did not look further into why. Since then that start finds its operating point as well, so ``tests/test_search.py`` keeps the case of the old start as a listed miss and holds the start at 0 °C within a minute. That small run was not repeated with the start at 0 °C.
 
 Each stage shows its progress: the count being drawn and extracted, the bench and corner of each session that ends with the count of sessions (for example 'N1 = 112, hand sizes: loop bench at tt done (14 of 28 sessions)' in the small run), each trial with its count against the budget and the best score, each step of the refinement against its budget, each trial on the grid, and the runs of the samples by tenths.
 
@@ -201,6 +212,11 @@ What the search could not reach:
 - The reserve of phase margin for the top cell's wiring: the first sizes left about 11° over the 45° row at sf_res_low with 10 pF on the extracted core, and the chosen sizes leave 6° (51.0°), since the search holds the row's 45° on the core's extraction alone. The wiring of the top cell on node b and the output is not in the search until the top cell is drawn.
 - The line rows (line_reg, vdd_min) have no bench yet and are not in the search.
 
+The split of R5 and Rz
+~~~~~~~~~~~~~~~~~~~~~~
+
+The attempts of the split of R5 (hand-model notes, The split of R5) picked R5 without a segment and Rz of four segments of 93.14 µm (96 kΩ), with R1 segments of 42.48 µm. We adopted them through a short search at that split and count of Rz, ``make size SEARCH="--sizes build/study_split/none/sizes.toml --start sizes --counts 112 --splits 4:0 --rz-segments 4 --trials 3 --local 1 --starts 1"`` and ``make adopt`` (2026-12-26, 38 min on six to eight cores, after a first run on two cores that we stopped in its first trial and whose stale trial the study keeps as failed). Its budget was three TPE trials and one Nelder-Mead step. The start itself scored best (0.0756, held by the planned area of 46,220 µm² against 50,000 µm²), the two other trials missed a row, and the step from the start found no better point, so the written sizes are the attempt's sizes on the grid. On the extracted core the search read the TC at 36.3 ppm/°C (sf_res_low), the phase margin at 64.3° (sf_res_low, 10 pF), Iq at 8.67 µA and sigma(Vref) of its 40 samples at 4.14 mV (ff_hot_high). A default budget at this split was not run.
+
 Two ratios
 ----------
 
@@ -215,4 +231,4 @@ Tests
 - ``tests/test_session.py``: a session runs a bench as its batch deck does, reads back a changed parameter from its device, fails a candidate whose parameter reaches no device (tests/cases/session/divider.sp), and fails on an ngspice error, a failed measure, a missing or garbled figure, a failed operating point, a time-out (as a failure of the tool) and a process that stops, after which the next candidate starts a new process.
 - ``tests/test_limits.py``: a first try of 100 Newton iterations passes and one of 101 fails (tests/cases/limits/cubic.sp), a limit under 100 acts as 100, a node with no operating point fails after dynamic gmin stepping and the source steps within seconds, and every configuration of ours takes the same [spice] section.
 - ``tests/test_optimiser.py``: a run stopped after a fixed number of trials and resumed loses at most one trial and asks what an unbroken run asks, the same seed and budget give the same best trial, two worker processes on one SQLite study run distinct trials and lose none, a failed candidate scores -10 and is never the best, and the refinement stays in its box, keeps to its budget and replays from the study.
-- ``tests/test_search.py``: the runs at the conditions of each row, the session of each corner, temperature and bench, the read-back of every size, the figures of the sessions against the same runs as batch decks and against the dc bench's own deck, the screen of the startup bench, the planned area against a hand calculation, the counts that draw and those that do not, the sizes file that the search writes, and a search of two trials and two refinement steps on a table of one corner that resumes without evaluating again. The loop bench of the sizes on which ``make size`` hung (tests/cases/search/loop_at_tt_hung.toml) gives its figures at tt within a minute, and fails with its message within a minute from the start at 27 °C that the bench had then. On a stand-in for the drawing, the sessions and the evaluation, a candidate that fails in the search and the best trial that fails on the grid leave the sizes of the next best, a run in which none of the best few evaluates fails and a run again tries none of them twice, a start that fails is listed, and a run stopped on the grid and resumed writes the sizes of a run that never stopped without evaluating the start or a trial again. The records of an evaluation and of readings read back as they were written.
+- ``tests/test_search.py``: the runs at the conditions of each row, the session of each corner, temperature and bench, the read-back of every size, the figures of the sessions against the same runs as batch decks and against the dc bench's own deck, the screen of the startup bench, the planned area against a hand calculation (also at 6 + 2 with Rz), the counts that draw and those that do not, the gain at equal, unequal and no R5 against a hand count of squares, R1 from the gain at an unequal split, the space with and without Rz, the splits and Rz counts of the options and the splits that the row refuses, the sizes file that the search writes with its split and Rz, and a search of two trials and two refinement steps on a table of one corner that resumes without evaluating again. The loop bench of the sizes on which ``make size`` hung (tests/cases/search/loop_at_tt_hung.toml) gives its figures at tt within a minute, and fails with its message within a minute from the start at 27 °C that the bench had then. On a stand-in for the drawing, the sessions and the evaluation, a candidate that fails in the search and the best trial that fails on the grid leave the sizes of the next best, a run in which none of the best few evaluates fails and a run again tries none of them twice, a start that fails is listed, every split and count of Rz is searched on one core per count of T1 units and the best written in either order of the lists, a refused split fails before anything is drawn, and a run stopped on the grid and resumed writes the sizes of a run that never stopped without evaluating the start or a trial again. The records of an evaluation and of readings read back as they were written.

@@ -20,6 +20,8 @@ QUANTITIES = (
     ("pole_b_hz", "node b pole", "kHz", 1e-3), ("crossover_hz", "loop crossover", "kHz", 1e-3),
     ("pm_deg", "phase margin, 10 pF on vref", "deg", 1),
     ("leak_shift_125c_mv", "Vref shift from leakage at 125 C", "mV", 1),
+    ("offset_gain", "gain of the input offset to Vref", "", 1),
+    ("early_shift_mv", "Vref shift, Early effect of unequal VCE", "mV", 1),
     ("noise_white_nv", "white noise of Vref (noise bench at 10 kHz)", "nV", 1),
 )
 
@@ -45,6 +47,10 @@ def main(argv=None):
             command.add_argument("--folder", default=f"build/{name}", type=Path, help="run folders")
         if name == "dynamics":
             command.add_argument("--core", default="build/extracted/bandgap_core.spice", type=Path, help="the extracted bandgap_core")
+        if name == "study":
+            command.add_argument("--split", action="store_true",
+                                 help="the attempts of the split of R5 with Rz, into the folder --out (doc/attempts)")
+            command.add_argument("--cores", type=int, default=len(os.sched_getaffinity(0)), help="cores of each signoff sim")
         if name == "hand":
             command.add_argument("--corner", default="tt")
             command.add_argument("--samples", type=int, default=40, help="mismatch samples for sigma(Vref), 0 for none")
@@ -82,6 +88,10 @@ def main(argv=None):
             command.add_argument("--starts", type=int, help="best trials that the refinement starts from (default: the search's budget)")
             command.add_argument("--seed", type=int, default=1)
             command.add_argument("--counts", help="units of T1 to search, such as 96,112 (default: the search's counts)")
+            command.add_argument("--splits", help="segments of R2 and R5 to search, such as 4:0,2:2, or a total such as 8 for every "
+                                                  "split of it that the PTAT row draws (default: the split of the sizes file)")
+            command.add_argument("--rz-segments", help="segments of Rz to search, such as 0,4, where 0 leaves Rz out "
+                                                       "(default: those of the sizes file)")
             command.add_argument("--start", choices=("hand", "sizes", "random"), default="hand")
         else:
             command.add_argument("--no-samples", action="store_true", help="statistic rows from the hand model only")
@@ -111,6 +121,16 @@ def main(argv=None):
             layout.write(str(args.out))
             box = layout.top_cell().dbbox()
             print(f"{args.out}: {len(plan.units)} units, {box.width():.2f} um x {box.height():.2f} um = {box.area():.0f} um2")
+        elif args.command == "study" and args.split:
+            import datetime
+
+            from .blocks.bandgap import study
+
+            command = f"lenta-sizer study --split --out {args.out}"
+            records, _ = study.split_study(found, list(runner.corners(args.config).values()), args.config, args.folder, args.cores,
+                                           command, datetime.date.today().isoformat(), text=args.sizes.read_text())
+            for name, lines in records.items():
+                write(args.out / name, "\n".join(lines) + "\n")
         elif args.command == "study":
             from .blocks.bandgap import study
 
@@ -141,6 +161,7 @@ def sizing(args):
     """The commands size and rows."""
     import dataclasses
     import datetime
+    import textwrap
 
     from .blocks.bandgap import search
 
@@ -167,17 +188,21 @@ def sizing(args):
         counts = list(search.COUNTS) if args.counts is None else [int(one) for one in args.counts.split(",")]
     except ValueError:
         raise search.SearchError(f"--counts {args.counts!r} is not a list of whole numbers") from None
+    splits = None if args.splits is None else search.given_splits(args.splits)
+    rz_counts = None if args.rz_segments is None else search.given_rz(args.rz_segments)
     try:
-        outcome = search.size(args.config, args.sizes, args.folder, args.study, budget, args.seed, counts, args.start)
+        outcome = search.size(args.config, args.sizes, args.folder, args.study, budget, args.seed, counts, args.start,
+                              splits=splits, rz_counts=rz_counts)
     except runner.ToolError as error:
         raise runner.ToolError(f"{error}; {args.study} keeps every finished trial, and the same command resumes from it") from None
-    header = [f"Sizes of the bandgap reference, written by `lenta-sizer size` on {datetime.date.today()} from {args.sizes}",
-              f"and the rows of {args.config}: seed {args.seed}, start {args.start}, {budget.trials} TPE trials at each of",
-              f"N1 = {', '.join(map(str, counts))}, {budget.local} Nelder-Mead evaluations from the best {budget.starts}. "
-              "`make adopt` ships them."]
+    header = textwrap.wrap(
+        f"Sizes of the bandgap reference, written by `lenta-sizer size` on {datetime.date.today()} from {args.sizes} and the rows "
+        f"of {args.config}: seed {args.seed}, start {args.start}, {budget.trials} TPE trials at each of N1 = {', '.join(map(str, counts))}, "
+        f"R2:R5 = {', '.join(f'{r2}:{r5}' for r2, r5 in outcome.splits)} and Rz of {', '.join(map(str, outcome.rz_counts))} segments, "
+        f"{budget.local} Nelder-Mead evaluations from the best {budget.starts}. `make adopt` ships them.", 104, break_on_hyphens=False)
     write(args.out, search.sizes_text(args.sizes.read_text(), outcome.sizes, header))
-    shown = f"N1 = {outcome.count_before}, {args.start} sizes" + (", failed" if outcome.before is None else "")
-    print(f"\nRows before ({shown}) and after (N1 = {outcome.count_after}), {outcome.evaluations} evaluations")
+    shown = f"{outcome.count_before}, {args.start} sizes" + (", failed" if outcome.before is None else "")
+    print(f"\nRows before ({shown}) and after ({outcome.count_after}), {outcome.evaluations} evaluations")
     for line in search.table(rows, outcome.before, outcome.after, outcome.before_samples, outcome.after_samples, corners):
         print(line)
     for name, count in outcome.first_met.items():

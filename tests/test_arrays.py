@@ -42,7 +42,8 @@ def test_more_units_move_r2_with_the_hand_branch_current(shipped, table):
 
 def test_wide_r2_keeps_its_resistance_and_the_gain(shipped, table):
     found = arrays.recentred(shipped, by_name("r2_wide"), *table)
-    assert (found["resistor"]["r2_width"], found["resistor"]["r2_segments"]) == (2.0, 4)
+    assert (found["resistor"]["r2_width"], found["resistor"]["r2_segments"], found["resistor"]["r5_segments"]) == (
+        2 * shipped["resistor"]["r2_width"], 2 * shipped["resistor"]["r2_segments"], 2 * shipped["resistor"]["r5_segments"])
     assert r2_ohms(found) == pytest.approx(r2_ohms(shipped), rel=2e-3)
     assert search.gain(found) == pytest.approx(search.gain(shipped), abs=2e-3)
 
@@ -68,15 +69,15 @@ def test_an_emitter_count_not_studied_fails(shipped):
 # R2 AND R5 OF THEIR OWN WIDTH
 def test_the_gain_counts_squares(shipped):
     wide = copy.deepcopy(shipped)
-    wide["resistor"].update(r2_width=2.0, r2_segments=4)
+    wide["resistor"].update(r2_width=2.0, r2_segments=4, r5_segments=4)
     assert search.gain(wide) == pytest.approx(search.gain(shipped), rel=1e-12)
 
 
 def test_the_planned_area_counts_the_width_of_r2(shipped):
     core_um2 = 30000.0
     wide = copy.deepcopy(shipped)
-    wide["resistor"].update(r2_width=2.0, r2_segments=4)
-    # six segments (two chains of two and two dummies) of 20.58 um with 1 um heads become ten of 2 um width
+    wide["resistor"].update(r2_width=2.0, r2_segments=4, r5_segments=4)
+    # six segments (R2 and R5 of four in all, and two dummies) of 20.58 um with 1 um heads become ten of 2 um width
     before = 6 * (20.58 + 2) * (1 + 1)
     after = 10 * (20.58 + 2) * (2 + 1)
     assert search.area(wide, core_um2) - search.area(shipped, core_um2) == pytest.approx((after - before) * 1.15, rel=1e-9)

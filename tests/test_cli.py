@@ -22,14 +22,16 @@ def installed(*words, cwd=ROOT):
 def test_the_installed_hand_command_prints_first_sizes_and_the_hand_table_in_the_project(tmp_path):
     done = installed("hand", "--corner", "tt", "--samples", "0", "--folder", str(tmp_path))
     assert done.returncode == 0, done.stderr
-    # the hand model and the shipped sizes side by side: at N1 = 112 the hand gain asks for 15 segments of R1
-    assert "| resistor.r1_segments   |       15 |       14 |" in done.stdout
+    # the hand model and the shipped sizes side by side: at N1 = 112 without R5 the hand model asks for j = 4, since the
+    # input pair's gain halves without R5, and for 13 segments of R1
+    assert "| resistor.r1_segments   |       13 |       14 |" in done.stdout
+    assert "| amplifier.j            |        4 |       16 |" in done.stdout
     for words in ("Vref, eq. (1)", "A5(0), eq. (12)", "PSRR(0), eq. (3)", "node b pole", "Vref shift from leakage at 125 C",
                   "white noise of Vref"):
         assert any(line.startswith(f"| {words}") and line.count("|") == 6 for line in done.stdout.split("\n")), words
     assert "| sigma(Vref)" in done.stdout and "not run" in done.stdout
     noise = done.stdout.split("Terms of the white noise of Vref at tt")[1].strip().split("\n")
-    assert [line.split("|")[1].strip() for line in noise[1:]] == ["T1", "T2", "T3", "T4", "R1", "R4", "R2", "R5", "Rx"]
+    assert [line.split("|")[1].strip() for line in noise[1:]] == ["T1", "T2", "T3", "T4", "R1", "R4", "R2", "Rx"]
     assert sum(line.endswith("largest") for line in noise) == 1
 
 

@@ -1,10 +1,11 @@
+import copy
 import re
 
 import pytest
 
 from lenta_sizer import sizes
 from lenta_sizer.blocks import bandgap
-from lenta_sizer.blocks.bandgap import floorplan, netlist
+from lenta_sizer.blocks.bandgap import floorplan, netlist, resistors
 
 
 def instances(text):
@@ -55,9 +56,10 @@ def test_block_instances_equal_the_table(shipped):
     for words in found:
         counts[re.sub(r"_\d+$", "", words[0][1:])] = counts.get(re.sub(r"_\d+$", "", words[0][1:]), 0) + 1
     n, j = shipped["amplifier"]["n"], shipped["amplifier"]["j"]
-    assert counts == {"CORE": 1, "Rx": shipped["resistor"]["rx_segments"], "R1": shipped["resistor"]["r1_segments"],
-                      "R4": shipped["resistor"]["r1_segments"], "R2": shipped["resistor"]["r2_segments"],
-                      "R5": shipped["resistor"]["r2_segments"], "M1": 1, "T3": j, "T4": j, "M3": 1, "M6": n - 1, "M2": n,
+    chains = {name: shipped["resistor"][f"{name.lower()}_segments"] for name in ("R5", "Rz")}
+    assert counts == {name: count for name, count in chains.items() if count} | {
+                      "CORE": 1, "Rx": shipped["resistor"]["rx_segments"], "R1": shipped["resistor"]["r1_segments"],
+                      "R4": shipped["resistor"]["r1_segments"], "R2": shipped["resistor"]["r2_segments"], "M1": 1, "T3": j, "T4": j, "M3": 1, "M6": n - 1, "M2": n,
                       "M4": n, "M5": 1, "M7": n - 1, "Cc": shipped["amplifier"]["cc_units"], "M17": 1, "C2": 1, "M18": 1,
                       "M19": 1, "M20": 1, "M21": 1, "M22": 1}
 
@@ -71,22 +73,24 @@ def test_block_has_no_m_and_no_ideal_element(shipped):
     assert types == {"bandgap_core", "rppd", "npn13G2", "sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim"}
 
 
-@pytest.mark.parametrize("name, first, last", [("R1", "n", "a"), ("R4", "n", "b"), ("R2", "a", "c1"), ("R5", "e2", "gnd"), ("Rx", "vref", "n")])
+@pytest.mark.parametrize("name, first, last", [("R1", "n", "a"), ("R4", "n", "b"), ("R2", "a", "c1"), ("R5", "e2", "gnd"), ("Rx", "vref", "n"),
+                                               ("Rz", "out", "cz")])
 def test_series_segments_chain_from_end_to_end(shipped, name, first, last):
-    chain = [words for words in block_instances(shipped) if re.fullmatch(rf"X{name}_\d+", words[0])]
+    # at the equal split with Rz, which has every chain
+    chain = [words for words in block_instances(split(shipped, 2, 2, 4)) if re.fullmatch(rf"X{name}_\d+", words[0])]
     assert chain[0][1] == first and chain[-1][2] == last
     assert all(left[2] == right[1] for left, right in zip(chain, chain[1:]))
     assert len({tuple(words[5:]) for words in chain}) == 1
 
 
-def test_r1_and_r4_are_equal_segments_and_so_are_r2_and_r5(shipped):
-    found = block_instances(shipped)
+def test_r1_and_r4_are_equal_segments_and_r5_takes_the_segment_of_r2(shipped):
+    found = block_instances(split(shipped, 2, 2))
     sizes_of = lambda name: [tuple(words[5:]) for words in found if re.fullmatch(rf"X{name}_\d+", words[0])]
     assert sizes_of("R1") == sizes_of("R4") and sizes_of("R2") == sizes_of("R5")
 
 
 def test_the_block_instantiates_the_core_on_its_ports(shipped):
-    assert ["XCORE", "a", "b", "c1", "e2", "gnd", "bandgap_core"] in block_instances(shipped)
+    assert ["XCORE", "a", "b", "c1", "e2", "gnd", "bandgap_core"] in block_instances(split(shipped, 2, 2))
 
 
 def test_the_block_netlist_says_that_it_is_generated(shipped):
@@ -130,3 +134,71 @@ def test_a_unit_count_that_is_no_count_fails_clearly(shipped):
 def test_an_unknown_cell_fails_clearly(shipped):
     with pytest.raises(netlist.TableError, match="no cell 'nocell'"):
         netlist.render("nocell", shipped, "sizes/bandgap.toml")
+
+
+# THE SPLIT OF R2 AND R5, AND RZ
+def split(shipped, r2, r5, rz=0):
+    shipped["resistor"].update(r2_segments=r2, r5_segments=r5, rz_segments=rz)
+    return shipped
+
+
+@pytest.mark.parametrize("r2, r5", [(4, 0), (6, 2), (2, 2)])
+@pytest.mark.parametrize("rz", [0, 2])
+def test_each_split_and_rz_render_their_chains(shipped, r2, r5, rz):
+    found = block_instances(split(shipped, r2, r5, rz))
+    chains = {name: [words for words in found if re.fullmatch(rf"X{name}_\d+", words[0])] for name in ("R2", "R5", "Rz", "Cc")}
+    assert (len(chains["R2"]), len(chains["R5"]), len(chains["Rz"])) == (r2, r5, rz)
+    core = next(words for words in found if words[0] == "XCORE")
+    assert core[1:6] == ["a", "b", "c1", "e2" if r5 else "gnd", "gnd"]
+    if r5:
+        assert chains["R5"][0][1] == "e2" and chains["R5"][-1][2] == "gnd"
+    if rz:
+        assert chains["Rz"][0][1] == "out" and chains["Rz"][-1][2] == "cz"
+        assert all(left[2] == right[1] for left, right in zip(chains["Rz"], chains["Rz"][1:]))
+    assert all(words[1:3] == ["cz" if rz else "out", "gnd"] for words in chains["Cc"])
+    nets = {net for words in found for net in words[1:-1] if "=" not in net}
+    assert ("e2" in nets) == bool(r5) and ("cz" in nets) == bool(rz)
+
+
+def test_a_tied_net_is_named_in_the_netlist(shipped):
+    text = netlist.bandgap(split(shipped, 4, 0), "sizes/bandgap.toml")
+    assert "* e2 is tied to gnd, since R5 has no segment" in text
+    assert "* cz is tied to out, since Rz has no segment" in text
+
+
+@pytest.mark.parametrize("r2, r5, words", [
+    (2, 3, "R5 of 3 segments against R2 of 2: R5 has at most as many segments as R2"),
+    (3, 1, "R2 of 3 and R5 of 1 segments are both odd, so no row of 4 slots draws them about one centre"),
+])
+def test_a_split_that_the_row_refuses_fails_clearly(shipped, r2, r5, words):
+    with pytest.raises(resistors.RowError, match=re.escape(f"sizes/bandgap.toml: {words}")):
+        netlist.bandgap(split(shipped, r2, r5), "sizes/bandgap.toml")
+
+
+def test_a_negative_count_of_rz_fails_clearly(shipped):
+    shipped["resistor"]["rz_segments"] = -1
+    with pytest.raises(sizes.SizesError, match="resistor.rz_segments = -1 must be at least 0"):
+        netlist.bandgap(shipped, "sizes/bandgap.toml")
+
+
+def test_only_a_device_that_names_its_absent_nets_may_have_none(shipped):
+    shipped["resistor"]["r1_segments"] = 0
+    with pytest.raises(netlist.TableError, match="R1 would have 0 units"):
+        netlist.bandgap(shipped, "sizes/bandgap.toml")
+
+
+def test_each_split_and_rz_simulate_in_the_dc_bench(shipped, typical, tmp_path):
+    from lenta_sizer.blocks.bandgap import simulate
+
+    jobs = {}
+    for r2, r5 in ((4, 0), (6, 2), (2, 2)):
+        for rz in (0, 2):
+            changed = split(copy.deepcopy(shipped), r2, r5, rz)
+            if r2 + r5 == 8:
+                changed["resistor"]["r2_length"] = 10.15  # eight segments of the PTAT resistance of four of 20.58 um
+            cells = simulate.rendered(changed, "sizes/bandgap.toml").includes(tmp_path / f"{r2}_{r5}_{rz}" / "cells")
+            jobs[r2, r5, rz] = (simulate.bench_deck("dc", cells), typical, tmp_path / f"{r2}_{r5}_{rz}", {})
+    results = simulate.run_many(jobs)
+    for key, result in results.items():
+        assert 2.5 <= result.value("core_ua") <= 12, key
+        assert 1000 <= result.value("vref_mv") <= 1070, key

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from ... import models, montecarlo, runner, spec
 from ... import sizes as sizing
-from . import core_layout, hand, netlist, search, simulate
+from . import core_layout, hand, netlist, resistors, search, simulate
 
 CORNER = "ff_hot_high"
 SAMPLES = 500
@@ -23,8 +23,7 @@ class Candidate:
     t1_units: int = 112
     t2_emitters: int = 4
     j: int = 16
-    r2_width: float = 1.0
-    r2_segments: int = 2
+    r2_scale: int = 1  # R2 and R5 that many times as wide, of that many times their segments
 
 
 # Twice as wide and twice as many segments keep R2 and R5 at their resistance and segment length, which the search
@@ -33,7 +32,7 @@ CANDIDATES = (
     Candidate("shipped", "the shipped sizes"),
     Candidate("n1_140", "140 units in T1 and 280 in T2", t1_units=140),
     Candidate("j_32", "32 units in each half of the input pair", j=32),
-    Candidate("r2_wide", "R2 and R5 of 2 um wide segments", r2_width=2.0, r2_segments=4),
+    Candidate("r2_wide", "R2 and R5 of segments twice as wide", r2_scale=2),
     Candidate("t2_single", "T2 of 896 one-emitter units", t2_emitters=1),
 )
 
@@ -49,16 +48,18 @@ def recentred(found_sizes, candidate, rows, corners):
     pole, so that the offsets of the shipped sizes from the hand model are kept. Rx and the MOS sizes stay."""
     changed = search.with_count(found_sizes, candidate.t1_units, candidate.t2_emitters)
     changed["amplifier"]["j"] = candidate.j
-    changed["resistor"].update(r2_width=candidate.r2_width, r2_segments=candidate.r2_segments)
+    r2, r5 = resistors.split(found_sizes)
+    width = sizing.value(found_sizes, "resistor.r2_width") * candidate.r2_scale
+    changed["resistor"].update(r2_width=width, r2_segments=r2 * candidate.r2_scale, r5_segments=r5 * candidate.r2_scale)
 
     _, before = hand.first_sizes(rows, found_sizes, corners, hold_j=True)
     _, after = hand.first_sizes(rows, changed, corners, hold_j=True)
     card = models.rppd("typ")
     shipped_r2 = hand.resistance(sizing.value(found_sizes, "resistor.r2_length"), sizing.value(found_sizes, "resistor.r2_width"),
                                  card, 27.0, sizing.count(found_sizes, "resistor.r2_segments"))
-    wanted = shipped_r2 * before["branch_ua"] / after["branch_ua"] / candidate.r2_segments
-    per_um = hand.resistance(1, candidate.r2_width, card, 27.0) - hand.resistance(0, candidate.r2_width, card, 27.0)
-    changed["resistor"]["r2_length"] = round((wanted - hand.resistance(0, candidate.r2_width, card, 27.0)) / per_um, 2)
+    wanted = shipped_r2 * before["branch_ua"] / after["branch_ua"] / (r2 * candidate.r2_scale)
+    per_um = hand.resistance(1, width, card, 27.0) - hand.resistance(0, width, card, 27.0)
+    changed["resistor"]["r2_length"] = round((wanted - hand.resistance(0, width, card, 27.0)) / per_um, 2)
 
     point = {search.GAIN: search.gain(found_sizes) + after["gain"] - before["gain"],
              "resistor.r2_length": changed["resistor"]["r2_length"]}
@@ -147,7 +148,7 @@ def measure(found_sizes, sizes_text, candidate, config, folder, cores, samples=S
     return {
         "name": candidate.name, "means": candidate.means, "t1_units": sizing.count(changed, "core.t1_units"),
         "t2_units": sizing.count(changed, "core.t2_units"), "t2_emitters": candidate.t2_emitters, "j": candidate.j,
-        "r2_width": candidate.r2_width, "r2_segments": candidate.r2_segments, "r2_length": changed["resistor"]["r2_length"],
+        "r2_width": changed["resistor"]["r2_width"], "r2_segments": changed["resistor"]["r2_segments"], "r2_length": changed["resistor"]["r2_length"],
         "r1_length": changed["resistor"]["r1_length"], "cc_units": changed["amplifier"]["cc_units"],
         "core_um2": round(core_um2), "area_um2": round(search.area(changed, core_um2)),
         "hand_sigma_mv": round(sigma_hand, 4), "sigma_mv": round(summary.sigma, 4), "sigma_low_mv": round(summary.sigma_low, 4),

@@ -8,6 +8,7 @@ import jinja2
 from ... import sizes as sizing
 from . import TEMPLATES, TableError, devices, table, variant_numbers
 from . import floorplan as plans
+from . import resistors
 
 CELLS = ("bandgap_core", "bandgap")
 
@@ -55,17 +56,29 @@ def variant(found_sizes, found_table=None, where="sizes"):
 
 
 def units(device, found_sizes, where):
-    """The unit count of a device: a number, a key of the sizes or a key less a whole number."""
+    """The unit count of a device: a number, a key of the sizes or a key less a whole number. Only a device that
+    names its absent nets may have none."""
     found = device["units"]
+    least = 0 if device.get("absent") else 1
     if isinstance(found, int) and not isinstance(found, bool):
         count = found
     elif isinstance(found, str) and (match := re.fullmatch(r"\s*([\w.]+)\s*(?:-\s*(\d+))?\s*", found)):
-        count = sizing.count(found_sizes, match.group(1), where) - int(match.group(2) or 0)
+        count = sizing.count(found_sizes, match.group(1), where, least=0) - int(match.group(2) or 0)
     else:
         raise TableError(f"block table: {device['name']} has units = {found!r}, which is no count")
-    if count < 1:
+    if count < least:
         raise TableError(f"{where}: {device['name']} would have {count} units")
     return count
+
+
+def absent_nets(found_sizes, found_table, number, where):
+    """{net: (the net that it is tied to, the device that has no unit)} of the bandgap, such as e2 on gnd with no
+    segment of R5."""
+    tied = {}
+    for device in devices(found_table, "bandgap", number):
+        if units(device, found_sizes, where) == 0:
+            tied.update({net: (other, device["name"]) for net, other in device["absent"].items()})
+    return tied
 
 
 def length(value, found_sizes, where):
@@ -86,8 +99,11 @@ def instances(found_sizes, found_table=None, where="sizes", symbols=()):
     """Every instance of the cell bandgap in the variant of the sizes, unit by unit, in table order. A size whose key
     is in symbols is rendered as its .param, {size_...}."""
     found_table = found_table or table()
+    number = variant(found_sizes, found_table, where)
+    resistors.split(found_sizes, where)
+    tied = absent_nets(found_sizes, found_table, number, where)
     found = []
-    for device in devices(found_table, "bandgap", variant(found_sizes, found_table, where)):
+    for device in devices(found_table, "bandgap", number):
         count = units(device, found_sizes, where)
         parameters = []
         for key, value in device.get("size", {}).items():
@@ -104,7 +120,7 @@ def instances(found_sizes, found_table=None, where="sizes", symbols=()):
                 nets[0] = nets[0] if index == 0 else f"{inner}_{index}"
                 nets[1] = nets[1] if index == count - 1 else f"{inner}_{index + 1}"
             name = device["name"] if count == 1 and isinstance(device["units"], int) else f"{device['name']}_{index + 1}"
-            found.append(Instance(device["name"], name, tuple(nets), device["type"], tuple(parameters)))
+            found.append(Instance(device["name"], name, tuple(tied.get(net, (net,))[0] for net in nets), device["type"], tuple(parameters)))
     return found
 
 
@@ -114,8 +130,11 @@ def bandgap(found_sizes, sizes_path, found_table=None, symbols=()):
     number = variant(found_sizes, found_table, str(sizes_path))
     listed = instances(found_sizes, found_table, str(sizes_path), symbols)
     groups = []
+    tied = absent_nets(found_sizes, found_table, number, str(sizes_path))
     for device in devices(found_table, "bandgap", number):
-        groups.append({"device": device, "instances": [one for one in listed if one.device == device["name"]]})
+        mine = [one for one in listed if one.device == device["name"]]
+        if mine:
+            groups.append({"device": device, "nets": [tied.get(net, (net,))[0] for net in device["nets"]], "instances": mine})
     about = f"{cell['about']}, variant {number} ({found_table['variant'][str(number)]})"
     return environment().get_template("bandgap.spice.j2").render(
-        cell="bandgap", about=about, ports=cell["ports"], groups=groups, sizes_path=sizes_path)
+        cell="bandgap", about=about, ports=cell["ports"], groups=groups, tied=tied, sizes_path=sizes_path)

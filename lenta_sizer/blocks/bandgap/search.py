@@ -15,17 +15,21 @@ from pathlib import Path
 
 from ... import optimiser, reducer, runner, session, spec
 from ... import sizes as sizing
-from . import core_layout, floorplan, hand, netlist, simulate
+from . import core_layout, floorplan, hand, netlist, resistors, simulate
 
 # SEARCH SPACE
 # A box around the hand sizes, which the search refines. The PTAT gain (R1 + 2Rx)/(R2 + R5), in squares of rppd,
-# sets the TC and R2 the current, so the search moves the gain and R2 rather than R1 and R2, whose good values lie
-# along a narrow diagonal. The MOS sizes go from two thirds to one and a half times the hand sizes: in a first box
-# of up to four times, two of the first three candidates found no operating point at 2.7 V or at 125 C.
+# sets the TC and R2 + R5 the current, so the search moves the gain and R2 + R5 rather than R1 and R2, whose good
+# values lie along a narrow diagonal. R2 + R5 is given in squares, so that one box serves every split of its
+# segments (68 to 92 squares are 17 um to 23 um segments at 2 + 2). The MOS sizes go from two thirds to one and a
+# half times the hand sizes: in a first box of up to four times, two of the first three candidates found no
+# operating point at 2.7 V or at 125 C.
 GAIN = "gain"
+PTAT = "ptat_squares"
+RZ = "resistor.rz_length"
 SPACE = optimiser.Space((
     optimiser.Dimension(GAIN, 8.2, 9.0),
-    optimiser.Dimension("resistor.r2_length", 17.0, 23.0),
+    optimiser.Dimension(PTAT, 68.0, 92.0),
     optimiser.Dimension("amplifier.m1_w", 5.3, 12.0, log=True),
     optimiser.Dimension("amplifier.m1_l", 1.35, 3.0, log=True),
     optimiser.Dimension("amplifier.pmos_w", 2.7, 6.0, log=True),
@@ -34,11 +38,13 @@ SPACE = optimiser.Space((
     optimiser.Dimension("amplifier.nmos_l", 2.7, 6.0, log=True),
     optimiser.Dimension("amplifier.cc_side", 34.0, 46.0),
 ))
-# sizes that change by alterparam in one loaded netlist
-SIZED = ("resistor.r1_length",) + tuple(key for key in SPACE.keys() if key != GAIN)
+# Rz's segment goes from two thirds to one and a half times the hand model's first size at the combination's
+# counts, as the MOS sizes do. The box follows the hand model, so a change of its Rz makes a new space.
+RZ_LOW, RZ_HIGH = 2 / 3, 1.5
 GRID_UM = 0.01  # the written sizes
 # Counts of T1 units, each with twice as many four-emitter units in T2. j and n stay at the sizes' values
-# until the input pair and the MOS devices have generators of their own to refuse a count.
+# until the input pair and the MOS devices have generators of their own to refuse a count. The split of R2 and R5
+# and the segments of Rz are counts as well, by default those of the sizes file.
 COUNTS = (96, 112, 128)
 BENCHES = ("dc", "tempco", "psrr", "loop")  # every candidate
 SCREENED = ("startup",)                     # only a candidate that can become the best
@@ -59,6 +65,7 @@ GUARD_UM = 2.8              # gap and substrate ring on each side of an array
 RESISTOR_HEAD_UM = 1.0      # contact head at each end of an rppd segment
 RESISTOR_GAP_UM = 1.0       # between segments
 DUMMY_SEGMENTS = 2          # at the ends of each row of segments
+ROWS = (("r1", "r4"), ("r2", "r5"), ("rx",), ("rz",))  # rows of rppd segments, Rz's only where it has segments
 MOS_RIM_UM = 1.0            # diffusion, contacts and spacing around a MOS unit
 TAP_SHARE = 1.0             # wells and ties of the MOS rows, against the devices
 
@@ -98,17 +105,111 @@ def with_count(found_sizes, t1_units, t2_emitters=4):
 
 @dataclasses.dataclass(frozen=True)
 class Count:
-    """One drawable count: its sizes, the extracted bandgap_core and its drawn area."""
+    """One drawable combination of counts: its sizes, which hold the T1 units, the split of R2 and R5 and the
+    segments of Rz, the extracted bandgap_core of its T1 units and the core's drawn area."""
     t1_units: int
     sizes: dict
-    folder: Path
+    folder: Path  # where the core was drawn and extracted
     core: str
     core_um2: float
     t2_unit: str  # instance path of one T2 unit inside the bandgap cell
 
     @property
+    def split(self):
+        return resistors.split(self.sizes)
+
+    @property
+    def rz_segments(self):
+        return sizing.count(self.sizes, "resistor.rz_segments", least=0)
+
+    @property
     def name(self):
-        return f"n1_{self.t1_units}"
+        """The name of its study and run folder, such as n1_112_r2_4_r5_0_rz_4."""
+        r2, r5 = self.split
+        return f"n1_{self.t1_units}_r2_{r2}_r5_{r5}_rz_{self.rz_segments}"
+
+    @property
+    def words(self):
+        r2, r5 = self.split
+        return f"N1 = {self.t1_units}, R2:R5 = {r2}:{r5}, " + (f"Rz of {self.rz_segments} segments" if self.rz_segments else "no Rz")
+
+
+def checked_split(r2_segments, r5_segments):
+    """A split of R2 and R5 that the PTAT row refuses fails with the row's reason."""
+    try:
+        resistors.ptat_row(r2_segments, r5_segments)
+    except resistors.RowError as error:
+        raise SearchError(f"the split R2:R5 = {r2_segments}:{r5_segments} can't be searched: {error}") from None
+
+
+def given_splits(text):
+    """The splits of R2 and R5 of an option such as 4:0,2:2 (segments of R2 and R5), in which a total such as 8 stands
+    for every split of that many segments that the PTAT row draws. A split that the row refuses fails."""
+    found = []
+    for one in text.split(","):
+        parts = one.strip().split(":")
+        if len(parts) > 2 or not all(re.fullmatch(r"\d+", part) for part in parts):
+            raise SearchError(f"--splits {text!r}: {one.strip()!r} is neither R2:R5 segments such as 2:2 nor a total such as 4")
+        if len(parts) == 1:
+            if not (every := resistors.splits(int(parts[0]))):
+                raise SearchError(f"--splits {text!r}: the PTAT row draws no split of {int(parts[0])} segments")
+            found += every
+        else:
+            checked_split(int(parts[0]), int(parts[1]))
+            found.append((int(parts[0]), int(parts[1])))
+    return list(dict.fromkeys(found))
+
+
+def given_rz(text):
+    """The segment counts of Rz of an option such as 0,4, where 0 leaves Rz out."""
+    parts = [one.strip() for one in text.split(",")]
+    if not all(re.fullmatch(r"\d+", part) for part in parts):
+        raise SearchError(f"--rz-segments {text!r} is not a list of whole numbers of at least 0")
+    return list(dict.fromkeys(int(part) for part in parts))
+
+
+def at_counts(found_sizes, split, rz_segments):
+    """The sizes with a split of R2 and R5 and a count of Rz. R2's segment is scaled so that R2 + R5 keeps its
+    squares, which keeps the gain, and Rz's segment so that Rz keeps its squares where the sizes have Rz."""
+    checked_split(*split)
+    r2, r5 = resistors.split(found_sizes)
+    held = sizing.count(found_sizes, "resistor.rz_segments", least=0)
+    changed = copy.deepcopy(found_sizes)
+    resistor = changed["resistor"]
+    resistor.update(r2_segments=split[0], r5_segments=split[1], rz_segments=rz_segments)
+    if sum(split) != r2 + r5:
+        resistor["r2_length"] = resistor["r2_length"] * (r2 + r5) / sum(split)
+    if held and rz_segments and held != rz_segments:
+        resistor["rz_length"] = resistor["rz_length"] * held / rz_segments
+    return changed
+
+
+def rz_first(rows, found_sizes, corners):
+    """The hand model's first segment length of Rz at the counts of the sizes."""
+    first, _ = hand.first_sizes(rows, found_sizes, corners, hold_j=True)
+    if RZ not in first:
+        raise SearchError(f"the hand model gives no first size of Rz at {sizing.count(found_sizes, 'resistor.rz_segments')} segments")
+    return first[RZ][0]
+
+
+def space(rz_length=None):
+    """The search space of a combination: the box, and with Rz its segment around rz_length, the hand model's first
+    size. Without Rz the space has no dimension of it, since its symbol would reach no device."""
+    if rz_length is None:
+        return SPACE
+    return optimiser.Space(SPACE.dimensions + (optimiser.Dimension(RZ, round(rz_length * RZ_LOW, 2), round(rz_length * RZ_HIGH, 2), log=True),))
+
+
+def combined(rows, corners, found_sizes, split, rz_segments, start="hand"):
+    """(the sizes with a split of R2 and R5 and a count of Rz, their search space). Rz's segment starts at the hand
+    model's first size, or where the sizes have Rz and the start is not the hand model's, at their resistance."""
+    changed = at_counts(found_sizes, split, rz_segments)
+    if not rz_segments:
+        return changed, space()
+    first = rz_first(rows, changed, corners)
+    if start == "hand" or not has_rz(found_sizes):
+        changed["resistor"]["rz_length"] = first
+    return changed, space(first)
 
 
 def t2_unit(core_text):
@@ -152,17 +253,28 @@ def prepare(found_sizes, t1_units, folder, config):
 
 
 # AREA
+def segments(found_sizes, key):
+    """(segments, length, width in um) of the chain of a resistor: R4 as R1, and R5 with R2's segment."""
+    if key == "r4":
+        key = "r1"
+    length = "resistor.r2_length" if key == "r5" else f"resistor.{key}_length"
+    count = sizing.count(found_sizes, f"resistor.{key}_segments", least=0 if key in ("r5", "rz") else 1)
+    return count, sizing.value(found_sizes, length), hand.width(found_sizes, key)
+
+
 def area(found_sizes, core_um2):
     """Planning area of the block in um2: the drawn core and the other parts at their pitches, with Cc over the core."""
     j = sizing.count(found_sizes, "amplifier.j")
     rows = math.ceil(2 * j / PAIR_ROW)
     pair = ((PAIR_ROW + 2) * floorplan.pitch(1) + floorplan.RING) * ((rows + 2) * floorplan.ROW_PITCH + floorplan.RING) / 1e6
     pair = (math.sqrt(pair) + 2 * GUARD_UM) ** 2
-    resistors = 0.0
-    for key, chains in (("r1", 2), ("r2", 2), ("rx", 1)):
-        width = hand.width(found_sizes, key)
-        segments = chains * sizing.count(found_sizes, f"resistor.{key}_segments") + DUMMY_SEGMENTS
-        resistors += segments * (sizing.value(found_sizes, f"resistor.{key}_length") + 2 * RESISTOR_HEAD_UM) * (width + RESISTOR_GAP_UM)
+    resistor_um2 = 0.0
+    for row in ROWS:
+        chains = [segments(found_sizes, key) for key in row]
+        if not sum(count for count, _, _ in chains):
+            continue
+        dummies = (DUMMY_SEGMENTS,) + chains[0][1:]
+        resistor_um2 += sum(count * (length + 2 * RESISTOR_HEAD_UM) * (width + RESISTOR_GAP_UM) for count, length, width in [dummies] + chains)
     mos = 0.0
     for one in netlist.instances(found_sizes):
         size = dict(one.parameters)
@@ -171,7 +283,7 @@ def area(found_sizes, core_um2):
     mos *= 1 + TAP_SHARE
     c2 = sizing.value(found_sizes, "startup.c2_side") ** 2
     cc = sizing.count(found_sizes, "amplifier.cc_units") * sizing.value(found_sizes, "amplifier.cc_side") ** 2
-    return (core_um2 + max(0.0, cc - core_um2) + pair + resistors + mos + c2) * (1 + ROUTING)
+    return (core_um2 + max(0.0, cc - core_um2) + pair + resistor_um2 + mos + c2) * (1 + ROUTING)
 
 
 # DECKS
@@ -244,7 +356,7 @@ def search_decks(count, folder):
     the benches into one circuit had another node order, and at ff, 125 C and 2.7 V the loop bench's operating point
     failed to converge there for sizes at which its own deck converged."""
     folder = Path(folder)
-    keys = list(SIZED)
+    keys = sized_keys(count.sizes)
     folder.mkdir(parents=True, exist_ok=True)
     block = netlist.bandgap(count.sizes, "the search", symbols=keys)
     (folder / "bandgap_core.spice").write_text(count.core)
@@ -637,49 +749,71 @@ def start_sizes(rows, found_sizes, corners, start):
     """The sizes that the search starts from: the hand model's first sizes on the counts of the sizes file, the sizes
     file itself, or the sizes file for its counts only (random). The hand start takes the hand model's point of the
     search space, its gain and the continuous sizes, and keeps the counts and the held sizes of the sizes file (the
-    segments, Rx, the units of Cc), which the search does not move and the benches copy."""
+    segments, Rx, the units of Cc, j), which the search does not move and the benches copy."""
     if start not in STARTS:
         raise SearchError(f"start = {start!r} is none of {', '.join(STARTS)}")
     if start != "hand":
         return copy.deepcopy(found_sizes)
-    first, _ = hand.first_sizes(rows, found_sizes, corners)
-    point = space_values(candidate(found_sizes, {key: value for key, (value, _) in first.items()}))
+    first, _ = hand.first_sizes(rows, found_sizes, corners, hold_j=True)
+    held = candidate(found_sizes, {key: value for key, (value, _) in first.items()})
+    point = space_values(held) | ({RZ: sizing.value(held, RZ)} if has_rz(found_sizes) else {})
     return candidate(found_sizes, sized(found_sizes, point))
+
+
+def has_rz(found_sizes):
+    return sizing.count(found_sizes, "resistor.rz_segments", least=0) > 0
 
 
 def squares(found_sizes, key):
     """Squares of rppd in the chain of a resistor, contacts left out."""
-    return sizing.count(found_sizes, f"resistor.{key}_segments") * sizing.value(found_sizes, f"resistor.{key}_length") / hand.width(found_sizes, key)
+    count, length, width = segments(found_sizes, key)
+    return count * length / width
+
+
+def ptat_squares(found_sizes):
+    """R2 + R5 in squares of rppd, contacts left out."""
+    return squares(found_sizes, "r2") + squares(found_sizes, "r5")
 
 
 def gain(found_sizes):
     """(R1 + 2Rx)/(R2 + R5) of the sizes in squares of rppd, contacts left out."""
-    return (squares(found_sizes, "r1") + 2 * squares(found_sizes, "rx")) / (2 * squares(found_sizes, "r2"))
+    return (squares(found_sizes, "r1") + 2 * squares(found_sizes, "rx")) / ptat_squares(found_sizes)
 
 
 def sized(found_sizes, values):
-    """The sizes that a point of the search space gives, by the key of the sizes file: R1 from the gain and R2."""
-    found = {key: value for key, value in values.items() if key != GAIN}
+    """The sizes that a point of the search space gives, by the key of the sizes file: the segment of R2 and R5 from
+    their squares at the split of the sizes, and R1 from the gain and R2 + R5. A point may give R2's segment in place
+    of the squares."""
+    found = {key: value for key, value in values.items() if key not in (GAIN, PTAT)}
+    if PTAT in values:
+        found["resistor.r2_length"] = values[PTAT] * hand.width(found_sizes, "r2") / sum(resistors.split(found_sizes))
     changed = candidate(found_sizes, found)
-    found["resistor.r1_length"] = ((values[GAIN] * 2 * squares(changed, "r2") - 2 * squares(changed, "rx"))
-                                   * sizing.value(changed, "resistor.width") / sizing.count(changed, "resistor.r1_segments"))
+    found["resistor.r1_length"] = ((values[GAIN] * ptat_squares(changed) - 2 * squares(changed, "rx"))
+                                   * hand.width(changed, "r1") / sizing.count(changed, "resistor.r1_segments"))
     if found["resistor.r1_length"] <= 0:
         raise SearchError(f"a gain of {values[GAIN]:g} needs no R1")
     return found
 
 
-def space_values(found_sizes):
-    """The point of the search space of a sizes file, which must lie inside it."""
-    values = {key: gain(found_sizes) if key == GAIN else sizing.value(found_sizes, key) for key in SPACE.keys()}
+def space_values(found_sizes, searched=SPACE):
+    """The point of a search space of a sizes file, which must lie inside it."""
+    figures = {GAIN: gain, PTAT: ptat_squares}
+    values = {key: figures[key](found_sizes) if key in figures else sizing.value(found_sizes, key) for key in searched.keys()}
     try:
-        SPACE.unit(values)
+        searched.unit(values)
     except optimiser.OptimiserError as error:
         raise SearchError(f"the sizes lie outside the search space: {error}") from None
     return values
 
 
+def sized_keys(found_sizes):
+    """The sizes that change by alterparam in one loaded netlist, with Rz's segment only where Rz has segments."""
+    keys = ["resistor.r1_length", "resistor.r2_length"] + [key for key in SPACE.keys() if key not in (GAIN, PTAT)]
+    return keys + ([RZ] if has_rz(found_sizes) else [])
+
+
 def sized_values(found_sizes):
-    return {key: sizing.value(found_sizes, key) for key in SIZED}
+    return {key: sizing.value(found_sizes, key) for key in sized_keys(found_sizes)}
 
 
 def rounded(values):
@@ -690,14 +824,16 @@ def rounded(values):
 class Outcome:
     before: Evaluation | None   # None where the start sizes failed
     after: Evaluation
-    count_before: int
-    count_after: int
+    count_before: str           # N1, the split of R2 and R5 and the segments of Rz, in words
+    count_after: str
     sizes: dict                 # the written sizes
     before_samples: dict        # readings of the rows with samples
     after_samples: dict
     evaluations: int            # every trial of the search, failed ones too
     first_met: dict             # study name: evaluations up to the first that met every row
     failures: list              # (what, message) of the start sizes and of each trial that failed on the grid
+    splits: list                # (R2, R5) segments of the splits searched
+    rz_counts: list             # segments of Rz searched
 
 
 class Progress:
@@ -709,10 +845,10 @@ class Progress:
             self.show(f"{self.label}: {line}")
 
 
-def opened(path, name):
+def opened(path, name, searched):
     """A study of the search, whose stale trials are failed; one that another search space made fails."""
     study = optimiser.open_study(path, name)
-    space = [[one.key, one.low, one.high, one.log] for one in SPACE.dimensions]
+    space = [[one.key, one.low, one.high, one.log] for one in searched.dimensions]
     if study.user_attrs.get("space", space) != space:
         raise SearchError(f"{path} holds {name} of another search space; remove it or give another --study")
     study.set_user_attr("space", space)
@@ -777,123 +913,146 @@ FEW = 5  # best trials that the last stage takes in turn, until one evaluates on
 
 
 def size(config, sizes_path, folder, study_path, budget, seed, counts=COUNTS, start="hand", show=print, timeout=900,
-         cells=None, with_samples=True, few=FEW):
-    """Search the sizes at each drawable count and return the rows before and after. cells: the configuration whose
-    library draws and extracts the core, by default config. A candidate that fails is kept as failed in the study,
-    and the search goes on; the sizes come from the best of the few best trials that evaluates on the grid."""
+         cells=None, with_samples=True, few=FEW, splits=None, rz_counts=None):
+    """Search the sizes at each drawable count of T1 units, split of R2 and R5 (by default that of the sizes file) and
+    count of Rz segments (likewise), and return the rows before and after. cells: the configuration whose library
+    draws and extracts the core, by default config. A candidate that fails is kept as failed in the study, and the
+    search goes on; the sizes come from the best of the few best trials that evaluates on the grid."""
     show = show or (lambda line: None)
     folder, config = Path(folder), Path(config)
+    loaded = sizing.load(sizes_path)
+    splits = [resistors.split(loaded, str(sizes_path))] if splits is None else list(splits)
+    rz_counts = [sizing.count(loaded, "resistor.rz_segments", str(sizes_path), least=0)] if rz_counts is None else list(rz_counts)
+    if not splits or not rz_counts:
+        raise SearchError("the search needs a split of R2 and R5 and a count of Rz segments, at least one of each")
+    for split in splits:
+        checked_split(*split)
+    if any(isinstance(one, bool) or not isinstance(one, int) or one < 0 for one in rz_counts):
+        raise SearchError(f"the counts of Rz segments {rz_counts} must be whole numbers of at least 0")
     rows = spec.load(config)[1]
     corners = list(runner.corners(config).values())
-    started = start_sizes(rows, sizing.load(sizes_path), corners, start)
+    started = start_sizes(rows, loaded, corners, start)
     own = sizing.count(started, "core.t1_units")
     counts = list(counts) + ([own] if own not in counts else [])
+    # each split and count of Rz with its search space, before anything is drawn
+    planned = [combined(rows, corners, started, split, rz, start) for split, rz in itertools.product(splits, rz_counts)]
     label = f"{start}_seed_{seed}"
     records = optimiser.open_study(study_path, f"{label}/records")
     failures = []
 
     # COUNTS
-    prepared = {}
+    # The core depends on N1 alone, so it is drawn and extracted once for each N1, and each combination at that N1
+    # loads its own netlist on it
+    cores = {}
     for units in counts:
         show(f"N1 = {units}: drawing and extracting the core")
         try:
-            prepared[units] = prepare(started, units, folder / f"n1_{units}", cells or config)
+            cores[units] = prepare(started, units, folder / f"n1_{units}", cells or config)
         except floorplan.DrawError as error:
             show(f"N1 = {units} left out: {error}")
-    if own not in prepared:
+    if own not in cores:
         raise SearchError(f"the count of the sizes file, N1 = {own}, can't be drawn")
+    prepared, spaces = {}, {}
+    for units, (found_sizes, searched) in itertools.product(cores, planned):
+        count = dataclasses.replace(cores[units], sizes=copy.deepcopy(found_sizes | {"core": cores[units].sizes["core"]}))
+        prepared[count.name], spaces[count.name] = count, searched
+    order = list(prepared)
 
-    def evaluated(units, values, words):
-        one = problem(rows, corners, prepared[units], folder / prepared[units].name, timeout)
+    def evaluated(count, values, words):
+        one = problem(rows, corners, count, folder / count.name, timeout)
         try:
             return evaluate(one, values, progress=Progress(show, words))
         finally:
             one.close()
 
-    def sampled(units, found_sizes, where, words):
+    def sampled(count, found_sizes, where, words):
         show(f"{words}: running the rows with samples")
-        return samples(rows, corners, prepared[units], found_sizes, folder / where, Progress(show, words))
+        return samples(rows, corners, count, found_sizes, folder / where, Progress(show, words))
 
     # BEFORE
+    first = cores[own]
     start_values = sized_values(started)
-    words = f"N1 = {own}, {start} sizes"
+    words = f"{first.words}, {start} sizes"
     show(f"{words}: evaluating")
-    before, failure = recorded(records, f"before/n1_{own}", start_values, lambda: evaluated(own, start_values, words),
+    before, failure = recorded(records, f"before/{first.name}", start_values, lambda: evaluated(first, start_values, words),
                                evaluation_record, lambda found: evaluation_from(found, rows))
     if failure:
         show(f"{words}: failed: {failure.splitlines()[0]}")
         failures.append((f"the {start} start", failure))
 
     # GLOBAL SEARCH
-    values = space_values(started)
     studies = {}
-    for units, count in prepared.items():
-        study = opened(study_path, f"{label}/{count.name}/tpe")
-        studies[units] = [study]
-        one = problem(rows, corners, count, folder / count.name, timeout)
-        words = f"N1 = {units}, search"
+    for name, count in prepared.items():
+        values = space_values(count.sizes, spaces[name])
+        study = opened(study_path, f"{label}/{name}/tpe", spaces[name])
+        studies[name] = [study]
+        one = problem(rows, corners, count, folder / name, timeout)
+        words = f"{count.words}, search"
         try:
-            optimiser.search(study, SPACE, objective(one, [study], Progress(show, words)), budget.trials, seed,
+            optimiser.search(study, spaces[name], objective(one, [study], Progress(show, words)), budget.trials, seed,
                              start=None if start == "random" else values, progress=Progress(show, words))
         finally:
             one.close()
 
     # LOCAL REFINEMENT
-    ranked = sorted(((trial.value, units, trial.number, trial) for units, (study,) in studies.items()
+    ranked = sorted(((trial.value, order.index(name), trial.number, trial) for name, (study,) in studies.items()
                      for trial in study.get_trials(deepcopy=False) if trial.value is not None and trial.value > optimiser.FAILED
                      and not trial.user_attrs.get("screened")), key=lambda one: (-one[0], one[1], one[2]))
     tops = ranked[:budget.starts] if budget.local else []
-    for index, (_, units, _, trial) in enumerate(tops):
-        study = opened(study_path, f"{label}/{prepared[units].name}/local_{index}")
-        one = problem(rows, corners, prepared[units], folder / prepared[units].name, timeout)
-        words = f"N1 = {units}, refinement {index + 1}"
+    for index, (_, place, _, trial) in enumerate(tops):
+        name = order[place]
+        study = opened(study_path, f"{label}/{name}/local_{index}", spaces[name])
+        one = problem(rows, corners, prepared[name], folder / name, timeout)
+        words = f"{prepared[name].words}, refinement {index + 1}"
         try:
-            optimiser.refine(study, SPACE, objective(one, studies[units] + [study], Progress(show, words)), dict(trial.params),
+            optimiser.refine(study, spaces[name], objective(one, studies[name] + [study], Progress(show, words)), dict(trial.params),
                              max(1, budget.local // len(tops)), progress=Progress(show, words))
         finally:
             one.close()
-        studies[units].append(study)
+        studies[name].append(study)
 
     # AFTER
-    # The best trials in turn, ties in the order of the counts, studies and trials, until one evaluates on the grid
-    best = sorted(((trial.value, units, study.study_name, trial) for units, found in studies.items() for study in found
+    # The best trials in turn, ties in the order of the combinations, studies and trials, until one evaluates on the grid
+    best = sorted(((trial.value, name, study.study_name, trial) for name, found in studies.items() for study in found
                    for trial in study.get_trials(deepcopy=False) if trial.value is not None and trial.value > optimiser.FAILED
                    and not trial.user_attrs.get("screened")), key=lambda one: -one[0])[:few]
     if not best:
         raise SearchError("every candidate of the search failed")
-    for rank, (score, units, name, trial) in enumerate(best, start=1):
-        values = rounded(sized(prepared[units].sizes, dict(trial.params)))
-        written = candidate(prepared[units].sizes, values)
-        key = f"{name}#{trial.number}"
-        words = f"N1 = {units}, trial {trial.number} of {name} (score {score:.6g}, {rank} of the best {len(best)})"
+    for rank, (score, name, study_name, trial) in enumerate(best, start=1):
+        count = prepared[name]
+        values = rounded(sized(count.sizes, dict(trial.params)))
+        written = candidate(count.sizes, values)
+        key = f"{study_name}#{trial.number}"
+        words = f"{count.words}, trial {trial.number} of {study_name} (score {score:.6g}, {rank} of the best {len(best)})"
         show(f"{words}: evaluating on the grid of {GRID_UM} um")
-        after, failure = recorded(records, f"grid/{key}", values, lambda: evaluated(units, values, words),
+        after, failure = recorded(records, f"grid/{key}", values, lambda: evaluated(count, values, words),
                                   evaluation_record, lambda found: evaluation_from(found, rows))
         after_samples = {}
         if with_samples and not failure:
             after_samples, failure = recorded(records, f"samples/{key}", values,
-                                              lambda: sampled(units, written, "samples_" + re.sub(r"\W", "_", key), words),
+                                              lambda: sampled(count, written, "samples_" + re.sub(r"\W", "_", key), words),
                                               lambda found: readings_record(values, found), readings_from)
         if not failure:
             break
         show(f"{words}: failed on the grid: {failure.splitlines()[0]}")
-        failures.append((f"trial {trial.number} of {name} on the grid", failure))
+        failures.append((f"trial {trial.number} of {study_name} on the grid", failure))
     else:
         raise SearchError(f"none of the best {len(best)} trials evaluates on the grid of {GRID_UM} um; {study_path} keeps every "
                           "trial and what failed, which a run with a larger budget takes up")
 
     before_samples = {}
     if with_samples and before is not None:
-        before_samples, failure = recorded(records, f"samples/before/n1_{own}", start_values,
-                                           lambda: sampled(own, started, "samples_before", f"N1 = {own}, {start} sizes"),
+        before_samples, failure = recorded(records, f"samples/before/{first.name}", start_values,
+                                           lambda: sampled(first, started, "samples_before", f"{first.words}, {start} sizes"),
                                            lambda found: readings_record(start_values, found), readings_from)
         if failure:
-            show(f"N1 = {own}, {start} sizes: the rows with samples failed: {failure.splitlines()[0]}")
+            show(f"{first.words}, {start} sizes: the rows with samples failed: {failure.splitlines()[0]}")
             failures.append((f"the samples of the {start} start", failure))
             before_samples = {}
     met = {study.study_name: optimiser.first_met(study) for found in studies.values() for study in found[:1]}
     total = sum(len(study.get_trials(deepcopy=False, states=(optimiser.TrialState.COMPLETE,))) for found in studies.values() for study in found)
-    return Outcome(before, after, own, units, written, before_samples, after_samples, total, met, failures)
+    return Outcome(before, after, first.words, count.words, written, before_samples, after_samples, total, met, failures,
+                   splits, rz_counts)
 
 
 # THE SIZES FILE

@@ -20,6 +20,8 @@ PARAMETERS = {"hbt": ("ic", "vbe", "vbc", "gm", "go", "gmu", "cbe", "cbc", "cbep
 NODES = ("vdd", "vref", "xdut.n", "xdut.a", "xdut.b", "xdut.c1", "xdut.e2", "xdut.out", "xdut.x", "xdut.y", "xdut.z", "xdut.w")
 LOAD = "10p"  # largest load on vref that the ports allow
 LOOP_FIGURES = ("pm_deg", "ugf_hz", "loop_1hz_db", "vref_mv")
+# runs of the hand table, the leakage copy's operating point at 125 C among them
+RUNS = ("op", "loop", "supply", "pole", "tian", "line", "psrr", "noise", "hot", "hot_bare")
 CAPACITANCE = re.compile(r"[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?[fpnum]?")
 KINDS = {"npn13G2": ("q", "hbt"), "sg13_hv_nmos": ("n", "mos"), "sg13_hv_pmos": ("n", "mos")}
 
@@ -252,27 +254,32 @@ def run_many(jobs, progress=None):
         return {key: future.result() for key, future in futures.items()}
 
 
-def figures(netlists, corner, folder, t2_units, samples=0):
-    """Simulated figures of the schematic at a corner, for the hand table.
+def figures(netlists, corner, folder, t2_units, samples=0, runs=RUNS):
+    """Simulated figures of the schematic at a corner, for the hand table, from the runs named in runs (the
+    operating point is always run). The leakage copy moves only the substrate terminals of the core, whose port e2
+    stays whether or not the block ties it to gnd.
 
     Returns (operating point, {figure: value}, mismatch samples of Vref in V)."""
+    if unknown := set(runs) - set(RUNS):
+        raise SimulationError(f"no run {', '.join(sorted(unknown))}; the runs are {', '.join(RUNS)}")
     folder = Path(folder)
     hot = dataclasses.replace(corner, temp=125.0)
     cells = netlists.includes(folder / "cells")
     opened_cells = Netlists(netlists.core, opened(netlists.block)).includes(folder / "opened")
     bare = Netlists(without_leakage(netlists.core), netlists.block).includes(folder / "bare")
-    jobs = {
-        "op": (op_deck(cells), corner, {}),
-        "loop": (open_loop_deck(opened_cells, supply=False), corner, {}),
-        "supply": (open_loop_deck(opened_cells, supply=True), corner, {}),
-        "pole": (pole_deck(opened_cells), corner, {}),
-        "tian": (loop_deck(opened_cells.lines, LOAD), corner, {}),
-        "line": (bench_deck("line", cells), corner, {}),
-        "psrr": (bench_deck("psrr", cells), corner, {}),
-        "noise": (bench_deck("noise", cells), corner, {}),
-        "hot": (op_deck(cells), hot, {}),
-        "hot_bare": (op_deck(bare), hot, {}),
+    decks = {
+        "op": (op_deck(cells), corner),
+        "loop": (open_loop_deck(opened_cells, supply=False), corner),
+        "supply": (open_loop_deck(opened_cells, supply=True), corner),
+        "pole": (pole_deck(opened_cells), corner),
+        "tian": (loop_deck(opened_cells.lines, LOAD), corner),
+        "line": (bench_deck("line", cells), corner),
+        "psrr": (bench_deck("psrr", cells), corner),
+        "noise": (bench_deck("noise", cells), corner),
+        "hot": (op_deck(cells), hot),
+        "hot_bare": (op_deck(bare), hot),
     }
+    jobs = {name: (deck, at, {}) for name, (deck, at) in decks.items() if name == "op" or name in runs}
     for sample in range(1, samples + 1):
         jobs[f"sample_{sample}"] = (bench_deck("dc", cells), corner, {"seed": sample, "mismatch": True})
     results = run_many({name: (deck, at, folder / name, options) for name, (deck, at, options) in jobs.items()})
@@ -282,24 +289,28 @@ def figures(netlists, corner, folder, t2_units, samples=0):
         "vref_v": op["vref"],
         "i_ptat_ua": op["t2"]["ic"] * t2_units * 1e6,
         "iq_ua": results["op"].value("iq_ua"),
-        "vdd_min_v": results["line"].value("vdd_min_v"),
-        "line_reg_mv_per_v": results["line"].value("line_reg_mv_per_v"),
-        "a5_db": results["loop"].value("a5_db"),
-        "a1": 10 ** (results["supply"].value("a1_db") / 20),
-        "psrr0_db": results["psrr"].value("psrr_1hz_db"),
-        "psrr_100hz_db": results["psrr"].value("psrr_100hz_db"),
-        "pole_b_hz": results["pole"].value("pole_b_hz"),
-        "crossover_hz": results["loop"].value("crossover_hz"),
-        "pm_deg": loop_figures(results["tian"])["pm_deg"],
-        "leak_shift_125c_mv": (results["hot"].value("v(vref)") - results["hot_bare"].value("v(vref)")) * 1e3,
-        "noise_white_nv": results["noise"].value("noise_10khz_nv"),
-        "noise_100hz_nv": results["noise"].value("noise_100hz_nv"),
     }
     found["i_ptat_literal_ua"] = found["i_ptat_ua"]
-    found["a1_paper"] = found["a1"]
-    found["psrr0_paper_db"] = found["psrr0_db"]
     for name in ("t1", "t2", "t3", "t4"):
         found[f"vce_{name}_v"] = op[name]["vbe"] - op[name]["vbc"]
+    if "line" in results:
+        found |= {key: results["line"].value(key) for key in ("vdd_min_v", "line_reg_mv_per_v")}
+    if "loop" in results:
+        found |= {"a5_db": results["loop"].value("a5_db"), "crossover_hz": results["loop"].value("crossover_hz")}
+    if "supply" in results:
+        found["a1"] = found["a1_paper"] = 10 ** (results["supply"].value("a1_db") / 20)
+    if "psrr" in results:
+        found["psrr0_db"] = found["psrr0_paper_db"] = results["psrr"].value("psrr_1hz_db")
+        found["psrr_100hz_db"] = results["psrr"].value("psrr_100hz_db")
+    if "pole" in results:
+        found["pole_b_hz"] = results["pole"].value("pole_b_hz")
+    if "tian" in results:
+        found["pm_deg"] = loop_figures(results["tian"])["pm_deg"]
+    if "hot" in results and "hot_bare" in results:
+        found["leak_shift_125c_mv"] = (results["hot"].value("v(vref)") - results["hot_bare"].value("v(vref)")) * 1e3
+    if "noise" in results:
+        found["noise_white_nv"] = results["noise"].value("noise_10khz_nv")
+        found["noise_100hz_nv"] = results["noise"].value("noise_100hz_nv")
     vrefs = [results[f"sample_{sample}"].value("vref_mv") * 1e-3 for sample in range(1, samples + 1)]
     if samples > 1:
         found["sigma_vref_mv"] = statistics.stdev(vrefs) * 1e3

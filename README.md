@@ -18,7 +18,8 @@ So far the core of the bandgap is drawn and signed off as a cell: the npn13G2 pa
 | `lenta-sizer rows` | every row at every corner for one sizes file, by the search's own evaluation, with the rows' mismatch samples (`--no-samples` for the hand values only, `--bare` for the same runs as batch decks) |
 | `lenta-sizer hand` | prints the first sizes from the specification rows, and the hand model against ngspice at a corner (`--corner`, `--samples`), with the terms of sigma(Vref) and of the white noise of Vref |
 | `lenta-sizer study --out FILE` | the study of the collector leakage against the box TC, every attempt with its figures |
-| `make variants` | runs `lenta-sizer variants`, the gain study of the three amplifier variants at every corner, and writes `doc/variants.rst` |
+| `lenta-sizer study --split --out doc/attempts` | the attempts of the split of the PTAT resistance between R2 and R5 at the counts of the sizes file (none, a quarter and a half in R5), each with Rz sized for the phase margin, R1 re-centred for the least worst-corner TC and every bench of `signoff sim` on the schematic; writes a record of each attempt and `doc/attempts/r5_split.txt` with the pick, and a stopped run takes up the stages that ended under `--folder`; about an hour on six cores |
+| `make variants` | runs `lenta-sizer variants`, the gain study of the three amplifier variants at every corner, and writes `doc/variants.rst`. At the shipped sizes without R5 it stops at variant 2, whose operating point at tt the tool's open-loop deck does not find (2026-12-26), so `doc/variants.rst` is still that of the equal split of 2026-12-25 |
 | `make dynamics` | extracts `bandgap_core` with `signoff extract` and runs `lenta-sizer dynamics`, the loop, the counts of Cc and the start-up at every corner, into `doc/dynamics.rst` |
 | `make arrays` | runs `lenta-sizer arrays`, the array-size study, into `doc/array_study.toml`, which `make mc` renders; each candidate's sizes file lies under `build/arrays`, and a study that stopped reads the runs that ended again; about two hours on four cores |
 | `make mc` | runs `lenta-sizer mc`, the Monte Carlo of Vref at every corner, into `doc/monte_carlo.rst` and `doc/monte_carlo_vref.png`; 14 min 8 s on four cores on 2026-12-26, where it took about 49 min before the benches started at 0 °C |
