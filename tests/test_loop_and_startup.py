@@ -176,7 +176,7 @@ def test_settling_against_the_crossing_of_the_waveform_within_one_output_step(st
 
 
 @pytest.mark.xfail(strict=False, reason="at the shipped sizes without R5 and with Rz the startup bench held with its output at 0 V "
-                                        "does not give started = 0 at both ramps (pytest run of 2026-12-26)")
+                                        "ran past the 900 s guard of ngspice (pytest run of 2026-12-26), so it is given 120 s")
 def test_dr9_a_stuck_state_gives_started_0(netlists, typical, tmp_path):
     # The amplifier output is held at 0 V, so the operating point and the transients both stay in the
     # zero-current state. ngspice finds that state from a nodeset of 0.1 V on vref alone and at its default
@@ -184,7 +184,7 @@ def test_dr9_a_stuck_state_gives_started_0(netlists, typical, tmp_path):
     # carrying sweep stops with 'timestep too small'.
     deck = simulate.bench_deck("startup", netlists.includes(tmp_path / "cells"))
     deck = re.sub(r"(?ms)^\.nodeset.*?(?=^\.options)", "Vheld xdut.out 0 0\n.nodeset v(vref)=0.1\n\n", deck)
-    result = simulate.run(deck, dataclasses.replace(typical, options="", init=()), tmp_path / "run")
+    result = simulate.run(deck, dataclasses.replace(typical, options="", init=()), tmp_path / "run", timeout=120)
     assert result.value("vref_op") < 0.1
     assert result.every("started_1us") == [0, 0] and result.every("started_1ms") == [0, 0]
     assert all(value < 0.01 for value in result.every("vref_end"))

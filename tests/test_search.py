@@ -452,7 +452,12 @@ def test_a_size_that_reaches_no_device_fails_the_candidate(small):
 def test_a_short_search_writes_sizes_and_resumes_without_new_evaluations(small, tmp_path):
     _, _, folder = small
     budget = search.Budget(trials=2, local=2, starts=1)
-    arguments = dict(config=ONE, sizes_path=ROOT / "sizes/bandgap.toml", folder=folder, study_path=tmp_path / "study.db", budget=budget,
+    # from the equal split without Rz: the box of Rz follows the hand model at the rows of the table, and that of the
+    # one-corner table leaves out the shipped Rz
+    equal = tmp_path / "equal_split.toml"
+    equal.write_text(search.sizes_text((ROOT / "sizes/bandgap.toml").read_text(), as_before(sizes.load(ROOT / "sizes/bandgap.toml")),
+                                       ["The equal split of a test"]))
+    arguments = dict(config=ONE, sizes_path=equal, folder=folder, study_path=tmp_path / "study.db", budget=budget,
                      seed=3, counts=[112], start="sizes", show=None, cells=CONFIG, with_samples=False)
     first = search.size(**arguments)
     again = search.size(**arguments)
@@ -476,8 +481,9 @@ def test_each_session_that_ends_is_told_with_its_bench_and_corner(small):
 def hung_loop(small):
     one, found, _ = small
     runs = {"tt": {run: served for run, served in one.runs["tt"].items() if run.bench == "loop"}, "ss_cold_low": {}}
+    # the hung sizes had no Rz, and the problem's netlist is that of the shipped sizes, whose Rz they take
     hung = sizes.load(HUNG)
-    return one, {key: sizes.value(hung, key) for key in search.sized_keys(found)}, runs
+    return one, {key: sizes.value(found if key == "resistor.rz_length" else hung, key) for key in search.sized_keys(found)}, runs
 
 
 def test_the_loop_bench_of_the_hung_sizes_gives_its_figures_at_tt_within_a_minute(small):
