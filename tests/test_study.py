@@ -137,4 +137,4 @@ def test_the_golden_section_finds_the_least_of_one_minimum(steps):
 
     study.golden(evaluate, 40.0, 44.0, steps)
     assert len(seen) == steps + 2
-    assert min(seen, key=evaluate) == pytest.approx(42.48, abs=4.0 * study.GOLDEN ** steps)
+    assert min(seen, key=lambda x: (x - 42.48) ** 2) == pytest.approx(42.48, abs=4.0 * study.GOLDEN ** steps)
