@@ -103,6 +103,11 @@ Findings of our own
      - medium
      - None within the device and the core current of the plan. The row keeps its limits and is split into the four corners at 27 °C and below (``core_dvbe_vt``, met) and the two 125 °C corners (``core_dvbe_vt_hot``, out of reach and held open in the pending list).
      - The two rows in ``signoff run``, and the analysis and attempts in the core notes (Core rows).
+   * - The start-up lifts the VCE of T4 over its row.
+     - After the 1 µs ramp with 10 pF at ff_hot_high, repeated start-up pulses take T4's collector above 1.5 V.
+     - high
+     - None yet.
+     - Not built yet (``bandgap:spec:vce_max*`` stays open).
 
 Review of the next issues
 -------------------------

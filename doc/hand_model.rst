@@ -315,7 +315,7 @@ Since R5 carries the leakage of node b into Vref at full weight, the split of th
      - 144
      - 8.83 / 8.86
 
-Every attempt meets every row that the shipped sizes meet, and after the 1 ms ramp every one is settled before the ramp ends. Without R5 the TC at tt falls from 38 ppm/°C to 15 ppm/°C, and the worst corner moves to the skewed passives (sf_res_low 36.3 and fs_res_high 36.0 ppm/°C), whose spread of slope is the floor of an untrimmed block. At the half split the re-centred R1 segment (42.22 µm against the shipped 42.27 µm) reads 0.3 ppm/°C under the shipped sizes, so the shipped R1 was near its best already. Rz gives back the phase that R5 took: without Rz the margin at 10 pF reads 24.5° without R5, 42.7° at the quarter split and 54.9° at the half, and the settling after the 1 µs ramp grows with Rz, inside its 100 µs row. sigma(Vref) of the 40 samples at ff_hot_high falls from 4.14 mV to 3.91 mV without R5, since the input pair's gain halves (Mismatch). The study picks the attempt without R5, which the optimiser then refines at that split and count of Rz (note 'Optimiser').
+Every attempt meets every row that the shipped sizes meet, and after the 1 ms ramp every one is settled before the ramp ends. Without R5 the TC at tt falls from 38 ppm/°C to 15 ppm/°C, and the worst corner moves to the skewed passives (sf_res_low 36.3 and fs_res_high 36.0 ppm/°C, without mismatch), whose spread of slope is the floor of an untrimmed block. Under mismatch some untrimmed parts at these two corners exceed 50 ppm/°C (note on the bandgap, Benches and load). At the half split the re-centred R1 segment (42.22 µm against the shipped 42.27 µm) reads 0.3 ppm/°C under the shipped sizes, so the shipped R1 was near its best already. Rz gives back the phase that R5 took: without Rz the margin at 10 pF reads 24.5° without R5, 42.7° at the quarter split and 54.9° at the half, and the settling after the 1 µs ramp grows with Rz, inside its 100 µs row. sigma(Vref) of the 40 samples at ff_hot_high falls from 4.14 mV to 3.91 mV without R5, since the input pair's gain halves (Mismatch). The study picks the attempt without R5, which the optimiser then refines at that split and count of Rz (note 'Optimiser').
 
 Hazards
 -------

@@ -174,7 +174,7 @@ Rows before and after, each at its worst corner, as ``make size`` printed them. 
      - at most 50,000 µm²
      - 37,549
      - 44,893
-   * - vce_max
+   * - vce_max, at the operating point
      - at most 1.5 V
      - 1.22 (sf_res_low, 125 °C, 3.6 V)
      - 1.16 (sf_res_low, 125 °C, 3.6 V)
@@ -215,7 +215,7 @@ What the search could not reach:
 The split of R5 and Rz
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The attempts of the split of R5 (hand-model notes, The split of R5) picked R5 without a segment and Rz of four segments of 93.14 µm (96 kΩ), with R1 segments of 42.48 µm. We adopted them through a short search at that split and count of Rz, ``make size SEARCH="--sizes build/study_split/none/sizes.toml --start sizes --counts 112 --splits 4:0 --rz-segments 4 --trials 3 --local 1 --starts 1"`` and ``make adopt`` (2026-12-26, 38 min on six to eight cores, after a first run on two cores that we stopped in its first trial and whose stale trial the study keeps as failed). Its budget was three TPE trials and one Nelder-Mead step. The start itself scored best (0.0756, held by the planned area of 46,220 µm² against 50,000 µm²), the two other trials missed a row, and the step from the start found no better point, so the written sizes are the attempt's sizes on the grid. On the extracted core the search read the TC at 36.3 ppm/°C (sf_res_low), the phase margin at 64.3° (sf_res_low, 10 pF), Iq at 8.67 µA and sigma(Vref) of its 40 samples at 4.14 mV (ff_hot_high). A default budget at this split was not run.
+The attempts of the split of R5 (hand-model notes, The split of R5) picked R5 without a segment and Rz of four segments of 93.14 µm (96 kΩ), with R1 segments of 42.48 µm. We adopted them through a short search at that split and count of Rz, ``make size SEARCH="--sizes build/study_split/none/sizes.toml --start sizes --counts 112 --splits 4:0 --rz-segments 4 --trials 3 --local 1 --starts 1"`` and ``make adopt`` (2026-12-26, 38 min on six to eight cores, after a first run on two cores that we stopped in its first trial and whose stale trial the study keeps as failed). Its budget was three TPE trials and one Nelder-Mead step. The start itself scored best (0.0756, held by the planned area of 46,220 µm² against 50,000 µm²), the two other trials missed a row, and the step from the start found no better point, so the written sizes are the attempt's sizes on the grid. On the extracted core the search read the TC at 36.3 ppm/°C (sf_res_low, without mismatch), the phase margin at 64.3° (sf_res_low, 10 pF), Iq at 8.67 µA and sigma(Vref) of its 40 samples at 4.14 mV (ff_hot_high). A default budget at this split was not run.
 
 Two ratios
 ----------
