@@ -172,7 +172,7 @@ Start-up
 
 The startup bench takes the operating point from the last point of its temperature sweep, and then ramps the supply from 0 V in 1 µs and in 1 ms, without uic, under trap integration with reltol = 1e-4 and trtol = 1. Settling is the time from the end of the ramp until vref stays within 1% of the operating point, interpolated between the output points, and 200 µs (the whole window after the ramp) where vref is outside 1% at the stop time. A started figure is 1 only where vref ends within 1% of the operating point, vref lies between 0.9 V and 1.2 V, and the core current lies between 2.5 µA and 12 µA, so an operating point and a transient that both stick low still fail (DR-9).
 
-After the 1 µs ramp the start-up fires repeatedly. Each time vref passes the threshold of M19, M22 releases, the amplifier pulls its output down while T2 is still off, vref falls back below the threshold, and M22 fires again, until C2 has charged. vref rings during these pulses, which set the settling, and they take the collector of T4 above the 1.5 V of the vce_max row, since x follows the output less one VGS of M4 while T4 is nearly off. At tt with 10 pF on vref, vref swings between 0.72 V and 1.04 V before it settles. At ff_hot_high (3.6 V, 125 °C) the collector of T4 peaks at 1.80 V with 10 pF and at 1.27 V with 0 pF, and at 1.24 V after the 1 ms ramp (``signoff sim signoff/bandgap.toml startup --schematic --corner ff_hot_high,tt,ss_cold_low`` with a copy of the bench that also saves x, 2026-12-27). The vce_max row reads the operating point of the dc bench, at most 1.16 V, so the schematic fails the row only during the start-up, and the row stays open. No bench of the block records x during a transient. The settling after the 1 µs ramp is at most 53.1 µs (ss_cold_low, 10 pF) in the note 'Loop and start-up', inside the 100 µs row. After the 1 ms ramp vref is settled before the ramp ends at every corner. Once C2 is charged, the start-up draws no static current. Its paths from vdd (M17, M18, M20 and M22) carry 0.035 pA together at tt and 47 pA at ff_hot_high in an operating point on the schematic, and a test in ``tests/test_loop_and_startup.py`` holds them under 1 nA at tt. Without M22 the block stays in the zero-current state (the fault ``startup_pullup_removed``).
+After the 1 µs ramp the start-up fires repeatedly. Each time vref passes the threshold of M19, M22 releases, the amplifier pulls its output down while T2 is still off, vref falls back below the threshold, and M22 fires again, until C2 has charged. vref rings during these pulses, which set the settling, and they take the collector of T4 above the 1.5 V of the vce_max row. At tt with 10 pF on vref, vref swings between 0.72 V and 1.04 V before it settles. At ff_hot_high (3.6 V, 125 °C) the collector of T4 peaks at 1.80 V with 10 pF and at 1.27 V with 0 pF, and at 1.24 V after the 1 ms ramp (``signoff sim signoff/bandgap.toml startup --schematic --corner ff_hot_high,tt,ss_cold_low`` with a copy of the bench that also saves x, 2026-12-27). The vce_max row reads the operating point of the dc bench, at most 1.16 V, so the schematic fails the row only during the start-up, and the row stays open. No bench of the block records x during a transient. The settling after the 1 µs ramp is at most 53.1 µs (ss_cold_low, 10 pF) in the note 'Loop and start-up', inside the 100 µs row. After the 1 ms ramp vref is settled before the ramp ends at every corner. Once C2 is charged, the start-up draws no static current. Its paths from vdd (M17, M18, M20 and M22) carry 0.035 pA together at tt and 47 pA at ff_hot_high in an operating point on the schematic, and a test in ``tests/test_loop_and_startup.py`` holds them under 1 nA at tt. Without M22 the block stays in the zero-current state (the fault ``startup_pullup_removed``).
 
 Cells
 -----
